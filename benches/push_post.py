@@ -1,0 +1,48 @@
+#!/usr/bin/env python3
+"""Figures of the supply-pushing benches, from the waveforms that push_body.inc writes (push.dat).
+
+pushing_mhz_per_v = |f(20-24 ns) - f(10-14 ns)| / |V(vdd) after - V(vdd) before|, each frequency a
+least-squares fit of the tank's rising crossings (model/meas.py). The supply change is the one
+measured at the macro's pin, averaged over the same windows.
+"""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model import meas  # noqa: E402
+
+BEFORE = (10e-9, 14e-9)
+AFTER = (20e-9, 24e-9)
+
+
+def mean_over(t, y, t0, t1):
+    tw, yw = meas.window(t, y, t0, t1)
+    return float(np.trapz(yw, tw) / (tw[-1] - tw[0]))
+
+
+def main():
+    run = Path(os.environ.get("SIGNOFF_DIR", "."))
+    t, w = meas.read_wrdata(run / "push.dat", ["vtank", "vdd"])
+    f0 = meas.frequency_lsq(*meas.window(t, w["vtank"], *BEFORE), 0.0, 20)
+    f1 = meas.frequency_lsq(*meas.window(t, w["vtank"], *AFTER), 0.0, 20)
+    v0 = mean_over(t, w["vdd"], *BEFORE)
+    v1 = mean_over(t, w["vdd"], *AFTER)
+    if abs(v1 - v0) < 0.02:
+        raise meas.MeasureError(f"the supply moved only {abs(v1 - v0) * 1e3:.1f} mV: no step to measure")
+    push = (f1 - f0) / (v1 - v0) / 1e6
+    print(f"pushing_mhz_per_v = {abs(push):.2f}")
+    print(f"pushing_signed_mhz_per_v = {push:.2f}")
+    print(f"f_before_ghz = {f0 / 1e9:.6f}")
+    print(f"f_after_ghz = {f1 / 1e9:.6f}")
+    print(f"swing_mvppd = {meas.peak_to_peak(t, w['vtank'], *AFTER) * 1e3:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (meas.MeasureError, KeyError) as exc:
+        print(f"push_post: no figures: {exc}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,1 @@
+"""vastapline's model and measurement code."""

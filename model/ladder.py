@@ -1,0 +1,106 @@
+"""The stripline as netlisted: its sections read from the line's subcircuit, as ABCD matrices.
+
+Differential mode. A section k of circuits/line.spice is, per strip, R'/2 + jwL'/2 in series,
+then across the pair C' || G' and, from each strip, Cg to ground, which the differential mode sees
+as Cg/2 across. For a section:
+
+    Z_k = (Rp_k + Rn_k) (1 + tc1 (T - 27)) + jw (Lp_k + Ln_k)
+    Y_k = G_k + jw (C_k + CGP_k CGN_k / (CGP_k + CGN_k))
+    ABCD_k = [[1, Z_k], [0, 1]] @ [[1, 0], [Y_k, 1]]       (from node k-1 to node k)
+
+Node 0 is the short end (vs); V = 0 there in the differential mode.
+"""
+import re
+
+import numpy as np
+
+_UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    m = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", text.strip().lower())
+    if not m:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    return float(m[1]) * _UNITS.get(m[2] or "", 1.0)
+
+
+def subckt_lines(netlist_text, name):
+    """The element lines of subcircuit `name` (continuations joined, comments dropped)."""
+    text = re.sub(r"\n\+", " ", netlist_text)
+    m = re.search(rf"(?ims)^\.subckt\s+{name}\s+(.*?)$(.*?)^\.ends", text)
+    if not m:
+        raise ValueError(f"no .subckt {name} in the netlist")
+    ports = m[1].split()
+    body = [ln.strip() for ln in m[2].split("\n") if ln.strip() and not ln.strip().startswith("*")]
+    return ports, body
+
+
+class Line:
+    """The line's sections, in order from the short end, with the tap's section index."""
+
+    def __init__(self, netlist_text, temp_c=27.0):
+        ports, body = subckt_lines(netlist_text, "line")
+        if ports[:5] != ["op", "on", "tp", "tn", "vs"]:
+            raise ValueError(f"line ports {ports} are not op on tp tn vs")
+        el = {}
+        for ln in body:
+            w = ln.split()
+            name = w[0].lower()
+            value = spice_number(w[3])
+            tc1 = 0.0
+            for extra in w[4:]:
+                if extra.lower().startswith("tc1="):
+                    tc1 = float(extra.split("=")[1])
+            el[name] = (w[1].lower(), w[2].lower(), value, tc1)
+        n = 0
+        while f"c{n + 1}" in el:
+            n += 1
+        if n == 0:
+            raise ValueError("no sections found in the line")
+        self.n = n
+        scale = lambda e: e[2] * (1 + e[3] * (temp_c - 27.0))
+        self.z_r = np.array([scale(el[f"rp{k}"]) + scale(el[f"rn{k}"]) for k in range(1, n + 1)])
+        self.z_l = np.array([el[f"lp{k}"][2] + el[f"ln{k}"][2] for k in range(1, n + 1)])
+        self.y_g = np.array([1 / el[f"rg{k}"][2] for k in range(1, n + 1)])
+        self.y_c = np.array([el[f"c{k}"][2] + el[f"cgp{k}"][2] * el[f"cgn{k}"][2] /
+                             (el[f"cgp{k}"][2] + el[f"cgn{k}"][2]) for k in range(1, n + 1)])
+        taps = [k for k in range(1, n + 1) if el[f"c{k}"][:2] == ("tp", "tn")]
+        opens = [k for k in range(1, n + 1) if el[f"c{k}"][:2] == ("op", "on")]
+        if len(taps) != 1 or opens != [n]:
+            raise ValueError("the line must have one tap node and its open end at the last section")
+        self.tap = taps[0]
+        self.length_mm = None
+
+    def section(self, k, w):
+        """ABCD of section k (1-based) at angular frequencies w, shape (len(w), 2, 2)."""
+        z = self.z_r[k - 1] + 1j * w * self.z_l[k - 1]
+        y = self.y_g[k - 1] + 1j * w * self.y_c[k - 1]
+        m = np.empty((w.size, 2, 2), dtype=complex)
+        m[:, 0, 0] = 1 + z * y
+        m[:, 0, 1] = z
+        m[:, 1, 0] = y
+        m[:, 1, 1] = 1
+        return m
+
+    def chain(self, k0, k1, w):
+        """ABCD of sections k0+1 .. k1 (node k0 to node k1)."""
+        m = np.broadcast_to(np.eye(2, dtype=complex), (w.size, 2, 2)).copy()
+        for k in range(k0 + 1, k1 + 1):
+            m = m @ self.section(k, w)
+        return m
+
+    def parts(self, f):
+        """(Y_low, M_up): the admittance looking from the tap into the shorted lower part, and the
+        ABCD from the tap to the open end, at frequencies f (Hz)."""
+        w = 2 * np.pi * np.atleast_1d(np.asarray(f, dtype=float))
+        low = self.chain(0, self.tap, w)
+        # V_tap = B I_short, I_tap = D I_short (V_short = 0): Y_low = D / B
+        y_low = low[:, 1, 1] / low[:, 0, 1]
+        return y_low, self.chain(self.tap, self.n, w)
+
+    def y_open(self, f, y_tap):
+        """Admittance at the open end with y_tap across the tap."""
+        y_low, up = self.parts(f)
+        yt = y_low + y_tap
+        # (V_open, I_open) = M_up (V_tap, I_tap) with I_tap = yt V_tap
+        return (up[:, 1, 0] + up[:, 1, 1] * yt) / (up[:, 0, 0] + up[:, 0, 1] * yt)

@@ -1,0 +1,173 @@
+"""Measurements on simulated waveforms: crossings, frequency, swing, settling, event times.
+
+Each function takes plain numpy arrays (time in seconds) and raises MeasureError when its input is
+missing, garbled or too short to give the figure, so that no bench can print a figure that was not
+measured.
+"""
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """The waveform cannot give the figure asked for."""
+
+
+def _check(t, y, name="signal"):
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if t.ndim != 1 or y.shape != t.shape:
+        raise MeasureError(f"{name}: time and value arrays differ in shape ({t.shape} vs {y.shape})")
+    if t.size < 2:
+        raise MeasureError(f"{name}: fewer than two samples")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(y))):
+        raise MeasureError(f"{name}: non-finite samples")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError(f"{name}: time is not strictly increasing")
+    return t, y
+
+
+def window(t, y, t0, t1):
+    """The samples with t0 <= t <= t1."""
+    t, y = _check(t, y)
+    keep = (t >= t0) & (t <= t1)
+    if keep.sum() < 2:
+        raise MeasureError(f"window {t0:g}..{t1:g} s holds fewer than two samples")
+    return t[keep], y[keep]
+
+
+def crossings(t, y, level=0.0, edge="rise"):
+    """Times at which y crosses level, by linear interpolation; edge is 'rise' or 'fall'."""
+    t, y = _check(t, y)
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    d = y - level
+    if edge == "rise":
+        idx = np.nonzero((d[:-1] < 0) & (d[1:] >= 0))[0]
+    else:
+        idx = np.nonzero((d[:-1] > 0) & (d[1:] <= 0))[0]
+    frac = d[idx] / (d[idx] - d[idx + 1])
+    return t[idx] + frac * (t[idx + 1] - t[idx])
+
+
+def frequency_lsq(t, y, level=0.0, min_cycles=20):
+    """Frequency from a least-squares line through the rising-crossing times: t_k = t_0 + k T.
+
+    The fit over many cycles averages out the integrator's per-step timing error. Raises when
+    fewer than min_cycles whole cycles lie in the record.
+    """
+    tc = crossings(t, y, level, "rise")
+    if tc.size < min_cycles + 1:
+        raise MeasureError(f"{tc.size} rising crossings, {min_cycles + 1} needed for {min_cycles} cycles")
+    k = np.arange(tc.size, dtype=float)
+    period, _ = np.polyfit(k, tc, 1)
+    if not period > 0:
+        raise MeasureError("fitted period is not positive")
+    return 1.0 / period
+
+
+def peak_to_peak(t, y, t0, t1):
+    """Peak-to-peak of y over t0..t1."""
+    _, yw = window(t, y, t0, t1)
+    return float(yw.max() - yw.min())
+
+
+def envelope(t, y, level=0.0):
+    """Cycle-by-cycle peak-to-peak amplitude of an oscillation about level.
+
+    Returns (times, ppk): for each pair of successive rising crossings, the time of the second and
+    the max - min of y between them.
+    """
+    t, y = _check(t, y)
+    tc = crossings(t, y, level, "rise")
+    if tc.size < 2:
+        raise MeasureError("fewer than two rising crossings: no cycle to measure")
+    idx = np.searchsorted(t, tc)
+    times, ppk = [], []
+    for a, b, tb in zip(idx[:-1], idx[1:], tc[1:]):
+        seg = y[a:b]
+        if seg.size:
+            times.append(tb)
+            ppk.append(seg.max() - seg.min())
+    return np.array(times), np.array(ppk)
+
+
+def first_time_reaching(t, y, fraction, final):
+    """First time at which y reaches fraction * final and stays at or above it to the end."""
+    t, y = _check(t, y)
+    if not final > 0:
+        raise MeasureError("final value must be positive")
+    below = np.nonzero(y < fraction * final)[0]
+    if below.size == 0:
+        return float(t[0])
+    last = below[-1]
+    if last == t.size - 1:
+        raise MeasureError(f"never stays at or above {fraction:g} of the final value")
+    return float(t[last + 1])
+
+
+def settling_time(t, y, t_start, tol=0.02, final=None):
+    """Time after t_start until y stays within tol (relative) of its final value.
+
+    final defaults to the last sample. Raises if the record ends outside the band.
+    """
+    t, y = _check(t, y)
+    if final is None:
+        final = y[-1]
+    if final == 0:
+        raise MeasureError("final value is zero: a relative band is undefined")
+    band = abs(tol * final)
+    after = t >= t_start
+    if after.sum() < 2:
+        raise MeasureError("no samples after the start time")
+    out = np.nonzero(after & (np.abs(y - final) > band))[0]
+    if out.size == 0:
+        return 0.0
+    if out[-1] == t.size - 1:
+        raise MeasureError("the record ends outside the settling band")
+    return float(t[out[-1] + 1] - t_start)
+
+
+def event_time(t, y, level, edge="rise", after=0.0):
+    """Time of the first crossing of level on the given edge after `after`."""
+    tc = crossings(t, y, level, edge)
+    tc = tc[tc >= after]
+    if tc.size == 0:
+        raise MeasureError(f"no {edge} crossing of {level:g} after {after:g} s")
+    return float(tc[0])
+
+
+def coverage_gap(freqs, f_lo, f_hi):
+    """Largest distance from any frequency in [f_lo, f_hi] to the nearest of freqs.
+
+    The distance to the nearest code is piecewise linear, so its maximum over the band lies at a
+    band edge or midway between two neighbouring codes.
+    """
+    f = np.sort(np.asarray(freqs, dtype=float).ravel())
+    if f.size == 0 or not np.all(np.isfinite(f)):
+        raise MeasureError("no finite frequencies")
+    if not f_hi > f_lo:
+        raise MeasureError("empty band")
+    mids = (f[:-1] + f[1:]) / 2
+    cand = np.concatenate(([f_lo, f_hi], np.clip(mids, f_lo, f_hi)))
+    dist = np.abs(cand[:, None] - f[None, :]).min(axis=1)
+    return float(dist.max())
+
+
+def fine_steps(table):
+    """Steps f(c, F+1) - f(c, F) of a table indexed [coarse, fine]; returns (min, max)."""
+    tab = np.asarray(table, dtype=float)
+    if tab.ndim != 2 or tab.shape[1] < 2 or not np.all(np.isfinite(tab)):
+        raise MeasureError("table must be a finite 2-D array with at least two fine codes")
+    steps = np.diff(tab, axis=1)
+    return float(steps.min()), float(steps.max())
+
+
+def read_wrdata(path, names):
+    """Reads an ngspice `wrdata` file: columns t, v1, t, v2, ... for the given vector names."""
+    try:
+        raw = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as exc:
+        raise MeasureError(f"cannot read {path}: {exc}") from exc
+    if raw.shape[1] != 2 * len(names):
+        raise MeasureError(f"{path}: {raw.shape[1]} columns, {2 * len(names)} expected for {names}")
+    t = raw[:, 0]
+    return t, {n: raw[:, 2 * i + 1] for i, n in enumerate(names)}

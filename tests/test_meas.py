@@ -1,0 +1,161 @@
+"""Known-answer tests of the measurement code (model/meas.py)."""
+import math
+
+import numpy as np
+import pytest
+
+from model import meas
+from model.meas import MeasureError
+
+
+def sine(f, amp=1.0, t1=3e-9, dt=0.5e-12, phase=0.0, offset=0.0):
+    t = np.arange(0.0, t1, dt)
+    return t, offset + amp * np.sin(2 * np.pi * f * t + phase)
+
+
+def test_crossings_rise_and_fall_are_not_swapped():
+    t, y = sine(1e9, t1=3.2e-9, dt=1e-12, phase=-0.3)
+    rise = meas.crossings(t, y, 0.0, "rise")
+    fall = meas.crossings(t, y, 0.0, "fall")
+    # sin(wt - 0.3) rises through zero at wt = 0.3 + 2 pi k and falls at 0.3 + pi + 2 pi k
+    t_r = 0.3 / (2 * np.pi * 1e9)
+    assert rise[0] == pytest.approx(t_r, abs=1e-15)
+    assert fall[0] == pytest.approx(t_r + 0.5e-9, abs=1e-15)
+    assert rise.size == 4 and fall.size == 3  # 3.2 ns: rises at 0.05, 1.05, 2.05, 3.05 ns
+
+
+def test_crossings_at_a_level():
+    t = np.linspace(0, 1, 101)
+    y = 2.0 * t
+    assert meas.crossings(t, y, 0.5, "rise")[0] == pytest.approx(0.25)
+    assert meas.crossings(t, y, 0.5, "fall").size == 0
+
+
+def test_frequency_lsq_known_answer():
+    t, y = sine(10.3e9, amp=0.4, t1=3e-9, phase=0.7)
+    assert meas.frequency_lsq(t, y, 0.0, 20) == pytest.approx(10.3e9, rel=1e-6)
+
+
+def test_frequency_lsq_catches_factor_two():
+    t, y = sine(5.15e9, t1=6e-9)
+    f = meas.frequency_lsq(t, y, 0.0, 20)
+    assert f == pytest.approx(5.15e9, rel=1e-6)
+    assert abs(f - 10.3e9) > 1e9
+
+
+def test_frequency_lsq_needs_twenty_cycles():
+    t, y = sine(10.3e9, t1=1.5e-9)  # about 15 cycles
+    with pytest.raises(MeasureError):
+        meas.frequency_lsq(t, y, 0.0, 20)
+
+
+def test_frequency_lsq_on_an_offset_signal():
+    t, y = sine(10.0e9, amp=0.3, offset=0.85, t1=3e-9)
+    assert meas.frequency_lsq(t, y, 0.85, 20) == pytest.approx(10.0e9, rel=1e-6)
+    with pytest.raises(MeasureError):  # the level misses the signal entirely
+        meas.frequency_lsq(t, y, 0.0, 20)
+
+
+def test_peak_to_peak_known_answer():
+    t, y = sine(10e9, amp=0.4, t1=2e-9)
+    assert meas.peak_to_peak(t, y, 0.5e-9, 2e-9) == pytest.approx(0.8, rel=1e-4)
+
+
+def test_envelope_follows_growth():
+    t = np.arange(0, 4e-9, 0.5e-12)
+    amp = 0.5 * (1 - np.exp(-t / 0.5e-9))
+    y = amp * np.sin(2 * np.pi * 10e9 * t)
+    te, ppk = meas.envelope(t, y)
+    assert ppk[-1] == pytest.approx(1.0, rel=2e-3)
+    assert np.all(np.diff(ppk) > 0)
+    # 90% of the final 1.0 V ppd: t = -tau ln(0.1) = 1.151 ns; a cycle's ppk is stamped at its end,
+    # so the figure lags by up to two 0.1 ns cycles (a factor-2 error in tau would give 2.3 ns)
+    t90 = meas.first_time_reaching(te, ppk, 0.9, 1.0)
+    assert 0.5e-9 * math.log(10) <= t90 <= 0.5e-9 * math.log(10) + 0.2e-9
+
+
+def test_first_time_reaching_ignores_an_early_excursion():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    y = np.array([0.0, 1.0, 0.5, 0.95, 1.0])
+    assert meas.first_time_reaching(t, y, 0.9, 1.0) == 3.0
+    with pytest.raises(MeasureError):
+        meas.first_time_reaching(t, np.array([0, 1, 1, 1, 0.5]), 0.9, 1.0)
+
+
+def test_settling_time_of_first_order_step():
+    tau = 1e-9
+    t = np.linspace(0, 20e-9, 20001)
+    y = 0.5 * (1 - np.exp(-t / tau))
+    ts = meas.settling_time(t, y, 0.0, tol=0.02, final=0.5)
+    assert ts == pytest.approx(tau * math.log(50), rel=2e-3)
+
+
+def test_settling_time_fails_when_unsettled():
+    t = np.linspace(0, 1, 11)
+    y = np.where(t < 0.95, 1.0, 2.0)
+    with pytest.raises(MeasureError):
+        meas.settling_time(t, y, 0.0, final=1.0)
+
+
+def test_event_time_edges():
+    t = np.linspace(0, 10, 1001)
+    y = np.where((t > 2) & (t < 6), 1.2, 0.0)
+    assert meas.event_time(t, y, 0.6, "rise") == pytest.approx(2.0, abs=0.02)
+    assert meas.event_time(t, y, 0.6, "fall") == pytest.approx(6.0, abs=0.02)
+    with pytest.raises(MeasureError):
+        meas.event_time(t, y, 0.6, "rise", after=7.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_coverage_gap_worst_in_either_order(order):
+    codes = np.array([10.0000, 10.0020, 10.0060, 10.0070])[::order]
+    assert meas.coverage_gap(codes, 10.0, 10.007) == pytest.approx(0.002)
+
+
+def test_coverage_gap_band_edges():
+    codes = [10.003, 10.004]
+    assert meas.coverage_gap(codes, 10.0, 10.004) == pytest.approx(0.003)
+    assert meas.coverage_gap([9.9, 10.7], 10.0, 10.6) == pytest.approx(0.4)
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_fine_steps_min_and_max(flip):
+    rows = [[0.0, 1.0, 2.5, 2.4], [0.0, 0.5, 1.0, 1.5]]
+    if flip:
+        rows = rows[::-1]
+    lo, hi = meas.fine_steps(rows)
+    assert lo == pytest.approx(-0.1)
+    assert hi == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("t,y", [
+    (np.array([0.0, 1.0, 2.0]), np.array([0.0, np.nan, 1.0])),
+    (np.array([0.0, 1.0, 1.0]), np.array([0.0, 1.0, 2.0])),
+    (np.array([0.0, 1.0]), np.array([0.0, 1.0, 2.0])),
+    (np.array([0.0]), np.array([1.0])),
+])
+def test_garbled_input_fails(t, y):
+    with pytest.raises(MeasureError):
+        meas.crossings(t, y)
+
+
+def test_missing_and_garbled_files_fail(tmp_path):
+    with pytest.raises(MeasureError):
+        meas.read_wrdata(tmp_path / "absent.txt", ["a"])
+    bad = tmp_path / "bad.txt"
+    bad.write_text("0 1 0\n1 2 1\n")
+    with pytest.raises(MeasureError):
+        meas.read_wrdata(bad, ["a", "b"])
+    text = tmp_path / "text.txt"
+    text.write_text("time value\nnot numbers\n")
+    with pytest.raises(MeasureError):
+        meas.read_wrdata(text, ["a"])
+
+
+def test_fine_steps_and_gap_reject_garbage():
+    with pytest.raises(MeasureError):
+        meas.fine_steps([[1.0], [2.0]])
+    with pytest.raises(MeasureError):
+        meas.coverage_gap([], 10.0, 10.6)
+    with pytest.raises(MeasureError):
+        meas.coverage_gap([10.1, np.nan], 10.0, 10.6)
