@@ -102,6 +102,6 @@ let iiref_ua = abs(iiref) * 1e6
 echo "i_pd_ua = $&ipd"
 echo "i_vdd_ua = $&ivdd_ua"
 echo "i_iref_ua = $&iiref_ua"
-rusage totaltime
+rusage all
 .endc
 .end

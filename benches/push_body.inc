@@ -38,5 +38,5 @@ set num_threads=1
 tran 0.5p 24n 0 0.5p
 let vtank = v(xdut.op) - v(xdut.on)
 wrdata push.dat vtank v(vdd)
-rusage totaltime
+rusage all
 .endc

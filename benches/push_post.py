@@ -9,8 +9,6 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model import meas  # noqa: E402
 
@@ -18,18 +16,13 @@ BEFORE = (10e-9, 14e-9)
 AFTER = (20e-9, 24e-9)
 
 
-def mean_over(t, y, t0, t1):
-    tw, yw = meas.window(t, y, t0, t1)
-    return float(np.trapz(yw, tw) / (tw[-1] - tw[0]))
-
-
 def main():
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
     t, w = meas.read_wrdata(run / "push.dat", ["vtank", "vdd"])
     f0 = meas.frequency_lsq(*meas.window(t, w["vtank"], *BEFORE), 0.0, 20)
     f1 = meas.frequency_lsq(*meas.window(t, w["vtank"], *AFTER), 0.0, 20)
-    v0 = mean_over(t, w["vdd"], *BEFORE)
-    v1 = mean_over(t, w["vdd"], *AFTER)
+    v0 = meas.mean(t, w["vdd"], *BEFORE)
+    v1 = meas.mean(t, w["vdd"], *AFTER)
     if abs(v1 - v0) < 0.02:
         raise meas.MeasureError(f"the supply moved only {abs(v1 - v0) * 1e3:.1f} mV: no step to measure")
     push = (f1 - f0) / (v1 - v0) / 1e6

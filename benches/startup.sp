@@ -53,6 +53,11 @@ meas ac f0_on when imt=0 rise=1
 meas ac lg_on find lg at=f0_on
 meas ac f2_on when imt=0 rise=2
 meas ac lg2_on find lg at=f2_on
+* keep the first run's figures in variables: the next analysis opens a new plot
+set lgon = $&lg_on
+set f0on = $&f0_on
+set lg2on = $&lg2_on
+set f2on = $&f2_on
 * all capacitors off: coarse lines low, fine lines high
 alter Vcv dc = 0
 alter Vfv dc = {vdd}
@@ -66,19 +71,20 @@ meas ac f0_off when imt=0 rise=1
 meas ac lg_off find lg at=f0_off
 meas ac f2_off when imt=0 rise=2
 meas ac lg2_off find lg at=f2_off
-let mode2 = lg2_on
-if lg2_off > lg2_on
+let m2on = $lg2on
+let mode2 = m2on
+if lg2_off > m2on
   let mode2 = lg2_off
 end
-echo "loop_gain = $&lg_on"
+let f0g = $f0on / 1e9
+echo "loop_gain = $lgon"
 echo "mode2_loop_gain = $&mode2"
-let f0g = f0_on / 1e9
 echo "f0_allon_ghz = $&f0g"
 echo "loop_gain_alloff = $&lg_off"
-echo "mode2_allon = $&lg2_on"
+echo "mode2_allon = $lg2on"
 echo "mode2_alloff = $&lg2_off"
-echo "f2_allon_hz = $&f2_on"
+echo "f2_allon_hz = $f2on"
 echo "f2_alloff_hz = $&f2_off"
-rusage totaltime
+rusage all
 .endc
 .end

@@ -116,7 +116,7 @@ Inoise xdut.op xdut.on dc 0 trrandom(2 10p 0 {sig} 0)
 
 * the core's noise, for the seed: a copy of the core and its tail mirror, drains held at 0.85 V
 * through 10 ohm each (small against the core's own impedance), gate line from its own NU diode
-Vnq nqs 0 0.85
+Vnq nqs 0 0.85 ac 1
 Rnp nqs nqp 10
 Rnn nqs nqn 10
 Vnen nen 0 {vdd}
@@ -141,6 +141,6 @@ tran 1p 95n 0 1p
 let vdiff = v(outp) - v(outn)
 let vtank = v(xdut.op) - v(xdut.on)
 wrdata wake.dat vdiff vtank v(en) v(ready) v(bias_en) v(core_en) v(buf_en) v(det_en) v(xdut.xcore.tailg) v(xdut.nb_buf) v(xdut.nb_det) i(Vdd) i(Viref) v(det)
-rusage totaltime
+rusage all
 .endc
 .end

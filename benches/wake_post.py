@@ -50,9 +50,7 @@ def main():
     final = float(np.median(settled))
     t90 = meas.first_time_reaching(te, ppk, 0.9, final)
 
-    tp, ip = meas.window(t, -(w["i_vdd"]), t_set, t_end)
-    _, ir = meas.window(t, np.abs(w["i_iref"]), t_set, t_end)
-    i_avg = np.trapz(ip, tp) / (tp[-1] - tp[0]) + np.trapz(ir, tp) / (tp[-1] - tp[0])
+    i_avg = meas.mean(t, -w["i_vdd"], t_set, t_end) + meas.mean(t, np.abs(w["i_iref"]), t_set, t_end)
     power_mw = vdd * i_avg * 1e3
 
     print(f"f_mid_ghz = {f / 1e9:.5f}")

@@ -1,10 +1,12 @@
 * buf: CML output buffer of vastapline (tank -> divider input load)
 *
-* The gates take the tank through cap_cmim coupling capacitors and sit at a replica bias vb:
-* with the gates at the tank's DC (vreg = 0.85 V) the pair (Vgs ~ 0.8 V at 1.2 mA, ss, -40 C)
-* would leave the tail no headroom at all at the slow corner. vb = Vgs(replica) + I*rppd puts
-* the tail's drain ~0.25 V above vss at tt and fast; at slow vb is capped ~0.1 V below vdd.
-* The coupling capacitors also cut the capacitance the tank sees: C_c in series with the gate.
+* The gates take the tank through cap_cmim coupling capacitors and sit at a replica bias vb.
+* With the gates at the tank's DC (vreg = 0.85 V) a pair of useful size (16u/0.13u: Vgs 0.81 V
+* at 1.25 mA, ss, -40 C, before body effect) leaves its tail no headroom at the slow corner.
+* vb = Vgs(replica) + I x rppd puts the tail's drain ~0.24 V (tt) and ~0.30 V (fast) above vss;
+* at slow vb is capped ~0.1 V below vdd and the tail gets ~0.15 V. The coupling capacitors also
+* cut the capacitance the tank sees: C_c in series with the gate.
+* The pair is not fully switched by the divided tank swing: the output is ~gm x R x v_gate.
 *
 * Ports: inp inn (tank, open end), outp outn (to the divider's clock pair), nb_buf (gate of the
 * bias block's NU diodes: sg13_lv_nmos w=4u l=0.26u ng=2 at 200 uA), buf_en/buf_enb (full-swing
@@ -12,7 +14,20 @@
 * Off (buf_en low): tail gate line tg clamped to vss and cut from nb_buf; replica off, vb falls to
 * vss; outputs pulled to vdd by the loads; no DC path from vdd.
 *
-* Junction areas: source/drain strips 0.3 um long, (ng+1)/2 strips per side.
+* Measured on private runs (10.3 GHz differential sine through 150 ohm per side into inp/inn,
+* outputs loaded by benches/divload.inc and circuits/det.spice; slow / tt / fast):
+*   output swing, tank 0.5 V ppd at the pins: 346 / 330 / 298 mV ppd
+*   output swing, tank 1.2 V ppd at the pins: 746 / 724 / 664 mV ppd
+*   output swing, tank 1.8 V ppd at the pins: 936 / 938 / 884 mV ppd
+*   supply current (tail, replica, 1.2 V ppd tank): 1.94 / 2.28 / 2.50 mA
+*   input capacitance per side, large signal (fundamental of the input current): 14.2 / 13.9 /
+*   13.4 fF, with 0.17 / 0.17 / 0.15 mS in parallel; small signal at the bias point 14.8 / 14.4 /
+*   13.8 fF (AC, 10.3 GHz)
+*   tail node (common source) at a 1.2 V ppd tank: 0.163 / 0.241 / 0.298 V mean
+*   highest gate voltage, tank 1.8 V ppd: 1.28 / 1.31 / 1.30 V
+*   power-down supply current: 0.1 / 3.8 / 173 nA
+*
+* Junction areas: source/drain strips ~0.3 um long, (ng+1)/2 strips per side.
 .subckt buf inp inn outp outn nb_buf buf_en buf_enb vdd vss
 
 * ---- enable: transmission gate from nb_buf to the tail gate line, clamp to vss ----
@@ -75,6 +90,7 @@ xrpc pg buf_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd
 * replica diode: 0.75u = 12u/16
 xrd vb vb rx vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.23p ad=0.23p ps=2.1u pd=2.1u
 xrx rx vss vss rppd w=0.5u l=7.5u
-* vb decoupling, small so that vb settles within ~2 ns of buf_en
+* vb decoupling, small: vb (and with it the gates) is within 1% ~5 ns after buf_en at slow
+* (private run, slow corner), with tg within 2% after ~2 ns
 xcvb vb vss cap_cmim w=3.5u l=3.5u
 .ends buf

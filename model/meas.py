@@ -64,6 +64,12 @@ def frequency_lsq(t, y, level=0.0, min_cycles=20):
     return 1.0 / period
 
 
+def mean(t, y, t0, t1):
+    """Time average of y over t0..t1 (trapezoidal, for unevenly spaced samples)."""
+    tw, yw = window(t, y, t0, t1)
+    return float(np.sum(0.5 * (yw[1:] + yw[:-1]) * np.diff(tw)) / (tw[-1] - tw[0]))
+
+
 def peak_to_peak(t, y, t0, t1):
     """Peak-to-peak of y over t0..t1."""
     _, yw = window(t, y, t0, t1)

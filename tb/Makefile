@@ -1,7 +1,8 @@
-# Sequencer logic: its self-checking Icarus bench and its d_cosim build for ngspice.
-#   make -C tb logic   compile and run tb/seq_tb.sv (tb/run_logic.sh); prints
-#                      failures, unknown_outputs and cpu_s, and exits non-zero when
-#                      the bench cannot run or does not reach its end
+# The logic's self-checking Icarus benches, and the sequencer's d_cosim build for ngspice.
+#   make -C tb logic   compile and run tb/seq_tb.sv (sequencer) and tb/code_tb.sv
+#                      (frequency-code row) through tb/run_logic.sh; prints
+#                      failures, unknown_outputs and cpu_s summed over both, and
+#                      exits non-zero when a bench cannot run or does not reach its end
 #   make -C tb cosim   compile tb/vastapline_seq_cosim.sv (the sequencer behind one
 #                      input and one output vector) to build/cosim/vastapline_seq.vvp,
 #                      which benches/seq_cosim.inc loads through ngspice's d_cosim

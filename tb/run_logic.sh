@@ -1,9 +1,12 @@
 #!/usr/bin/env bash
-# run_logic.sh: compiles and runs the sequencer's self-checking Icarus bench
-# (tb/seq_tb.sv around rtl/vastapline_seq.sv) and prints its figures:
+# run_logic.sh: compiles and runs the logic's self-checking Icarus benches and
+# prints their figures, summed over both:
+#   tb/seq_tb.sv   around rtl/vastapline_seq.sv  (wake-up sequencer)
+#   tb/code_tb.sv  around rtl/vastapline_code.sv (frequency-code row)
 #   failures = N, unknown_outputs = N, cpu_s = N
-# Exits non-zero, printing no figure, when iverilog or vvp is missing, the
-# bench does not compile, vvp fails, or the bench does not reach its end.
+# It also elaborates rtl/vastapline_logic.sv (the flow's top, both modules).
+# Exits non-zero, printing no figure, when iverilog or vvp is missing, a bench
+# or the top does not compile, vvp fails, or a bench does not reach its end.
 # Called by `make -C tb logic` (`make logic` from the project's root).
 set -u
 here=$(cd "$(dirname "$0")" && pwd)
@@ -21,7 +24,7 @@ for tool in "$IVERILOG" "$VVP"; do
   command -v "$tool" >/dev/null 2>&1 || die "$tool not found (Icarus Verilog is needed)"
 done
 mkdir -p "$out" || die "cannot make $out"
-rm -f "$out/seq_tb.vvp" "$out/compile.log" "$out/sim.log"
+rm -f "$out"/*.vvp "$out"/*.log
 
 cpu=0
 # timed LOG CMD...: runs CMD with its output in LOG, adds its CPU seconds
@@ -35,26 +38,49 @@ timed() {
   return $rc
 }
 
-if ! timed "$out/compile.log" "$IVERILOG" -g2012 -Wall -o "$out/seq_tb.vvp" -s seq_tb \
-     "$here/seq_tb.sv" "$root/rtl/vastapline_seq.sv"; then
-  cat "$out/compile.log" >&2
-  die "the bench does not compile"
-fi
-if [ -s "$out/compile.log" ]; then
-  cat "$out/compile.log"
+# The flow's top: both modules elaborate together.
+if ! timed "$out/top_compile.log" "$IVERILOG" -g2012 -Wall -o "$out/vastapline_logic.vvp" \
+     -s vastapline_logic "$root/rtl/vastapline_logic.sv" "$root/rtl/vastapline_seq.sv" \
+     "$root/rtl/vastapline_code.sv"; then
+  cat "$out/top_compile.log" >&2
+  die "rtl/vastapline_logic.sv does not compile"
 fi
 
-timed "$out/sim.log" "$VVP" -n "$out/seq_tb.vvp"
-rc=$?
-# The figures count only when the bench reached its end: each figure line once,
-# then the end line, and vvp exited cleanly.
-if [ $rc -ne 0 ] ||
-   [ "$(grep -c '^seq_tb: end$' "$out/sim.log")" != 1 ] ||
-   [ "$(grep -cE '^failures = [0-9]+$' "$out/sim.log")" != 1 ] ||
-   [ "$(grep -cE '^unknown_outputs = [0-9]+$' "$out/sim.log")" != 1 ]; then
-  grep -vE '^(failures|unknown_outputs) = ' "$out/sim.log" >&2
-  die "the bench did not reach its end (vvp status $rc)"
-fi
-grep -vE '^(failures|unknown_outputs) = |^seq_tb: end$|\$finish called' "$out/sim.log"
-grep -E '^(failures|unknown_outputs) = [0-9]+$' "$out/sim.log"
+failures=0
+unknown=0
+# bench NAME RTL: compiles tb/NAME.sv with RTL, runs it, and adds its figures.
+bench() {
+  local name=$1 rtl=$2 log=$out/$1.log rc f u
+  if ! timed "$out/${name}_compile.log" "$IVERILOG" -g2012 -Wall -o "$out/$name.vvp" -s "$name" \
+       "$here/$name.sv" "$rtl"; then
+    cat "$out/${name}_compile.log" >&2
+    die "$name does not compile"
+  fi
+  if [ -s "$out/${name}_compile.log" ]; then
+    cat "$out/${name}_compile.log"
+  fi
+  timed "$log" "$VVP" -n "$out/$name.vvp"
+  rc=$?
+  # The figures count only when the bench reached its end: each figure line
+  # once, then the end line, and vvp exited cleanly.
+  if [ $rc -ne 0 ] ||
+     [ "$(grep -c "^$name: end\$" "$log")" != 1 ] ||
+     [ "$(grep -cE '^failures = [0-9]+$' "$log")" != 1 ] ||
+     [ "$(grep -cE '^unknown_outputs = [0-9]+$' "$log")" != 1 ]; then
+    grep -vE '^(failures|unknown_outputs) = ' "$log" >&2
+    die "$name did not reach its end (vvp status $rc)"
+  fi
+  grep -vE "^(failures|unknown_outputs) = |^$name: end\$|\\\$finish called" "$log"
+  f=$(sed -nE 's/^failures = ([0-9]+)$/\1/p' "$log")
+  u=$(sed -nE 's/^unknown_outputs = ([0-9]+)$/\1/p' "$log")
+  echo "$name: failures $f, unknown_outputs $u"
+  failures=$((failures + f))
+  unknown=$((unknown + u))
+}
+
+bench seq_tb "$root/rtl/vastapline_seq.sv"
+bench code_tb "$root/rtl/vastapline_code.sv"
+
+echo "failures = $failures"
+echo "unknown_outputs = $unknown"
 echo "cpu_s = $cpu"

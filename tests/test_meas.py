@@ -159,3 +159,10 @@ def test_fine_steps_and_gap_reject_garbage():
         meas.coverage_gap([], 10.0, 10.6)
     with pytest.raises(MeasureError):
         meas.coverage_gap([10.1, np.nan], 10.0, 10.6)
+
+
+def test_mean_of_uneven_samples():
+    t = np.array([0.0, 1.0, 3.0, 4.0])
+    y = np.array([0.0, 1.0, 3.0, 4.0])  # y = t: mean over 0..4 is 2
+    assert meas.mean(t, y, 0.0, 4.0) == pytest.approx(2.0)
+    assert meas.mean(t, 2 * y, 0.0, 4.0) == pytest.approx(4.0)

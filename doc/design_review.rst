@@ -1,0 +1,123 @@
+Design review of the plan
+=========================
+
+The plan of vastapline (its architecture and budgets) was reviewed before any design work by
+reviewers who had only the specification and the plan, each working concrete failing cases by hand.
+A second review of the plan followed (rows S1 and S2). Each finding below is kept in the project's
+terms: the failing case, its severity, the fix, and the bench or test that now covers it, or a plain
+statement that none does yet. The status column says what the benches of this revision show; each
+figure names its bench and corner (see README.md for the runs).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Tank DC at vdd: every bank unit's inversion or depletion capacitance follows the supply, giving
+       -55 to -125 MHz/V at the lowest code and +40 to +95 MHz/V at the highest (limit 40); the on
+       units' oxide would see vdd + swing.
+     - serious
+     - Tank regulator treg (PMOS LDO, 0.85 V from iref x rppd) feeds the line's short end; the coarse
+       bank's drivers run on vreg; treg is the design's one feedback amplifier and has a stability row.
+     - push_lo and push_hi at every corner (rows pushing_low_code, pushing_high_code); treg
+       (regulator_stability). The per-block pushing budget (block runs at vdd +- 25 mV) is not built
+       yet.
+   * - R2
+     - Wake timing: a long-L tail gate slewed by 50 uA of iref takes 20-75 ns, so ready comes at
+       90-130 ns against 100.
+     - serious
+     - Local 200 uA reference branches for the core and buffer gate lines, short-L tails, one
+       sequencer step per edge.
+     - wake: ready_ns (wake_to_ready) and ready_margin_ns (ready_after_swing) at every corner; the
+       wake bench prints each gate line's settling time (tailg_settle_ns, nb_buf_settle_ns,
+       nb_det_settle_ns).
+   * - R3
+     - False detection: a max-of-outputs rectifier reads the buffer's idle outputs as full swing, or
+       a hold node left charged fires det at enable with a dead core; ready rises and fail never does.
+     - serious
+     - Rectify the differential swing against the outputs' own common mode; clamp hold node and output
+       while disabled; det_en one edge after buf_en; the sequencer accepts det only after seeing it
+       low since det_en.
+     - detidle (core off, buffer and detector on: det_max_v) at every corner; the logic bench's cases
+       with det stuck high and det never rising; the planted fault seq_accepts_stuck_det.
+   * - R4
+     - Start-up corner: mobility and the line's metal resistance both fall with temperature, so a core
+       sized at slow and cold has a loop gain of 0.9-1.3 at fast, 85 C, all coarse on.
+     - serious
+     - Core sized at fast, 85 C, all coarse on: gm >= 11.5 mS per device (48u/0.13u pair).
+     - startup: loop_gain (startup_margin) at every corner.
+   * - R5
+     - Amplitude: with the gates at the tank's DC the conducting device leaves saturation beyond Vgs/2
+       per side; current-limited assumptions for pushing, model and phase noise fail.
+     - serious
+     - Swing kept at or below Vgs/2 per side where possible; the model's describing function (triode
+       included) for the top codes.
+     - wake: out_swing_mvppd and tank_swing_mvppd; the describing function is not in the first-cut
+       model yet (listed in signoff/pending).
+   * - R6
+     - Frequency plan off centre: the netlisted ladder's ground capacitance, full end section and tap
+       load put the mid code at 10.04 GHz for 3.3 mm.
+     - serious
+     - Derive length and tap from the ladder as netlisted. On this revision's blocks that gives
+       2.9 mm (58 sections) with the tap at 0.45 mm (doc/frequency_plan.md).
+     - wake: f_mid_ghz (function_centre, tt); table: gap_mhz; agree: tran_f_lo_ghz, tran_f_hi_ghz
+       (coverage rows).
+   * - R7
+     - Model agreement: near the top code 3f lies just below the line's second mode, shifting the
+       frequency by up to +0.35%; the second mode may start.
+     - serious
+     - Harmonic term from the ladder's own Z(3f), Z(5f) with the core's I1, I3, I5; the sixteen codes
+       include the top codes; the second mode's loop gain is a locked row.
+     - agree: err_max_pct (model_agreement); startup: mode2_loop_gain (startup_second_mode). The
+       harmonic term is not in the first-cut model yet.
+   * - R8
+     - Numerics: trapezoidal integration reads 10.3 GHz low by (w h)^2/12; a change of the self-chosen
+       step across the supply step fakes 6-28 MHz/V.
+     - serious
+     - Step pinned at 0.5 ps in push and agree; frequency from a least-squares fit over >= 20 cycles;
+       CPU time printed by every bench.
+     - push_lo, push_hi, agree (pinned steps); tests/test_meas.py (known answers of the crossing and
+       least-squares code).
+   * - R9
+     - Reference in power-down: the bench's 50 uA with the iref path opened has nowhere to go; a
+       signed sum of pin currents would cancel.
+     - serious
+     - iref pin clamped to vdd in power-down; the bench's reference is a kit PMOS source from vdd
+       (benches/iref_src.inc); i_pd sums magnitudes.
+     - pd: i_pd_ua (powerdown_current) at every corner.
+   * - R10
+     - Fine-code glitch: decoding after the register lets skew pass the thermometer through 0 or 63
+       units on 31 -> 32.
+     - minor
+     - Decode first, then register all 70 lines on one edge.
+     - The code logic and its bench case (each line changes only at an edge, and only those the code
+       change names); see signoff/pending while it is not built.
+   * - R11
+     - No transistor check of the fine bank: a factor-2 error in the model's fine unit stays inside
+       0.3% at all sixteen codes.
+     - minor
+     - The sixteen codes include fine 0 and 63 at a low and a high coarse code; the spans are compared.
+     - agree: fine_span_err_pct (project row fine_span_agreement, <= 5%).
+   * - S1
+     - The second-mode row measured only with all coarse capacitors on, where that mode is most damped:
+       with all off the second mode (near 34 GHz) meets less loss and could start at high codes.
+     - serious (held: the first-cut core without gate resistors had a second-mode loop gain of 1.6 at
+       tt and 2.0 at ss -40 C with every capacitor off, in AC runs of line + core + banks)
+     - startup reports the larger of the all-on and all-off second-mode gains; the core's gates reach
+       the opposite drains through 43 ohm (rppd), which takes the second-mode gain below 0 at both
+       ends of the code range.
+     - startup: mode2_loop_gain (startup_second_mode) at every corner, with mode2_allon and
+       mode2_alloff printed.
+   * - S2
+     - A dead or reversed fine bank in the assembled macro passes every row: the whole fine range is
+       0.16-0.25% of the frequency, inside model_agreement's 0.3%, and the fine-span figure had no row.
+     - serious (held for the plan)
+     - agree stops with no figures when the transistor fine span has the other sign than the model's
+       or differs by more than 10% at either coarse code; fine_span_err_pct has a project row.
+     - agree at every corner; a planted fault that ties the fine bank's lines is not built yet
+       (signoff/pending).

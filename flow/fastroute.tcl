@@ -1,0 +1,4 @@
+# Global routing of the vastapline logic block: signals on Metal2 to Metal5, each
+# layer's capacity reduced by 30% so that detailed routing finds room at once.
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)

@@ -27,3 +27,68 @@
 - ngspice 45 prints nothing for `rusage totaltime`; `rusage totalcputime` prints "Total
   elapsed time (seconds)", which is wall-clock time (5.11 s against 4.81 s user in one run
   of tb/cosim_check.sp at tt).
+
+## buf (CML output buffer)
+
+- Tail starved with the gates on the tank's DC. Cause: with the gates at vreg = 0.85 V, a pair of
+  useful size (16u/0.13u) needs Vgs ~0.81 V at 1.25 mA (ss, -40 C) before body effect, which
+  leaves the tail ~0 V at the slow corner (24u pair, DC-coupled: 1.2 mA of a 2.4 mA tail at tt).
+  Fix: cap_cmim coupling from the tank, gates biased through rppd from a replica (a 1/16 copy of
+  one pair side over an rppd), so the tail's drain sits ~0.24 V above vss at tt; at slow the
+  replica is capped ~0.1 V below vdd and the tail gets ~0.15 V (reported as it is).
+- Swing only ~0.4 of the tank swing with a 24u pair and 147 ohm loads (private runs, tt: 490 mV ppd
+  for 1.16 V ppd at the pins). Cause: the divided gate swing (~0.5 of the tank) does not switch
+  the pair; the output is ~gm R v_gate, and a wide pair's gate divides the swing further. Fix:
+  12u pair (more gm per fF of gate), 13 tail units, 245 ohm loads: 724 mV ppd at tt for the same
+  tank swing, 14 fF per side seen by the tank.
+- Tail gate line took ~5 ns to settle at slow. Cause: at ss, -40 C, 1.08 V the transmission gate's
+  NMOS is off at ~0.69 V and the 2u PMOS barely conducts. Fix: 12u PMOS, 4u NMOS, no decoupling
+  cap on tg: within 2% ~2 ns after buf_en (private run, slow).
+
+## det (amplitude detector)
+
+- Rectifier too weak: the max-follower pair gave h - r0 of only ~0.2 of the per-side amplitude.
+  Causes: (1) the offset resistor fed a cap at the comparator input, so h saw a resistive AC load
+  and followed both ways instead of holding peaks; (2) at 25 uA in 4u/0.13u the followers were
+  in moderate inversion, where the max of two followers barely rectifies (the hold cap made no
+  difference: the result was the same from 2 to 150 fF). Fix: no cap behind the offset resistor,
+  followers 8u at ~7 uA each (weak inversion) with ~14 uA sinks: ~0.4 at the threshold.
+- Threshold spread 459-472 vs 375 wanted, then a soft trip. Cause: a 5T comparator with gain ~10
+  feeding an inverter trips where its output meets the inverter's threshold, which moves with
+  vdd. Fix: a matched NMOS second stage (a copy of the mirror device at the same current), which
+  trips at the first stage's balance.
+- Comparator lagged a slow input ramp by ~4 ns. Cause: 4u/1u mirror and second-stage gates
+  (~60 fF on the first stage's output) and a 50 uA tail. Fix: 2u/0.5u devices there, 100 uA tail
+  (mirror ratio; ~60-90 uA in practice, headroom-limited).
+- detidle failed (det high with a dead core, tt). Causes: (1) cutting and clamping the sinks' gate
+  line shared its charge with nb_det at det_en (nb_det 0.56 -> 0.25 V), and nb_det feeds the bias
+  block's other branches, so the buffer's outputs jumped 80 mV; (2) the reference node had half
+  the hold node's cap, so when the buffer came on with det enabled (outputs falling from vdd to
+  the common mode) r0 fell ahead of h and the comparator saw a swing. Fix: sink gates on nb_det
+  itself with NMOS drain switches for the enable; equal caps on h and r0. detidle then gives
+  det_max_v 3.2 / 3.7 / 6.5 mV (slow / tt / fast).
+
+## code (frequency-code row, its Icarus bench) and the logic's OpenROAD flow
+
+- Bench: the first code_tb took 36 s of CPU against the logic bench's 0.2 min budget. Causes:
+  Icarus runs behavioural loops slowly: the bench model's 70-step loop and the RTL's always_comb
+  loop over the 63 thermometer lines ran on every one of ~77,000 code changes (4 s for the RTL
+  loop alone), and a 10 ps sampler ran in every cycle of every phase (9 s). Fix: the bench model
+  takes the thermometer as 2^fine - 1, the RTL decodes with 63 continuous assigns (same
+  function, 1 s), and the 10 ps sampling covers the reset phases and every fine change a -> b,
+  with 1 ns sampling elsewhere (the event monitor still sees every change in every phase):
+  3 s for code_tb (make -s logic, 3.4-4.5 s CPU for both benches).
+- Flow: the clock tree's root buffer drove 16 buffers against Liberty's fanout limit of 8
+  (finish__timing__drv__max_fanout = 1) with CTS_BUF_DISTANCE = 100. Cause: the tree builder
+  placed no buffer between the root and the 16 leaf-cluster buffers of a ~130 um core. Fix:
+  CTS_BUF_DISTANCE = 50, three buffer levels, no fanout violation.
+- Flow: detailed routing spent 100 s of its 2.5 min on one Metal3 spacing violation (clk pin
+  against VDD), iteration 3 to 30. Cause: with the platform's CORE_MARGIN of 17.5 um its power
+  ring ends 1 um from the die edge, and its via stack to each row rail puts a Metal3 pad within
+  spacing of the access wire of an edge pin next to a rail's height. Fix: CORE_MARGIN = 25;
+  detailed routing 24 s, the whole flow 70-90 s wall.
+- flow/sta.tcl stopped (STA-2204) on the first output whose fan-in had several start points:
+  get_full_name takes one object, not a list. Fix: names taken pin by pin. Found by running the
+  flow on the planted fault's design with its modelled delays removed (slang does not synthesise
+  the fault's #delays): 62 of the 63 fine lines then start at the six fine_q flops
+  (outputs_not_one_flop would read 62).
