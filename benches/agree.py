@@ -5,7 +5,8 @@ A command bench (signoff runs it once per corner, from the project's root, with 
 $SIGNOFF_NETLIST and $SIGNOFF_DIR). It
   1. simulates the blocks and builds the model's code table (model/dco.py, as the table bench does);
   2. runs one transient of the whole macro (circuits/vastapline.spice, every block as transistors)
-     through sixteen codes: both ends, top codes, and fine 0 and 63 at a low and a high coarse code;
+     through sixteen codes: both ends, top codes, and fine 0 and 63 at a low and a high coarse code,
+     enabled from the start (its operating point has vreg settled; the oscillation starts from a seed);
      each code is held 3.5 ns, and its frequency is a least-squares fit of the tank's rising
      crossings over its last 2.5 ns (~25 cycles), with the step pinned at 0.5 ps (design review R8);
   3. compares them.
@@ -73,7 +74,7 @@ def transient_deck(header, netlist, vdd):
         f"Vdd vdd 0 {vdd}",
         f"Vrs vrsup 0 {vdd}",
         "Xref iref vrsup iref_src",
-        f"Ven ens 0 PWL(0 0 0.2n 0 0.3n {vdd})",
+        f"Ven ens 0 {vdd}",
         "Rbe ens bias_en 200", "Rce ens core_en 200", "Rbu ens buf_en 200",
         "Vde des 0 0", "Rde des det_en 200",
     ]

@@ -1,8 +1,10 @@
 * push_body.inc: the body of the supply-pushing benches push_lo and push_hi (included by them,
 * after they set .param clev and flev: the coarse and fine line levels of their code).
 * The macro runs from a supply that steps by {vstep} (50 mV, inward from the corner's supply) at
-* 14 ns with a 200 ps edge, through 0.5 ohm + 0.5 nH. Enables rise through 200 ohm from logic levels:
-* bias_en at 0.2 ns, core_en and buf_en at 1 ns (det_en stays low: the detector takes no part).
+* 14 ns with a 200 ps edge, through 0.5 ohm + 0.5 nH. bias_en, core_en and buf_en are high through
+* 200 ohm from the start, so the run starts from the enabled operating point with vreg settled (from
+* power-down vreg takes 18-44 ns to settle: the wake bench covers that); det_en stays low. The
+* oscillation starts from the seed.
 * The frequency is a least-squares fit of the tank's rising crossings (benches/push_post.py) over
 * 10-14 ns and 20-24 ns, each ~40 cycles; the step is pinned at 0.5 ps so the integrator's phase
 * error is the same before and after the step (design review R8). Trapezoidal integration: it keeps
@@ -16,11 +18,10 @@ Rsup vsups vsupm 0.5
 Lsup vsupm vdd 0.5n
 Vrs vrsup 0 {vdd}
 Xref iref vrsup iref_src
-Vbe bes 0 PWL(0 0 0.2n 0 0.3n {vdd})
+Vbe bes 0 {vdd}
 Rbe bes bias_en 200
-Vce ces 0 PWL(0 0 1n 0 1.1n {vdd})
-Rce ces core_en 200
-Rbu ces buf_en 200
+Rce bes core_en 200
+Rbu bes buf_en 200
 Vde des 0 0
 Rde des det_en 200
 Vcv cvs 0 {clev}

@@ -11,12 +11,13 @@ vastapline treg: loop gain and phase margin of the tank regulator with its real 
 * H = T / (1 + T) with T the loop's return ratio, loaded by everything on vreg here; the bench injects
 * an AC voltage in series with vref (Vinj, between the bias block's output and treg's input gate,
 * 0 V at DC) and takes T = H / (1 - H), H = v(vreg) / v(treg's vref pin). A private run of a copy of
-* treg with the amplifier's input gate brought out (true series voltage injection at that gate) gave
-* phase margins within 1.3 deg of this method, this one the lower, at tt, slow and fast.
+* treg with the amplifier's input gate brought out (true series voltage injection at that gate, a
+* 3-3.5 mA ideal load with 20 pF) gave phase margins within 1.3 deg of this method: this one 0.6-1.0
+* deg lower at tt, slow and fast, 1.3 deg higher at ff, -40 C, 1.32 V (45.3 against 46.5).
 *
 * Figures
 *   phase_margin_deg       180 + phase(T) at |T| = 1, core enabled (the locked row)
-*   phase_margin_idle_deg  the same with the core disabled (treg loaded only by leakage and banks)
+*   phase_margin_idle_deg  the same with the core disabled (treg's own 20 uA minimum load, banks, leakage)
 *   ugf_mhz                unity-gain frequency of T, core enabled
 *   loop_gain_db           |T| at 1 kHz, core enabled
 *   dc_rejection_db        -20 log10 |v(vreg) / v(treg supply)| at 10 Hz (AC on Vdt only)

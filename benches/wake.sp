@@ -1,5 +1,7 @@
 vastapline wake: the whole macro woken from power-down by its sequencer, at the mid code
-* Figures (printed by benches/wake_post.py from this run's waveforms, with model/meas.py):
+* The deck of the wake bench; benches/wake.py runs it (with the corner's header and the blocks'
+* netlists, the seed's gain and the sequencer's compiled model) and measures its waveforms.
+* Figures (printed by benches/wake.py from this run's waveforms, with model/meas.py):
 *   f_mid_ghz        frequency at coarse 64 / fine 32, least squares over the last 5 ns (~50 cycles)
 *   out_swing_mvppd  settled differential peak-to-peak at the divider's input load
 *   ready_ns         en rising (vdd/2) to ready rising (vdd/2)
@@ -7,15 +9,15 @@ vastapline wake: the whole macro woken from power-down by its sequencer, at the 
 *   power_mw         vdd x (supply + iref pin current), averaged over the last 5 ns
 *   tailg_settle_ns, nb_buf_settle_ns, nb_det_settle_ns: each bias gate line's settling to 2%
 *                    (1 ns moving average) after the enable that loads it (design review R2)
-* Start-up is seeded by a trrandom current across the tank, sized from the core's .noise in this
-* deck (see the .control block); the seed is signoff's.
-* Integration: trapezoidal with the step held at or below 1 ps: trap keeps the oscillator's amplitude
-* (gear damps it numerically), and 1 ps bounds its phase error to (w h)^2/12 = 3.5e-5 (0.4 MHz).
+* Start-up is seeded by a trrandom current across the tank, sized from the core's .noise; the seed is
+* signoff's.
+* Integration: gear (second order) with the step held at or below 1 ps. Trapezoidal runs stopped with
+* "timestep too small" at the sequencer's first clock edges (d_cosim's events); at w h = 0.065 rad
+* gear's numerical damping and phase error are of order (w h)^2/12 and below (3.5e-5: 0.4 MHz).
 .include $ROOT/circuits/vastapline.spice
 .include $ROOT/benches/seq_cosim.inc
 .include $ROOT/benches/divload.inc
 .include $ROOT/benches/iref_src.inc
-.param sig=1u
 
 * supply: the macro's own source, so its current is the macro's
 Vdd vdd 0 {vdd}
@@ -111,32 +113,18 @@ Xdut vdd 0 iref bias_en core_en buf_en det_en c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f
 Vld vld 0 {vdd}
 Xload outp outn vld 0 divload
 
-* start-up seed: white current across the tank, 10 ps samples, sigma set from .noise below
-Inoise xdut.op xdut.on dc 0 trrandom(2 10p 0 {sig} 0)
+* start-up seed: white current across the tank, 9.7 ps samples of a unit Gaussian (signoff's seed;
+* 9.7 ps, so that no sample edge falls on a clock or pulse edge: a coincidence at 2 ns stopped a run
+* with "timestep too small")
+* scaled by the transconductance gnoise, which benches/wake.py sets from the core's .noise in a run
+* of its own before this one (d_cosim runs only in a deck's first analysis, so no .noise here)
+.param gnoise=1e-6
+Vnz nz 0 dc 0 trrandom(2 9.7p 0 1 0)
+Gnoise xdut.op xdut.on nz 0 {gnoise}
 
-* the core's noise, for the seed: a copy of the core and its tail mirror, drains held at 0.85 V
-* through 10 ohm each (small against the core's own impedance), gate line from its own NU diode
-Vnq nqs 0 0.85 ac 1
-Rnp nqs nqp 10
-Rnn nqs nqn 10
-Vnen nen 0 {vdd}
-Vnenb nenb 0 0
-Inb nqsup nnb 200u
-Vnsup nqsup 0 {vdd}
-XNU nnb nnb 0 0 sg13_lv_nmos w=4u l=0.26u ng=2 ad=0.38p pd=2.76u as=0.68p ps=5.36u
-Xncore nqp nqn nnb nen nenb 0 core
-
+.options method=gear
 .control
 set num_threads=1
-* 1. noise current of the core copy at 10 GHz: v(nqp,nqn) over 20 ohm
-noise v(nqp,nqn) Vnq lin 1 10e9 10e9
-let in_core = onoise_spectrum[0] / 20
-* white noise held for ts = 10 ps has a one-sided density 2 sigma^2 ts at low frequency
-let sigma = in_core / sqrt(2 * 10e-12)
-echo "noise_seed_a = $&sigma"
-alterparam sig = $&sigma
-reset
-* 2. the wake-up
 tran 1p 95n 0 1p
 let vdiff = v(outp) - v(outn)
 let vtank = v(xdut.op) - v(xdut.on)

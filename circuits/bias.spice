@@ -4,13 +4,20 @@
 *   nb_det  : gate of the ND diode (sg13_lv_nmos 2u/0.5u) that iref itself feeds, 50 uA per ND unit.
 *   nb_core : gate of one NU diode (sg13_lv_nmos 4u/0.26u ng=2) fed 200 uA by its own local branch.
 *   nb_buf  : gate of one NU diode, own 200 uA branch.
-*   vref    : 50 uA copy of iref into rppd 17 kohm, 0.85 V at tt (moves with the rppd corner).
+*   vref    : a copy of iref (~46 uA) into rppd ~18.4 kohm: 0.847 V at tt, 0.80 at slow, 0.86 at fast.
 * The local branches come from one PMOS gate line pg: a PMOS diode fed 50 uA by an ND copy of
 * nb_det, mirrored 4:1 into each NU diode and 1:1 into the vref resistor. The 200 uA branches are
 * there so that each line charges its load in a few ns (design review R2).
-* Current: iref 50 + pg branch 50 + nb_core 200 + nb_buf 200 + vref 50 = 550 uA at tt. The two
-* fixed 200 uA branches and iref alone are 450 uA; the pg and vref branches are 50 uA each because
-* 25 uA ones did not settle the lines in 5 ns at slow (see doc/failures.md, bias).
+* Current: iref 50 + pg branch 50 + nb_core 200 + nb_buf 200 + vref 50 (nominal) = 550 uA; a
+* private transient of this block (bench reference of benches/iref_src.inc, loads below) read
+* 526 uA at tt, 462 at slow, 578 at fast, iref pin included. The two fixed 200 uA branches and iref
+* alone are 450 uA; the pg branch is 50 uA because a 25 uA one did not settle nb_core in 5 ns at
+* slow (see doc/failures.md, bias).
+* Gate-line settling to 2% after bias_en (kit inverters' edge), loaded by 18 NU gates + 20 fF
+* (nb_core), 13 NU + 20 fF (nb_buf), 4 ND + 20 fF (nb_det), a 2u/2u gate + 20 fF (vref), same
+* private run: slow 3.1 / 3.0 / 0.9 / 6.0 ns, tt 2.9 / 2.8 / 0.7 / 5.9 ns, fast 2.8 / 2.7 / 0.7 /
+* 5.7 ns for nb_core / nb_buf / nb_det / vref. Power-down (bias_en low, fast, 85 C): 0.10 uA from
+* vdd and the iref pin together.
 * No start-up circuit: the block has no self-biased loop; it is driven by the external reference, and
 * every node starts from its power-down clamp.
 * Power-down (bias_en low): the iref pin is clamped to vdd (the bench's PMOS source then has
@@ -51,8 +58,8 @@ XCB nb_buf benb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p pd=2.68u as=0.34
 * ---- vref: 1x copy of the pg line into rppd 0.5u x 36.1u (~18.4 kohm at tt) ----
 * The copy is not exact: XNK's drain sits at pg (~0.4-0.55 V) against the ND diode's ~0.6 V, and
 * XPV's drain at vref against XPG's diode; with l = 0.26 um the vref branch carries ~46 uA at tt.
-* The length is set for vref = 0.85 V at tt (private run of this block with the bench's reference,
-* tt: 0.835 V at 35.4 um). The other corners then give ~0.79 V at slow (the bench's source gives
+* The length is set for vref = 0.85 V at tt (private run of this block with the bench's reference:
+* 0.835 V at 35.4 um, 0.847 V at 36.1 um). The other corners then give ~0.79 V at slow (the bench's source gives
 * 48 uA there and the PMOS copy loses 15%; the rppd wcs corner is +10%) and ~0.85 V at fast.
 * No filter: vref's load is treg's input gate, and it must settle with the gate lines at wake.
 XPV vref pg vdd vdd sg13_lv_pmos w=5u l=0.26u ng=1 ad=1.7p pd=10.68u as=1.7p ps=10.68u

@@ -1,36 +1,38 @@
 * cbank: coarse bank of vastapline, 7 binary bits of switched MOS capacitors at the line's open end.
 *
-* Unit (also the fine bank's unit): two sg13_lv_nmos capacitors, 0.3u/0.3u, gates to op and on,
+* Unit (also the fine bank's unit): two sg13_lv_nmos capacitors, 0.4u/0.3u, gates to op and on,
 * source and drain joined on the bit's control node (a virtual ground for the differential mode).
-* Node low: Vgs = vreg = 0.85 V, inversion, 1.23 fF per side; node at vreg: Vgs = 0, 0.45 fF per side
-* (AC at 10 GHz, tt; Vgs swings +-0.3 V with the tank). Step 0.78 fF per side = 0.39 fF differential,
-* the architecture's unit dC ~ 0.4 fF; L = 0.3 um trades the overlap share (off capacitance) against
-* the channel's series resistance. Bit k is 2^k unit fingers (w = 2^k x 0.3u, ng = 2^k).
+* A 0.3u/0.3u unit (node low: Vgs = vreg = 0.85 V, inversion, 1.23 fF per side; node at vreg: Vgs = 0,
+* 0.45 fF per side; AC at 10 GHz, tt) gave the architecture's 0.39 fF differential step, but its
+* range (9.4% from the lowest to the highest code) could not hold 10.0-10.6 GHz across the corners,
+* which move the band by about +-2% (table bench at slow and fast): 0.4 um widens the step and the
+* range by a third. L = 0.3 um trades the overlap share (off capacitance) against the channel's series
+* resistance. Bit k is 2^k unit fingers (w = 2^k x 0.4u, ng = 2^k).
 * Control: c[k] high -> the bit's node is pulled low by its inverter -> the bit's capacitors ON
 * (lower frequency). The frequency code counts the other way: c[k] = NOT coarse[k].
 * The inverters run on vreg, so the off bits' node sits at the tank's own DC (design review R1).
 .subckt cbank op on c0 c1 c2 c3 c4 c5 c6 vreg vss
 * bit 0: 1 unit
-XP0 s0 op s0 vss sg13_lv_nmos w=0.3u l=0.3u ng=1 ad=0.102p pd=1.28u as=0.102p ps=1.28u
-XN0 s0 on s0 vss sg13_lv_nmos w=0.3u l=0.3u ng=1 ad=0.102p pd=1.28u as=0.102p ps=1.28u
+XP0 s0 op s0 vss sg13_lv_nmos w=0.4u l=0.3u ng=1 ad=0.152p pd=1.56u as=0.152p ps=1.56u
+XN0 s0 on s0 vss sg13_lv_nmos w=0.4u l=0.3u ng=1 ad=0.152p pd=1.56u as=0.152p ps=1.56u
 * bit 1: 2 units
-XP1 s1 op s1 vss sg13_lv_nmos w=0.6u l=0.3u ng=2 ad=0.057p pd=1.36u as=0.204p ps=2.56u
-XN1 s1 on s1 vss sg13_lv_nmos w=0.6u l=0.3u ng=2 ad=0.057p pd=1.36u as=0.204p ps=2.56u
+XP1 s1 op s1 vss sg13_lv_nmos w=0.8u l=0.3u ng=2 ad=0.152p pd=1.56u as=0.304p ps=3.12u
+XN1 s1 on s1 vss sg13_lv_nmos w=0.8u l=0.3u ng=2 ad=0.152p pd=1.56u as=0.304p ps=3.12u
 * bit 2: 4 units
-XP2 s2 op s2 vss sg13_lv_nmos w=1.2u l=0.3u ng=4 ad=0.114p pd=2.72u as=0.318p ps=4.12u
-XN2 s2 on s2 vss sg13_lv_nmos w=1.2u l=0.3u ng=4 ad=0.114p pd=2.72u as=0.318p ps=4.12u
+XP2 s2 op s2 vss sg13_lv_nmos w=1.6u l=0.3u ng=4 ad=0.304p pd=3.12u as=0.456p ps=4.68u
+XN2 s2 on s2 vss sg13_lv_nmos w=1.6u l=0.3u ng=4 ad=0.304p pd=3.12u as=0.456p ps=4.68u
 * bit 3: 8 units
-XP3 s3 op s3 vss sg13_lv_nmos w=2.4u l=0.3u ng=8 ad=0.228p pd=5.44u as=0.546p ps=7.24u
-XN3 s3 on s3 vss sg13_lv_nmos w=2.4u l=0.3u ng=8 ad=0.228p pd=5.44u as=0.546p ps=7.24u
+XP3 s3 op s3 vss sg13_lv_nmos w=3.2u l=0.3u ng=8 ad=0.608p pd=6.24u as=0.76p ps=7.8u
+XN3 s3 on s3 vss sg13_lv_nmos w=3.2u l=0.3u ng=8 ad=0.608p pd=6.24u as=0.76p ps=7.8u
 * bit 4: 16 units
-XP4 s4 op s4 vss sg13_lv_nmos w=4.8u l=0.3u ng=16 ad=0.456p pd=10.9u as=1.0p ps=13.5u
-XN4 s4 on s4 vss sg13_lv_nmos w=4.8u l=0.3u ng=16 ad=0.456p pd=10.9u as=1.0p ps=13.5u
+XP4 s4 op s4 vss sg13_lv_nmos w=6.4u l=0.3u ng=16 ad=1.22p pd=12.5u as=1.37p ps=14u
+XN4 s4 on s4 vss sg13_lv_nmos w=6.4u l=0.3u ng=16 ad=1.22p pd=12.5u as=1.37p ps=14u
 * bit 5: 32 units
-XP5 s5 op s5 vss sg13_lv_nmos w=9.6u l=0.3u ng=32 ad=0.912p pd=21.8u as=1.92p ps=26.0u
-XN5 s5 on s5 vss sg13_lv_nmos w=9.6u l=0.3u ng=32 ad=0.912p pd=21.8u as=1.92p ps=26.0u
+XP5 s5 op s5 vss sg13_lv_nmos w=12.8u l=0.3u ng=32 ad=2.43p pd=25u as=2.58p ps=26.5u
+XN5 s5 on s5 vss sg13_lv_nmos w=12.8u l=0.3u ng=32 ad=2.43p pd=25u as=2.58p ps=26.5u
 * bit 6: 64 units
-XP6 s6 op s6 vss sg13_lv_nmos w=19.2u l=0.3u ng=64 ad=1.82p pd=43.5u as=3.74p ps=51.0u
-XN6 s6 on s6 vss sg13_lv_nmos w=19.2u l=0.3u ng=64 ad=1.82p pd=43.5u as=3.74p ps=51.0u
+XP6 s6 op s6 vss sg13_lv_nmos w=25.6u l=0.3u ng=64 ad=4.86p pd=49.9u as=5.02p ps=51.5u
+XN6 s6 on s6 vss sg13_lv_nmos w=25.6u l=0.3u ng=64 ad=4.86p pd=49.9u as=5.02p ps=51.5u
 * Drivers on vreg. The node carries only the common-mode (even-harmonic) current of its capacitors,
 * so the inverters are sized for settling in well under one 10 ns reference cycle, not for Q:
 * bits 0-2 at 0.3u/0.6u, bits 3-4 at 1u/2u, bits 5-6 at 2u/4u (NMOS/PMOS).

@@ -27,9 +27,13 @@ XRG2 op g2 vss rppd w=4u l=0.4u
 * First-cut runs at tt give 2.7 mA, not 3.6: with the tank at 0.85 V the pair's Vgs (~0.65 V) leaves
 * the tail ~0.19 V, below its Vdsat, so the pair's headroom, not the mirror, sets the current.
 XMT tail tailg vss vss sg13_lv_nmos w=72u l=0.26u ng=36 ad=13.7p pd=85.7u as=14.1p ps=89.4u
-* Series switch nb_core -> tail gate: passes ~0.5 V with its gate at vdd; 2u/0.13u gives ~1 kohm,
-* against ~0.3 pF of tail gate: 0.3 ns, well inside the 5 ns gate-line settling of R2.
+* Series switch nb_core -> tail gate, a transmission gate: the NMOS alone could not pass nb_core
+* (0.68 V) at slow with its gate at 1.08 V (the tail gate stalled near 0.60 V in the wake bench);
+* the PMOS (gate on core_enb) passes it. The block has no vdd pin, so the PMOS's n-well is tied to its
+* source nb_core: the well's junctions stay reverse biased in both states. 2u/0.13u each: ~1 kohm
+* against ~0.3 pF of tail gate, 0.3 ns, well inside the 5 ns gate-line settling of R2.
 XMS tailg core_en nb_core vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p pd=4.68u as=0.68p ps=4.68u
+XMSP tailg core_enb nb_core nb_core sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p pd=4.68u as=0.68p ps=4.68u
 * Clamp: holds the tail gate at vss while core_enb is high (power-down <= 0.5 uA at fast, 85 C).
 XMC tailg core_enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p pd=2.68u as=0.34p ps=2.68u
 .ends core

@@ -64,7 +64,7 @@ figure names its bench and corner (see README.md for the runs).
        load put the mid code at 10.04 GHz for 3.3 mm.
      - serious
      - Derive length and tap from the ladder as netlisted. On this revision's blocks that gives
-       2.9 mm (58 sections) with the tap at 0.45 mm (doc/frequency_plan.md).
+       2.8 mm (56 sections) with the tap at 0.45 mm (doc/frequency_plan.md).
      - wake: f_mid_ghz (function_centre, tt); table: gap_mhz; agree: tran_f_lo_ghz, tran_f_hi_ghz
        (coverage rows).
    * - R7

@@ -176,4 +176,7 @@ def read_wrdata(path, names):
     if raw.shape[1] != 2 * len(names):
         raise MeasureError(f"{path}: {raw.shape[1]} columns, {2 * len(names)} expected for {names}")
     t = raw[:, 0]
-    return t, {n: raw[:, 2 * i + 1] for i, n in enumerate(names)}
+    # ngspice writes a time point twice at some breakpoints (event-driven XSPICE steps): keep the
+    # last sample of each repeated time; a time that goes backwards is still an error (_check)
+    keep = np.append(t[1:] != t[:-1], True)
+    return t[keep], {n: raw[keep, 2 * i + 1] for i, n in enumerate(names)}

@@ -166,3 +166,16 @@ def test_mean_of_uneven_samples():
     y = np.array([0.0, 1.0, 3.0, 4.0])  # y = t: mean over 0..4 is 2
     assert meas.mean(t, y, 0.0, 4.0) == pytest.approx(2.0)
     assert meas.mean(t, 2 * y, 0.0, 4.0) == pytest.approx(4.0)
+
+
+def test_read_wrdata_drops_repeated_time_points(tmp_path):
+    path = tmp_path / "rep.dat"
+    path.write_text("0 0.0\n1 1.0\n1 1.5\n2 2.0\n")
+    t, w = meas.read_wrdata(path, ["a"])
+    assert list(t) == [0.0, 1.0, 2.0]
+    assert list(w["a"]) == [0.0, 1.5, 2.0]
+    back = tmp_path / "back.dat"
+    back.write_text("0 0.0\n2 1.0\n1 1.5\n")
+    t, w = meas.read_wrdata(back, ["a"])
+    with pytest.raises(MeasureError):
+        meas.crossings(t, w["a"])

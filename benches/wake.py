@@ -1,0 +1,162 @@
+#!/usr/bin/env python3
+"""The wake bench: the whole macro woken from power-down by its sequencer, at the mid code.
+
+A command bench (signoff runs it once per corner, from the project's root, with $SIGNOFF_HEADER,
+$SIGNOFF_NETLIST and $SIGNOFF_DIR). It
+  1. runs .noise on a copy of the core with its tail mirror (drains held at 0.85 V through 10 ohm
+     each) and sizes the start-up seed from it: white noise held for ts (9.7 ps) has a one-sided
+     density of 2 sigma^2 ts, so sigma = i_n / sqrt(2 ts);
+  2. runs benches/wake.sp with that seed, the corner's header, the blocks' netlists and the
+     sequencer compiled for d_cosim (make cosim), in one transient (d_cosim runs only in a deck's
+     first analysis, which is why the noise run is a deck of its own);
+  3. measures the waveforms with model/meas.py.
+Any run or waveform that cannot give its figure stops the script with a non-zero exit and no figure.
+"""
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model import meas  # noqa: E402
+
+NAMES = ["vdiff", "vtank", "en", "ready", "bias_en", "core_en", "buf_en", "det_en",
+         "tailg", "nb_buf", "nb_det", "i_vdd", "i_iref", "det"]
+SETTLED_NS = 5.0       # the last 5 ns: ~50 cycles at 10.3 GHz
+AVG_NS = 1.0           # moving average for the gate lines: removes the oscillation's ripple
+
+
+def moving_average(t, y, width):
+    """Average of y over the preceding `width` seconds, on the same time points."""
+    cum = np.concatenate(([0.0], np.cumsum(0.5 * (y[1:] + y[:-1]) * np.diff(t))))
+    t0 = np.maximum(t - width, t[0])
+    c0 = np.interp(t0, t, cum)
+    span = t - t0
+    out = np.where(span > 0, (cum - c0) / np.where(span > 0, span, 1), y)
+    return out
+
+
+ROOT = Path(__file__).resolve().parents[1]
+VVP = ROOT / "build" / "cosim" / "vastapline_seq.vvp"
+TS = 9.7e-12           # the seed's sample time (trrandom in benches/wake.sp)
+
+
+def ngspice(folder, name):
+    with open(folder / f"{name}.log", "w") as fh:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=fh, stderr=subprocess.STDOUT)
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    bad = re.search(r"(?im)^\s*error.*$|simulation interrupted.*$|mismatched xspice.*$", text)
+    if done.returncode != 0 or bad:
+        raise meas.MeasureError(f"{name}.sp failed ({bad[0] if bad else done.returncode}), see {folder / name}.log")
+    return text
+
+
+def noise_deck(header, netlist):
+    return f"""vastapline wake: noise of the core, for the start-up seed
+.include {header}
+.include {netlist}
+Vnq nqs 0 0.85 ac 1
+Rnp nqs nqp 10
+Rnn nqs nqn 10
+Vnen nen 0 {{vdd}}
+Vnenb nenb 0 0
+Vnsup nqsup 0 {{vdd}}
+Inb nqsup nnb 200u
+XNU nnb nnb 0 0 sg13_lv_nmos w=4u l=0.26u ng=2 ad=0.38p pd=2.76u as=0.68p ps=5.36u
+Xncore nqp nqn nnb nen nenb 0 core
+.control
+set num_threads=1
+noise v(nqp,nqn) Vnq lin 1 10e9 10e9
+let in_core = onoise_spectrum / 20
+echo "core_noise_a_rthz = $&in_core"
+.endc
+.end
+"""
+
+
+def wake_deck(header, netlist, gain, vvp_link):
+    text = (ROOT / "benches" / "wake.sp").read_text()
+    cosim = (ROOT / "benches" / "seq_cosim.inc").read_text().replace("$ROOT/build/cosim/vastapline_seq.vvp", vvp_link)
+    text = text.replace(".include $ROOT/benches/seq_cosim.inc\n", cosim)
+    text = text.replace("$ROOT", str(ROOT))
+    text, n = re.subn(r"(?m)^\.param gnoise=\S+$", f".param gnoise={gain:.6e}", text)
+    if n != 1:
+        raise meas.MeasureError("benches/wake.sp has no '.param gnoise=' line")
+    title, rest = text.split("\n", 1)
+    return f"{title}\n.include {header}\n.include {netlist}\n{rest}"
+
+
+def simulate(run):
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    (run / "noise.sp").write_text(noise_deck(header, netlist))
+    found = re.search(r"core_noise_a_rthz = (\S+)", ngspice(run, "noise"))
+    if not found:
+        raise meas.MeasureError("the noise run printed no core noise")
+    i_n = float(found[1])
+    if not i_n > 0:
+        raise meas.MeasureError(f"core noise {i_n} is not positive")
+    sigma = i_n / (2 * TS) ** 0.5
+    if not VVP.exists():
+        raise meas.MeasureError(f"{VVP} is missing: run make cosim first")
+    link = run / "seq.vvp"           # d_cosim takes a short path
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(VVP)
+    (run / "wake.sp").write_text(wake_deck(header, netlist, sigma, "./seq.vvp"))
+    ngspice(run, "wake")
+    return i_n, sigma
+
+
+def main():
+    run = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    i_n, sigma = simulate(run)
+    print(f"core_noise_pa_rthz = {i_n * 1e12:.3f}")
+    print(f"seed_sigma_ua = {sigma * 1e6:.4f}")
+    t, w = meas.read_wrdata(run / "wake.dat", NAMES)
+    t_end = t[-1]
+    t_set = t_end - SETTLED_NS * 1e-9
+
+    t_en = meas.event_time(t, w["en"], vdd / 2, "rise")
+    t_ready = meas.event_time(t, w["ready"], vdd / 2, "rise", after=t_en)
+    tw, vw = meas.window(t, w["vdiff"], t_set, t_end)
+    f = meas.frequency_lsq(tw, vw, 0.0, 20)
+    swing = meas.peak_to_peak(t, w["vdiff"], t_set, t_end)
+
+    te, ppk = meas.envelope(t, w["vdiff"])
+    settled = ppk[te >= t_set]
+    if settled.size < 20:
+        raise meas.MeasureError("fewer than 20 settled cycles")
+    final = float(np.median(settled))
+    t90 = meas.first_time_reaching(te, ppk, 0.9, final)
+
+    i_avg = meas.mean(t, -w["i_vdd"], t_set, t_end) + meas.mean(t, np.abs(w["i_iref"]), t_set, t_end)
+    power_mw = vdd * i_avg * 1e3
+
+    print(f"f_mid_ghz = {f / 1e9:.5f}")
+    print(f"out_swing_mvppd = {swing * 1e3:.1f}")
+    print(f"tank_swing_mvppd = {meas.peak_to_peak(t, w['vtank'], t_set, t_end) * 1e3:.1f}")
+    print(f"ready_ns = {(t_ready - t_en) * 1e9:.2f}")
+    print(f"ready_margin_ns = {(t_ready - t90) * 1e9:.2f}")
+    print(f"swing90_ns = {(t90 - t_en) * 1e9:.2f}")
+    print(f"power_mw = {power_mw:.3f}")
+    for line, enable in (("tailg", "core_en"), ("nb_buf", "buf_en"), ("nb_det", "det_en")):
+        t_on = meas.event_time(t, w[enable], vdd / 2, "rise")
+        avg = moving_average(t, w[line], AVG_NS * 1e-9)
+        settle = meas.settling_time(t, avg, t_on, tol=0.02, final=float(avg[-1]))
+        print(f"{line}_settle_ns = {settle * 1e9:.2f}")
+    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+    me = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"cpu_s = {ru.ru_utime + ru.ru_stime + me.ru_utime + me.ru_stime:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (meas.MeasureError, KeyError, OSError, ValueError) as exc:
+        print(f"wake: no figures: {exc}", file=sys.stderr)
+        sys.exit(1)

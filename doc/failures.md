@@ -92,3 +92,71 @@
   flow on the planted fault's design with its modelled delays removed (slang does not synthesise
   the fault's #delays): 62 of the 63 fine lines then start at the six fine_q flops
   (outputs_not_one_flop would read 62).
+
+## treg (tank regulator) and bias
+
+- treg, first cut: the 5T amplifier drove an NMOS stage whose gate was referred to a grounded
+  NMOS diode (output resistor to that diode). The input pair's second device left saturation
+  (o1 ~0.6 V against a tail at ~0.5 V), and supply rejection was 19 dB with 26 dB of loop gain.
+  Cause: o1 sat ~0.6 V above vss while the mirror's diode node sat ~0.4 V below vdd, so the pair's
+  drain-induced threshold shift and the mirror's channel-length modulation did not cancel, and
+  the reference diode's PMOS source added its own vdd dependence. Fix: the amplifier's output
+  resistor returns to its own diode node (o1 = dm at balance) and the next stage is a PMOS copy
+  of the mirror (MG2); rejection then followed the loop gain (28 dB at tt, private runs).
+- treg: a PMOS with one 32 um finger carried 1/30 of the current of the same width in 4 fingers
+  (tt, Vsg 0.40 V). Cause: the kit's PMOS model is not valid for fingers much above 10-12 um.
+  Fix: every PMOS in treg and bias has fingers of 10 um or less.
+- treg: with the core disabled, vreg rose to vdd (bench treg, tt: 1.197 V) and the loop gain
+  was below 0 dB at every frequency. Cause: no load for the pass device's subthreshold current.
+  Fix: a 20 uA minimum load (rppd, 42.5 kohm) on vreg.
+- treg: phase margin 40 deg at ff, -40 C, 1.32 V (crossing run of the treg bench; 59 at tt).
+  Cause: every weak-inversion gm in the loop rises at cold, so the unity-gain frequency rose
+  from 28 to 52 MHz while the amplifier's output pole (R1 with ~30 fF) stays near 85 MHz. Fix:
+  tail 24 uA with R1 85 kohm and 642 pF on vreg (was 16 uA and 541 pF): 48 deg there.
+- treg, open: power-down current 1.5 uA at fast, 85 C (private transient, en low), against the
+  0.5 uA budget. Cause: subthreshold leakage of the 480u/0.13u pass device at Vgs = 0 and
+  Vds ~1.27 V (31 nA per 10 um). A longer L lowers leakage per on-current only to 0.34x at
+  0.26 um, for twice the gate capacitance; not changed yet.
+- bias: with the local PMOS line pg fed 25 uA (8:1 into the 200 uA branches), nb_core settled to
+  2% in 5.1 ns at slow (limit 5). Fix: pg fed 50 uA (3.1 ns).
+- bias: the iref path switched by an NMOS in series with the ND diode would not pass the
+  ~0.65 V node at slow (gate at 1.08 V). Fix: the pin stays on the ND drain; the switch is a
+  transmission gate in the diode's gate-drain connection, which carries no DC current.
+
+## line, core, cbank, fbank, the top and the benches around them
+
+- cbank and fbank: the first netlists wrote each MOS capacitor as `X.. op s s vss` (drain on the
+  tank, gate on the control node). The coarse code then moved the frequency by 20 MHz instead of
+  ~1 GHz in an AC run of line + core + banks. Cause: the kit's port order is d g s b. Fix: gate on
+  the tank (`X.. s op s vss`).
+- core: with the line's second mode (32-35 GHz) the first-cut pair had a loop gain of 1.6 at tt and
+  2.0 at slow, -40 C with every capacitor off (AC runs of line + core + banks): the oscillator could
+  start near 3f at high codes (second review, case S1). Fix: 43 ohm rppd gate resistors in the
+  cross-coupling; the second-mode gain is now below 0 at both ends of the code range (startup).
+- core: the tail carries 2.7 mA, not the 3.6 mA of its 18:1 mirror. Cause: with the tank at 0.85 V
+  the pair's Vgs (~0.65 V at 1.35 mA each) leaves the tail ~0.19 V, below its Vdsat. Open: the pair's
+  headroom, not the mirror, sets the current; a wider pair costs open-end capacitance.
+- core: the NMOS series switch from nb_core could not pass 0.68 V at slow with its gate at 1.08 V;
+  the tail gate stalled near 0.60 V and the wake bench's tail-gate settling read 18 ns. Fix: a
+  transmission gate (PMOS added, its n-well on nb_core since the block has no vdd pin).
+- line length: 3.2 mm put the band 5% low with the first-cut blocks; the ladder as netlisted with the
+  model's block runs gave 2.8 mm, and the first transient through sixteen codes then ran 2.5% above
+  the small-signal model (large-signal capacitance of a voltage-limited core, design review R5).
+  Fix: the model takes the core's, the buffer's and the coarse bank's describing functions; the line
+  was re-derived (doc/frequency_plan.md).
+- coverage across corners: with a 0.3u/0.3u bank unit the model's range was 9.4% wide and moved by
+  about +-2% between slow and fast, so slow's lowest code sat at 10.12 GHz (table bench at slow, gap
+  122 MHz). Fix: a 0.4u/0.3u unit, a third more switched capacitance.
+- wake: a .noise analysis before the transient (to size the start-up seed) left d_cosim without its
+  simulator ("mismatched XSPICE/co-simulator input counts: 4/0"): d_cosim runs only in a deck's first
+  analysis. Fix: the wake bench is a command (benches/wake.py) that runs the noise deck first and the
+  wake deck after it.
+- wake: trapezoidal runs stopped with "timestep too small" at the sequencer's first clock edges, and a
+  seed sample edge on the 2 ns reset edge did the same. Fix: gear in the wake deck, and a 9.7 ps seed
+  sample time so that no sample edge falls on a pulse edge.
+- push and agree: their windows started 10 ns after bias_en, long before vreg had settled from
+  power-down (18-44 ns with 642 pF), so the first window read 12.8 GHz and the pushing figure
+  91,000 MHz/V. Fix: both start from the enabled operating point (the wake bench covers the wake-up).
+- measurement: ngspice wrote some time points twice at XSPICE event breakpoints, and the crossing code
+  rejected the record as garbled. Fix: the reader keeps the last sample of a repeated time; a time
+  that goes backwards still fails.
