@@ -21,7 +21,6 @@ than 10%, at either coarse code, the fine bank is not doing in the macro what th
 or reversed bank): the bench then prints no figures and exits non-zero.
 """
 import os
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -29,7 +28,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model import meas  # noqa: E402
+from model import bench, meas  # noqa: E402
 from model.dco import ROOT, Blocks, SimulationError, coarse_lines, fine_lines  # noqa: E402
 
 LOW_C, HIGH_C = 16, 112
@@ -118,34 +117,28 @@ def main():
         f_tran[code] = meas.frequency_lsq(*meas.window(t, w["vtank"], t1 - MEASURE_NS * 1e-9, t1), 0.0, 20)
         amp_tran[code] = meas.peak_to_peak(t, w["vtank"], t1 - MEASURE_NS * 1e-9, t1) / 2
     errors = {code: abs(f_tran[code] - table[code]) / table[code] * 100 for code in CODES}
+    # the per-code record first, as comment lines (not figures), so that a failed span check
+    # below still leaves the run's frequencies in the log
+    for code in CODES:
+        print(f"# code {code}: tran {f_tran[code] / 1e9:.5f} GHz, model {table[code] / 1e9:.5f} GHz, "
+              f"error {errors[code]:.3f} %, model amplitude {amp[code]:.3f} V, "
+              f"tran amplitude {amp_tran[code]:.3f} V (differential peak)")
     span_err = []
     for c in (LOW_C, HIGH_C):
         span_t = f_tran[(c, 63)] - f_tran[(c, 0)]
         span_m = table[c, 63] - table[c, 0]
-        print(f"fine_span_c{c}_tran_mhz = {span_t / 1e6:.3f}")
-        print(f"fine_span_c{c}_model_mhz = {span_m / 1e6:.3f}")
+        print(f"# fine span at coarse {c}: transistors {span_t / 1e6:.3f} MHz, model {span_m / 1e6:.3f} MHz")
         rel = (span_t - span_m) / span_m
         if span_t * span_m <= 0 or abs(rel) > SPAN_LIMIT:
             raise meas.MeasureError(
                 f"fine span at coarse {c}: transistors {span_t / 1e6:.3f} MHz, model {span_m / 1e6:.3f} MHz: "
                 "the fine bank does not act in the macro as the model says")
         span_err.append(abs(rel) * 100)
-    for code in CODES:
-        print(f"# code {code}: tran {f_tran[code] / 1e9:.5f} GHz, model {table[code] / 1e9:.5f} GHz, "
-              f"error {errors[code]:.3f} %, model amplitude {amp[code]:.3f} V, "
-              f"tran amplitude {amp_tran[code]:.3f} V (differential peak)")
     print(f"err_max_pct = {max(errors.values()):.4f}")
     print(f"tran_f_lo_ghz = {f_tran[(0, 0)] / 1e9:.5f}")
     print(f"tran_f_hi_ghz = {f_tran[(127, 63)] / 1e9:.5f}")
     print(f"fine_span_err_pct = {max(span_err):.3f}")
-    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
-    me = resource.getrusage(resource.RUSAGE_SELF)
-    print(f"cpu_s = {ru.ru_utime + ru.ru_stime + me.ru_utime + me.ru_stime:.1f}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, meas.MeasureError, KeyError, ValueError, OSError) as exc:
-        print(f"agree: no figures: {exc}", file=sys.stderr)
-        sys.exit(1)
+    bench.run("agree", main)

@@ -12,14 +12,13 @@ of the same unit at the tap (fine 32 -> 33), and their ratio (the capacitance-po
 Exits non-zero, with no figures, when a block run fails or a figure cannot be formed.
 """
 import os
-import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model import meas  # noqa: E402
+from model import bench, meas  # noqa: E402
 from model.dco import Blocks, SimulationError  # noqa: E402
 
 
@@ -50,14 +49,7 @@ def main():
     coarse_lsb = np.diff(table[:, 0])
     print(f"coarse_lsb_max_mhz = {coarse_lsb.max() / 1e6:.3f}")
     print(f"fine_span_min_lsb = {np.min((table[:-1, -1] - table[:-1, 0]) / coarse_lsb):.3f}")
-    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
-    me = resource.getrusage(resource.RUSAGE_SELF)
-    print(f"cpu_s = {ru.ru_utime + ru.ru_stime + me.ru_utime + me.ru_stime:.1f}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, meas.MeasureError, KeyError, ValueError, OSError) as exc:
-        print(f"table: no figures: {exc}", file=sys.stderr)
-        sys.exit(1)
+    bench.run("table", main)

@@ -14,7 +14,6 @@ Any run or waveform that cannot give its figure stops the script with a non-zero
 """
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -22,7 +21,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model import meas  # noqa: E402
+from model import bench, meas  # noqa: E402
 
 NAMES = ["vdiff", "vtank", "en", "ready", "bias_en", "core_en", "buf_en", "det_en",
          "tailg", "nb_buf", "nb_det", "i_vdd", "i_iref", "det"]
@@ -149,14 +148,7 @@ def main():
         avg = moving_average(t, w[line], AVG_NS * 1e-9)
         settle = meas.settling_time(t, avg, t_on, tol=0.02, final=float(avg[-1]))
         print(f"{line}_settle_ns = {settle * 1e9:.2f}")
-    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
-    me = resource.getrusage(resource.RUSAGE_SELF)
-    print(f"cpu_s = {ru.ru_utime + ru.ru_stime + me.ru_utime + me.ru_stime:.1f}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (meas.MeasureError, KeyError, OSError, ValueError) as exc:
-        print(f"wake: no figures: {exc}", file=sys.stderr)
-        sys.exit(1)
+    bench.run("wake", main)

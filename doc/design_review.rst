@@ -121,3 +121,71 @@ figure names its bench and corner (see README.md for the runs).
        or differs by more than 10% at either coarse code; fine_span_err_pct has a project row.
      - agree at every corner; a planted fault that ties the fine bank's lines is not built yet
        (signoff/pending).
+
+Review of the changed plan
+--------------------------
+
+The first cut changed numbers of the plan (doc/plan_changes.md). A reviewer who had only the
+specification, the original plan, the locked limits, doc/plan_changes.md and doc/frequency_plan.md
+worked cases through the changed plan by hand (no simulation). Its findings, and what now covers
+each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 25 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - D1
+     - Coarse range too narrow: a tt range of 9.82-10.84 GHz leaves no margin when slow and fast move
+       the band by +-2%; slow's lowest code would sit at ~10.02 GHz.
+     - serious
+     - The bank unit went from 0.3u to 0.4u (a third more switched capacitance) and the line was
+       re-derived (2.8 mm). The agree bench's transient now gives 9.86 GHz at slow's lowest code and
+       10.78 GHz at fast's highest (doc/frequency_plan.md).
+     - agree: tran_f_lo_ghz, tran_f_hi_ghz (coverage rows) and table: gap_mhz at every corner; the
+       agree rows stay pending while the model fails its fine-span check.
+   * - D2
+     - Start-up at fast, 85 C, every coarse capacitor on: gate resistors, a shorter line, a wider unit
+       and a tail at 2.7 mA together may take the loop gain below 2.
+     - serious
+     - Rerun on this revision's blocks.
+     - startup: loop_gain (startup_margin) at every corner in the sign-off run.
+   * - D3
+     - Voltage across devices: with a voltage-limited swing of ~0.45 V per side an on unit's oxide sees
+       vreg + swing = 1.30 V at tt; the on units leave inversion at the troughs and the off units
+       approach it at the peaks, so each step's capacitance depends on the amplitude.
+     - serious
+     - Not fixed in the first cut: it needs amplitude control or a current-limited core (listed in
+       signoff/pending, with the same cause as the pushing rows).
+     - No bench measures device voltages yet (signoff/pending).
+   * - D4
+     - The two change records disagreed on the line (56 against 58 sections), and the frequency plan's
+       figures were missing.
+     - minor
+     - One length (56 sections, circuits/gen_line.py) in both records; figures filled in from the
+       sign-off run.
+     - doc/frequency_plan.md, doc/plan_changes.md.
+   * - D5
+     - Wake timeline against 642 pF of decoupling: vreg settles 18-44 ns after bias_en, so core_en
+       lands mid-ramp and the regulator's droop budget cannot hold as written; inrush 12-30 mA.
+     - minor
+     - The sequencer's timeline is kept (wake-to-ready and ready-after-swing are met at every corner:
+       wake bench); the droop budget and the inrush are open.
+     - wake: ready_ns, ready_margin_ns at every corner; the inrush is not measured yet.
+   * - D6
+     - Regulator headroom at slow: with vref +10% the dropout budget has 5 mV to spare.
+     - minor
+     - vref comes out lower at slow (0.80 V), not higher, because its PMOS copy loses current there;
+       the treg bench's dropout at slow is 138 mV.
+     - treg: dropout_mv (recorded) and phase_margin_deg at every corner.
+   * - D7
+     - CPU time: the plan's own table gives ~235 CPU-minutes before the planted faults; the
+       describing-function runs add more, per mismatch sample too.
+     - minor
+     - Measured rather than estimated: every bench prints its CPU time, and the README's table gives
+       the sign-off run's time.
+     - README results table.

@@ -64,14 +64,10 @@ def fine_lines(code):
     return [1 if j < code else 0 for j in range(N_FINE - 1)]
 
 
-def block_deck(header, netlist, vdd, top_text):
-    """The deck of the block runs: the fixed open-end load, the coarse bank at every coarse code
-    and the fine bank at every fine code, each a copy fed at DC from the regulated vreg through
-    1 uH per side and driven by a differential AC current of 1 A."""
-    c_open, c_tap = wire_caps(top_text)
-    c_init, f_init = coarse_lines(0), fine_lines(0)
-    lines = [
-        "vastapline block runs for the frequency model",
+def _bias_lines(title, header, netlist, vdd):
+    """Opening of a block-run deck: models, blocks, the bench's reference, bias and vreg from treg."""
+    return [
+        title,
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT}/benches/iref_src.inc",
@@ -83,6 +79,16 @@ def block_deck(header, netlist, vdd, top_text):
         "Venb enb 0 0",
         "Xbias iref en nb_core nb_buf nb_det vref vdd 0 bias",
         "Xtreg vdd vreg vref en enb 0 treg",
+    ]
+
+
+def block_deck(header, netlist, vdd, top_text):
+    """The deck of the block runs: the fixed open-end load, the coarse bank at every coarse code
+    and the fine bank at every fine code, each a copy fed at DC from the regulated vreg through
+    1 uH per side and driven by a differential AC current of 1 A."""
+    c_open, c_tap = wire_caps(top_text)
+    c_init, f_init = coarse_lines(0), fine_lines(0)
+    lines = _bias_lines("vastapline block runs for the frequency model", header, netlist, vdd) + [
         "* fixed open-end load: core, buffer (loaded by the divider) and wiring",
         f"Lap vreg ap {L_FEED}", f"Lan vreg an {L_FEED}",
         "Xcore ap an nb_core en enb 0 core",
@@ -141,20 +147,7 @@ def large_signal_deck(header, netlist, vdd, amplitude):
     states, each copy driven at its two nodes by vreg +- amplitude/2 sin(2 pi F_DRIVE t)."""
     half = amplitude / 2
     period = 1 / F_DRIVE
-    lines = [
-        "vastapline large-signal block runs for the frequency model",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {ROOT}/benches/iref_src.inc",
-        f".include {ROOT}/benches/divload.inc",
-        f"Vdd vdd 0 {vdd}",
-        f"Vrs vrsup 0 {vdd}",
-        "Xref iref vrsup iref_src",
-        f"Ven en 0 {vdd}",
-        "Venb enb 0 0",
-        "Xbias iref en nb_core nb_buf nb_det vref vdd 0 bias",
-        "Xtreg vdd vreg vref en enb 0 treg",
-    ]
+    lines = _bias_lines("vastapline large-signal block runs for the frequency model", header, netlist, vdd)
 
     def drive(tag):
         return [f"V{tag}p {tag}p vreg SIN(0 {half} {F_DRIVE} 0 0 0)",

@@ -45,7 +45,51 @@ acting through ngspice's d_cosim, a bench for every transistor row, and CI. No b
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one run of `signoff run signoff/vastapline.toml -j 8` on this revision
+(the sign-off run), on schematics: every block as transistors with junction areas and estimated wire
+loads, nothing drawn or extracted yet. "model" marks the frequency model (model/dco.py, from block
+runs at the same corner). Limits are the specification's; signoff/pending lists every row that is not
+met and every part that is not built, with its reason. The verdict of that run with the open list is
+SIGNOFF OPEN, not PASS.
+
+| row (figure) | limit | tt | slow | fast | from | status |
+|---|---|---|---|---|---|---|
+| function_centre (wake.f_mid_ghz) | 10.2-10.4 GHz, tt | 10.252 | 10.426 | 10.078 | schematic, sequencer in d_cosim | met |
+| function_output (wake.out_swing_mvppd) | >= 400 mV | 919 | 852 | 891 | schematic | met |
+| wake_to_ready (wake.ready_ns) | <= 100 ns | 70.1 | 70.2 | 70.1 | schematic | met |
+| ready_after_swing (wake.ready_margin_ns) | >= 0 ns | 37.8 | 35.6 | 38.1 | schematic | met |
+| power_typical (wake.power_mw) | <= 16 mW, tt | 7.29 | 5.36 | 9.20 | schematic | met |
+| powerdown_current (pd.i_pd_ua) | <= 5 uA | 0.025 | 0.0002 | 1.87 | schematic | met |
+| startup_margin (startup.loop_gain) | >= 2 | 2.48 | 2.62 | 2.24 | schematic | met |
+| startup_second_mode (startup.mode2_loop_gain) | <= 1 | -0.13 | -0.26 | -0.07 | schematic | met |
+| regulator_stability (treg.phase_margin_deg) | >= 45 deg | 63.9 | 65.5 | 63.9 | schematic | met |
+| coverage_gap (table.gap_mhz) | <= 2 MHz | 0.22 | 0.22 | 0.22 | model | met |
+| fine_step_max (table.fine_step_max_mhz) | <= 2 MHz | 0.548 | 0.558 | 0.527 | model | met |
+| fine_step_min (table.fine_step_min_mhz) | >= 0.01 MHz | 0.340 | 0.361 | 0.338 | model | met |
+| fine_step_max_mismatch, fine_step_min_mismatch (30 samples, tt) | as above | worst 0.566 and 0.329 MHz | - | - | model | met |
+| pushing_low_code (push_lo.pushing_mhz_per_v) | <= 40 MHz/V | 179 | 451 | 152 | schematic | not met (pending) |
+| pushing_high_code (push_hi.pushing_mhz_per_v) | <= 40 MHz/V | 197 | 172 | 161 | schematic | not met (pending) |
+| coverage_low_end, coverage_high_end, model_agreement, fine_span_agreement (agree) | see limits | no figures | no figures | no figures | model against schematic | pending: the model's fine span misses the transistors' by more than 10% at coarse 112 |
+| core_gate_settling (wake.tailg_settle_ns) | <= 5 ns | 7.1 | 16.2 | 1.8 | schematic | not met (pending) |
+| buf_gate_settling (wake.nb_buf_settle_ns) | <= 5 ns | 1.7 | 2.4 | 1.6 | schematic | met |
+| det_idle_low (detidle.det_max_frac) | <= 0.1 | 0.003 | 0.003 | 0.005 | schematic | met |
+| seq_cosim_timeline (cosim.timeline_ok) | 1 | 1 | 1 | 1 | schematic + RTL | met |
+| logic_bench, logic_reset (logic) | 0 | 0, 0 | - | - | RTL in Icarus | met |
+| flow rows (route violations; setup/hold slack slow, fast) | 0; >= 0 ns | 0; 1.71/0.27, 1.88/0.10 ns | - | - | stock OpenROAD flow | met |
+| fine_step_typical (stretch) | <= 0.5 MHz, tt | 0.548 | - | - | model | missed (stretch) |
+| phase_noise_1mhz (stretch) | <= -100 dBc/Hz | not built | - | - | - | pending |
+
+The technique (table bench, model, same run): one bank unit switched at the open end moves the
+frequency by 10.24 MHz at tt; the same unit at the tap moves it by 0.425 MHz, 0.0415 times as much.
+The transistors' code range (agree bench's waveforms, same run; doc/frequency_plan.md) is
+9.658-10.967 GHz at tt, 9.860-11.094 at slow and 9.494-10.776 at fast.
+
+CPU time of each bench in that run (ngspice's analysis time, or the bench's own cpu_s), per corner:
+wake 630-662 s; agree 560 s for its transient plus 18-40 s of block runs and about 100 s of
+large-signal runs; table 112-139 s (and as much for each of its 30 mismatch samples at tt); push_lo
+and push_hi 249-263 s each; pd 10-17 s; detidle 17-19 s; startup 2-4 s; treg 1-4 s; cosim 4 s
+(elapsed); logic 4 s; flow 90-100 s. The whole run took 22 minutes for the rows and 4 minutes for the
+planted faults on 8 cores.
 
 ## Set-up
 

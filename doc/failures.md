@@ -160,3 +160,13 @@
 - measurement: ngspice wrote some time points twice at XSPICE event breakpoints, and the crossing code
   rejected the record as garbled. Fix: the reader keeps the last sample of a repeated time; a time
   that goes backwards still fails.
+- pushing: 179 MHz/V (push_lo) and 197 MHz/V (push_hi) at tt against 40. A private run of push_lo at tt
+  with separate supplies per block, each stepped alone by -50 mV, gave 158 MHz/V from the bias block's
+  supply, 20 MHz/V from the buffer's, detector's and inverters' supply, and 2.4 MHz/V from treg's.
+  Cause: vref comes from a PMOS copy (l = 0.26 um) whose drain sits only ~0.35 V below vdd, so vref
+  moves 0.43 V per volt of supply (op runs of the bias block: 21.6 mV for 50 mV at tt), treg passes
+  that to the tank's DC, and the voltage-limited core turns the tank's DC into amplitude and
+  frequency. Attempt 1 (not kept): vref from a PMOS line of its own at l = 1 um gave 0.30-0.35 V/V,
+  and at l = 2 um the copy ran out of headroom (0.55-0.75 V/V). Open: vref needs a source that does
+  not take its headroom from vdd - vref (a cascoded copy with its own bias, or vref formed from the
+  reference current on the ground side).

@@ -25,9 +25,13 @@ priced without a transient.
    loop gain, and moved every frequency by about -1.5%.
 3. With the model on those block runs, 56 sections put the model's mid code at 10.30 GHz; the first
    transient of the whole macro through sixteen codes then ran 2.5% above the small-signal model at
-   every code (the core's large-signal capacitance: its swing is voltage-limited, design review R5).
-   58 sections (2.9 mm) put the transient's mid code back near 10.3 GHz at tt with about 1.8% of
-   margin to 10.0 GHz at the lowest code and 2.3% to 10.6 GHz at the highest.
+   every code (the core's large-signal capacitance: its swing is voltage-limited, design review R5),
+   so 58 sections were taken, and the model was given the describing functions of the core, the
+   buffer and the coarse bank. That model then ran about 0.8-1.1% above the transistors.
+4. The table bench at slow and fast then showed the band moving by about +-2% between the corners:
+   with the 0.3u/0.3u unit the lowest code at slow sat at 10.12 GHz (model). The unit went to
+   0.4u/0.3u (a third more switched capacitance), and with the model's offset to the transistors
+   taken into account the line went back to 56 sections (2.8 mm).
 
 The tap stays at 9 sections (0.45 mm) from the short: a fine unit's step is then about 0.04 of the
 same unit's step at the open end (table bench: unit_step_tap_over_open), which keeps 63 fine steps
@@ -35,4 +39,33 @@ at more than two coarse LSBs while each step stays far below 2 MHz.
 
 ## Figures of this revision
 
-FREQ_TABLE
+From `signoff run signoff/vastapline.toml` (schematic, 2.8 mm line, 0.4u/0.3u unit); GHz unless
+marked. "model" is the table bench (block runs and the ladder), "transistors" the wake bench's
+whole macro woken by its sequencer at coarse 64, fine 32.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| model: lowest code (0, 0) | 9.746 | 9.979 | 9.578 |
+| model: mid code (64, 32) | 10.361 | 10.559 | 10.181 |
+| model: highest code (127, 63) | 11.085 | 11.236 | 10.883 |
+| transistors (wake): mid code | 10.252 | 10.426 | 10.078 |
+| model: one unit at the open end, MHz | 10.24 | 9.72 | 9.90 |
+| model: the same unit at the tap, MHz | 0.425 | 0.442 | 0.413 |
+| model: tap over open end | 0.0415 | 0.0455 | 0.0417 |
+| model: fine step, min-max, MHz | 0.340-0.548 | 0.361-0.558 | 0.338-0.527 |
+| model: coverage gap in 10.0-10.6 GHz, MHz | 0.22 | 0.22 | 0.22 |
+
+The agree bench's transient of the whole macro (same run; its sixteen-code record is in the bench's
+log, as comment lines, from this revision on) gives the transistors' ends:
+
+| transistors (agree) | tt | slow | fast |
+|---|---|---|---|
+| lowest code (0, 0) | 9.658 | 9.860 | 9.494 |
+| mid code (64, 32) | 10.262 | 10.437 | 10.088 |
+| highest code (127, 63) | 10.967 | 11.094 | 10.776 |
+
+so 10.0-10.6 GHz lies inside the code range at every corner, with 1.4% to spare at slow's low end
+and 1.7% at fast's high end. The model runs 0.9-1.3% above the transistors, and its fine spans at a
+high coarse code exceed the transistors' by 17-44% (the transistors' amplitude rises as fine units
+turn off, and their strong amplitude-to-frequency conversion pulls each step back): the agree bench
+therefore stops without figures, as it must, and its rows stand in signoff/pending.
