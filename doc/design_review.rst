@@ -119,8 +119,10 @@ figure names its bench and corner (see README.md for the runs).
      - serious (held for the plan)
      - agree stops with no figures when the transistor fine span has the other sign than the model's
        or differs by more than 10% at either coarse code; fine_span_err_pct has a project row.
-     - agree at every corner; a planted fault that ties the fine bank's lines is not built yet
-       (signoff/pending).
+     - agree at every corner (its fine-span stop is what now keeps the agree rows open: the
+       first-cut model's span misses the transistors' by 17-44% at coarse 112); a planted fault that
+       ties the fine bank's terminals together is not built yet (signoff/pending: it needs a passing
+       agree bench to fail).
 
 Review of the changed plan
 --------------------------
