@@ -19,7 +19,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model import bench, meas  # noqa: E402
-from model.dco import Blocks, SimulationError  # noqa: E402
+from model.dco import Blocks  # noqa: E402
 
 
 def main():

@@ -22,7 +22,6 @@ cancels the tank's), interpolated between the two amplitudes that bracket it. Th
 Codes: coarse C in 0..127 and fine F in 0..63, higher codes give higher frequencies.
 Coarse line c[k] = NOT bit k of C (high = bit's capacitors on); fine line f[j] = (j < F).
 """
-import os
 import re
 import subprocess
 from pathlib import Path
@@ -164,7 +163,7 @@ def large_signal_deck(header, netlist, vdd, amplitude):
     names = ["i(Vap)", "i(Van)", "i(Vup)", "i(Vun)"] + [f"i(Vb{st}{side})" for st in range(LS_STATES) for side in "pn"]
     stop = 12 * period
     lines += [".control", "set num_threads=1", f"tran 0.5p {stop:.6e} 0 0.5p",
-              f"linearize", f"wrdata ls.dat " + " ".join(names), "rusage all", ".endc", ".end"]
+              "linearize", "wrdata ls.dat " + " ".join(names), "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
