@@ -29,16 +29,6 @@ SETTLED_NS = 5.0       # the last 5 ns: ~50 cycles at 10.3 GHz
 AVG_NS = 1.0           # moving average for the gate lines: removes the oscillation's ripple
 
 
-def moving_average(t, y, width):
-    """Average of y over the preceding `width` seconds, on the same time points."""
-    cum = np.concatenate(([0.0], np.cumsum(0.5 * (y[1:] + y[:-1]) * np.diff(t))))
-    t0 = np.maximum(t - width, t[0])
-    c0 = np.interp(t0, t, cum)
-    span = t - t0
-    out = np.where(span > 0, (cum - c0) / np.where(span > 0, span, 1), y)
-    return out
-
-
 ROOT = Path(__file__).resolve().parents[1]
 VVP = ROOT / "build" / "cosim" / "vastapline_seq.vvp"
 TS = 9.7e-12           # the seed's sample time (trrandom in benches/wake.sp)
@@ -145,7 +135,7 @@ def main():
     print(f"power_mw = {power_mw:.3f}")
     for line, enable in (("tailg", "core_en"), ("nb_buf", "buf_en"), ("nb_det", "det_en")):
         t_on = meas.event_time(t, w[enable], vdd / 2, "rise")
-        avg = moving_average(t, w[line], AVG_NS * 1e-9)
+        avg = meas.moving_average(t, w[line], AVG_NS * 1e-9)
         settle = meas.settling_time(t, avg, t_on, tol=0.02, final=float(avg[-1]))
         print(f"{line}_settle_ns = {settle * 1e9:.2f}")
 

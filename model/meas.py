@@ -70,6 +70,20 @@ def mean(t, y, t0, t1):
     return float(np.sum(0.5 * (yw[1:] + yw[:-1]) * np.diff(tw)) / (tw[-1] - tw[0]))
 
 
+def moving_average(t, y, width):
+    """Average of y over the preceding `width` seconds, at each time point (shorter at the start)."""
+    t, y = _check(t, y)
+    if not width > 0:
+        raise MeasureError("the averaging width must be positive")
+    cum = np.concatenate(([0.0], np.cumsum(0.5 * (y[1:] + y[:-1]) * np.diff(t))))
+    t0 = np.maximum(t - width, t[0])
+    span = t - t0
+    inside = span > 0
+    out = y.copy()
+    out[inside] = (cum[inside] - np.interp(t0[inside], t, cum)) / span[inside]
+    return out
+
+
 def peak_to_peak(t, y, t0, t1):
     """Peak-to-peak of y over t0..t1."""
     _, yw = window(t, y, t0, t1)

@@ -179,3 +179,17 @@ def test_read_wrdata_drops_repeated_time_points(tmp_path):
     t, w = meas.read_wrdata(back, ["a"])
     with pytest.raises(MeasureError):
         meas.crossings(t, w["a"])
+
+
+def test_moving_average_known_answers():
+    t = np.linspace(0.0, 10.0, 10001)
+    assert np.allclose(meas.moving_average(t, np.full_like(t, 0.7), 1.0), 0.7)
+    ramp = meas.moving_average(t, 2.0 * t, 1.0)       # mean of 2t over [t-1, t] is 2t - 1
+    assert ramp[-1] == pytest.approx(19.0, rel=1e-6)
+    assert ramp[5000] == pytest.approx(9.0, rel=1e-6)
+    ripple = meas.moving_average(t, 1.0 + np.sin(2 * np.pi * t), 1.0)   # one whole period
+    assert np.allclose(ripple[t >= 1.0], 1.0, atol=1e-5)
+    with pytest.raises(MeasureError):
+        meas.moving_average(t, t, 0.0)
+    with pytest.raises(MeasureError):
+        meas.moving_average(t, t[:-1], 1.0)
