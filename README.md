@@ -89,7 +89,7 @@ wake 630-662 s; agree 560 s for its transient plus 18-40 s of block runs and abo
 large-signal runs; table 112-139 s (and as much for each of its 30 mismatch samples at tt); push_lo
 and push_hi 249-263 s each; pd 10-17 s; detidle 17-19 s; startup 2-4 s; treg 1-4 s; cosim 4 s
 (elapsed); logic 4 s; flow 90-100 s. The whole run took 22 minutes for the rows and 4 minutes for the
-planted faults on 8 cores; CI (`make test` in a fresh clone, .ci/run) took about 47 minutes here.
+planted faults on 8 cores; CI (`make test` in a fresh clone, .ci/run) took 31 minutes here (rows 20 minutes, planted faults 3.5).
 
 ## Set-up
 
