@@ -83,7 +83,8 @@ def transient_deck(header, netlist, vdd):
     lines += [
         f"Xdut vdd 0 iref bias_en core_en buf_en det_en {cnames} {fnames} outp outn det vastapline",
         f"Vld vld 0 {vdd}", "Xload outp outn vld 0 divload",
-        "* start-up seed: white current across the tank, 10 ps samples (signoff's seed)",
+        "* start-up seed: white current across the tank, 10 ps samples (signoff's seed); a fixed 5 uA,",
+        "* of the order of the core's own noise as the wake bench sizes it (6.9-8.5 uA)",
         "Inoise xdut.op xdut.on dc 0 trrandom(2 10p 0 5u 0)",
         ".control",
         "set num_threads=1",

@@ -31,8 +31,9 @@ Rfv fvs fv 200
 Xdut vdd 0 iref bias_en core_en buf_en det_en cv cv cv cv cv cv cv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv outp outn det vastapline
 Vld vld 0 {vdd}
 Xload outp outn vld 0 divload
-* start-up seed: white current across the tank, 10 ps samples (signoff's seed), sigma of the
-* order that the wake bench sizes from the core's .noise
+* start-up seed: white current across the tank, 10 ps samples (signoff's seed); sigma 20 uA, a
+* fixed value about 2.6 times what the wake bench sizes from the core's .noise (6.9-8.5 uA in the
+* sign-off run): it only starts the oscillation, and the same seed runs before and after the step
 Inoise xdut.op xdut.on dc 0 trrandom(2 10p 0 {sig} 0)
 .control
 set num_threads=1
