@@ -2,8 +2,11 @@ vastapline pd: supply and reference current of the macro in power-down
 * Every enable low (as the sequencer holds them in OFF), the code at mid scale, the reference from
 * the kit-PMOS source of benches/iref_src.inc on its own supply. The macro clamps the iref pin to vdd,
 * so the source's copy carries only leakage (design review R9).
-* i_pd_ua = |mean I(vdd pin)| + |mean I(iref pin)| over the last 10 ns of a 30 ns transient (idle
-* currents from a transient, not from an operating point: a failed one would pass unnoticed).
+* i_pd_ua = |mean I(vdd pin)| + |mean I(iref pin)| + |mean I(high code lines)| + |mean I(low code
+* lines)| over the last 10 ns of a 30 ns transient (idle currents from a transient, not from an
+* operating point: a failed one would pass unnoticed). The code lines' sources (Vhi, Vlo) carry what
+* the banks draw through their control lines (the fine units' junctions, the coarse drivers' gates),
+* so the figure counts every supply of the analog blocks, each by its magnitude (design review R9).
 .include $ROOT/circuits/vastapline.spice
 .include $ROOT/benches/divload.inc
 .include $ROOT/benches/iref_src.inc
@@ -96,12 +99,16 @@ set num_threads=1
 tran 10p 30n
 meas tran ivdd avg i(Vdd) from=20n to=30n
 meas tran iiref avg i(Viref) from=20n to=30n
-let ipd = (abs(ivdd) + abs(iiref)) * 1e6
+meas tran ihi avg i(Vhi) from=20n to=30n
+meas tran ilo avg i(Vlo) from=20n to=30n
+let ipd = (abs(ivdd) + abs(iiref) + abs(ihi) + abs(ilo)) * 1e6
+let icode_ua = (abs(ihi) + abs(ilo)) * 1e6
 let ivdd_ua = abs(ivdd) * 1e6
 let iiref_ua = abs(iiref) * 1e6
 echo "i_pd_ua = $&ipd"
 echo "i_vdd_ua = $&ivdd_ua"
 echo "i_iref_ua = $&iiref_ua"
+echo "i_code_ua = $&icode_ua"
 rusage all
 .endc
 .end

@@ -4,12 +4,18 @@
 A command bench (signoff runs it once per corner, from the project's root, with $SIGNOFF_HEADER,
 $SIGNOFF_NETLIST and $SIGNOFF_DIR). It
   1. runs .noise on a copy of the core with its tail mirror (drains held at 0.85 V through 10 ohm
-     each) and sizes the start-up seed from it: white noise held for ts (9.7 ps) has a one-sided
-     density of 2 sigma^2 ts, so sigma = i_n / sqrt(2 ts);
+     each, noiseless, so that the density is the core's own) and sizes the start-up seed from it:
+     white noise held for ts (9.7 ps) has a one-sided density of 2 sigma^2 ts, so
+     sigma = i_n / sqrt(2 ts);
   2. runs benches/wake.sp with that seed, the corner's header, the blocks' netlists and the
      sequencer compiled for d_cosim (make cosim), in one transient (d_cosim runs only in a deck's
      first analysis, which is why the noise run is a deck of its own);
-  3. measures the waveforms with model/meas.py.
+  3. measures the waveforms with model/meas.py, and reads the largest voltage across any two
+     terminals of any device of the core, the banks, the buffer and the detector, which the deck
+     computes over the whole run (model/devices.py lists the pairs from the netlists simulated).
+The frequency is read from a gear-2 run (step at most 1 ps), which reads an oscillation low by
+(w h)^2 / 3 per step; f_mid_ghz is corrected by that known error over the window's own time points
+(model/meas.py, gear2_corrected_frequency), and the correction is printed.
 Any run or waveform that cannot give its figure stops the script with a non-zero exit and no figure.
 """
 import os
@@ -21,10 +27,11 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model import bench, meas  # noqa: E402
+from model import bench, devices, meas  # noqa: E402
 
 NAMES = ["vdiff", "vtank", "en", "ready", "bias_en", "core_en", "buf_en", "det_en",
-         "tailg", "nb_buf", "nb_det", "i_vdd", "i_iref", "det"]
+         "tailg", "buf_tg", "nb_det", "i_vdd", "i_iref", "det"]
+BLOCKS = {"xcore", "xcbank", "xfbank", "xbuf", "xdet"}   # the blocks of the device-voltage figure
 SETTLED_NS = 5.0       # the last 5 ns: ~50 cycles at 10.3 GHz
 AVG_NS = 1.0           # moving average for the gate lines: removes the oscillation's ripple
 
@@ -49,8 +56,8 @@ def noise_deck(header, netlist):
 .include {header}
 .include {netlist}
 Vnq nqs 0 0.85 ac 1
-Rnp nqs nqp 10
-Rnn nqs nqn 10
+Rnp nqs nqp 10 noisy=0
+Rnn nqs nqn 10 noisy=0
 Vnen nen 0 {{vdd}}
 Vnenb nenb 0 0
 Vnsup nqsup 0 {{vdd}}
@@ -67,7 +74,30 @@ echo "core_noise_a_rthz = $&in_core"
 """
 
 
-def wake_deck(header, netlist, gain, vvp_link):
+def device_pairs(netlist, deck_text):
+    """Terminal pairs of every device of BLOCKS, named as in the wake deck (model/devices.py)."""
+    subs = devices.subcircuits(Path(netlist).read_text() + (ROOT / "circuits" / "vastapline.spice").read_text())
+    xdut = re.search(r"(?im)^(xdut\s.*vastapline)\s*$", deck_text)
+    if not xdut:
+        raise meas.MeasureError("benches/wake.sp has no Xdut line of the vastapline top")
+    nets = xdut[1].split()[1:-1]
+    devs = devices.devices(subs, "vastapline", nets, "xdut", BLOCKS)
+    found = {d[0].split(".")[1] for d in devs}
+    if found != BLOCKS:
+        raise meas.MeasureError(f"no devices found in {sorted(BLOCKS - found)}")
+    return devices.terminal_pairs(devs)
+
+
+def pair_lines(pairs):
+    """Control lines that print the largest |v(a) - v(b)| of each pair over the whole run."""
+    out = []
+    for k, (a, b) in enumerate(pairs):
+        expr = f"abs(v({b}))" if a == "0" else f"abs(v({a}) - v({b}))"
+        out += [f"let dvm = vecmax({expr})", f'echo "dvpair {k} {a} {b} $&dvm"']
+    return out
+
+
+def wake_deck(header, netlist, gain, vvp_link, pairs):
     text = (ROOT / "benches" / "wake.sp").read_text()
     cosim = (ROOT / "benches" / "seq_cosim.inc").read_text().replace("$ROOT/build/cosim/vastapline_seq.vvp", vvp_link)
     text = text.replace(".include $ROOT/benches/seq_cosim.inc\n", cosim)
@@ -75,6 +105,9 @@ def wake_deck(header, netlist, gain, vvp_link):
     text, n = re.subn(r"(?m)^\.param gnoise=\S+$", f".param gnoise={gain:.6e}", text)
     if n != 1:
         raise meas.MeasureError("benches/wake.sp has no '.param gnoise=' line")
+    text, n = re.subn(r"(?m)^\* device voltages$", "\n".join(pair_lines(pairs)), text)
+    if n != 1:
+        raise meas.MeasureError("benches/wake.sp has no '* device voltages' line in its control")
     title, rest = text.split("\n", 1)
     return f"{title}\n.include {header}\n.include {netlist}\n{rest}"
 
@@ -95,15 +128,28 @@ def simulate(run):
     if link.is_symlink() or link.exists():
         link.unlink()
     link.symlink_to(VVP)
-    (run / "wake.sp").write_text(wake_deck(header, netlist, sigma, "./seq.vvp"))
-    ngspice(run, "wake")
-    return i_n, sigma
+    pairs = device_pairs(netlist, (ROOT / "benches" / "wake.sp").read_text())
+    (run / "wake.sp").write_text(wake_deck(header, netlist, sigma, "./seq.vvp", pairs))
+    log = ngspice(run, "wake")
+    return i_n, sigma, pairs, log
+
+
+def device_voltage(log, pairs):
+    """The largest pair voltage that the deck printed, and its pair; every pair must be there."""
+    got = {}
+    for k, a, b, v in re.findall(r"(?m)^dvpair (\d+) (\S+) (\S+) (\S+)\s*$", log):
+        got[int(k)] = (float(v), a, b)
+    missing = [k for k in range(len(pairs)) if k not in got]
+    if missing:
+        raise meas.MeasureError(f"the wake run printed no voltage for {len(missing)} device terminal pairs")
+    k = max(got, key=lambda i: got[i][0])
+    return got[k]
 
 
 def main():
     run = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    i_n, sigma = simulate(run)
+    i_n, sigma, pairs, log = simulate(run)
     print(f"core_noise_pa_rthz = {i_n * 1e12:.3f}")
     print(f"seed_sigma_ua = {sigma * 1e6:.4f}")
     t, w = meas.read_wrdata(run / "wake.dat", NAMES)
@@ -113,7 +159,8 @@ def main():
     t_en = meas.event_time(t, w["en"], vdd / 2, "rise")
     t_ready = meas.event_time(t, w["ready"], vdd / 2, "rise", after=t_en)
     tw, vw = meas.window(t, w["vdiff"], t_set, t_end)
-    f = meas.frequency_lsq(tw, vw, 0.0, 20)
+    f_read = meas.frequency_lsq(tw, vw, 0.0, 20)
+    f = meas.gear2_corrected_frequency(tw, f_read)
     swing = meas.peak_to_peak(t, w["vdiff"], t_set, t_end)
 
     te, ppk = meas.envelope(t, w["vdiff"])
@@ -127,13 +174,23 @@ def main():
     power_mw = vdd * i_avg * 1e3
 
     print(f"f_mid_ghz = {f / 1e9:.5f}")
+    print(f"f_mid_read_ghz = {f_read / 1e9:.5f}")
+    print(f"gear2_correction_mhz = {(f - f_read) / 1e6:.3f}")
+    print(f"step_max_ps = {np.diff(tw).max() * 1e12:.3f}")
     print(f"out_swing_mvppd = {swing * 1e3:.1f}")
     print(f"tank_swing_mvppd = {meas.peak_to_peak(t, w['vtank'], t_set, t_end) * 1e3:.1f}")
     print(f"ready_ns = {(t_ready - t_en) * 1e9:.2f}")
     print(f"ready_margin_ns = {(t_ready - t90) * 1e9:.2f}")
     print(f"swing90_ns = {(t90 - t_en) * 1e9:.2f}")
     print(f"power_mw = {power_mw:.3f}")
-    for line, enable in (("tailg", "core_en"), ("nb_buf", "buf_en"), ("nb_det", "det_en")):
+    t_bias = meas.event_time(t, w["bias_en"], vdd / 2, "rise")
+    peak, charge = meas.inrush(t, -w["i_vdd"], t_bias, t_ready, -meas.mean(t, w["i_vdd"], t_set, t_end))
+    print(f"inrush_peak_ma = {peak * 1e3:.2f}")
+    print(f"inrush_charge_nc = {charge * 1e9:.3f}")
+    v_dev, a, b = device_voltage(log, pairs)
+    print(f"device_v_max = {v_dev:.4f}")
+    print(f"# largest device voltage between {a} and {b}, over {len(pairs)} terminal pairs")
+    for line, enable in (("tailg", "core_en"), ("buf_tg", "buf_en"), ("nb_det", "det_en")):
         t_on = meas.event_time(t, w[enable], vdd / 2, "rise")
         avg = meas.moving_average(t, w[line], AVG_NS * 1e-9)
         settle = meas.settling_time(t, avg, t_on, tol=0.02, final=float(avg[-1]))

@@ -6,7 +6,7 @@
 * on, Rp ~ 350 ohm differential asks gm >= 11.5 mS per device at 1.75 mA. A single-device run
 * (ff, 85 C, Id 1.75 mA, Vg = Vd = 0.85 V) gave gm = 13.6 mS for 48u/0.13u, 11.7 mS for 32u/0.13u;
 * 48u keeps margin for the loop-gain row startup_margin (>= 2) at 19 fF of gate per device.
-* Gate resistors (rppd 4u/0.4u, 43 ohm at tt): each gate reaches the opposite drain through ~43 ohm,
+* Gate resistors (rppd 4.65u/0.5u, 43 ohm at tt; l >= 0.5 um for rule Rppd.e): each gate reaches the opposite drain through ~43 ohm,
 * so with ~40 fF of gate and Miller capacitance the pair's negative conductance falls off towards
 * the line's second mode (~3f): AC runs of line + core + banks (tt, ff 85 C, ss -40 C, all coarse on
 * and all off) gave mode-2 loop gains of +0.9 to +2.0 without them and below 0 with them, for a
@@ -20,9 +20,10 @@
 * computes them for this finger count (z1 = 0.34 um end, z2 = 0.38 um shared).
 XM1 op g1 tail vss sg13_lv_nmos w=48u l=0.13u ng=24 ad=9.12p pd=57.1u as=9.72p ps=61.7u
 XM2 on g2 tail vss sg13_lv_nmos w=48u l=0.13u ng=24 ad=9.12p pd=57.1u as=9.72p ps=61.7u
-* Gate resistors, bodies on vss (the substrate).
-XRG1 on g1 vss rppd w=4u l=0.4u
-XRG2 op g2 vss rppd w=4u l=0.4u
+* Gate resistors, bodies on vss (the substrate); l = 0.5 um, the kit's least salicide-block length
+* (rule Rppd.e), w = 4.65 um keeps the first cut's 43 ohm.
+XRG1 on g1 vss rppd w=4.65u l=0.5u
+XRG2 op g2 vss rppd w=4.65u l=0.5u
 * Tail, 18 NU: 36 fingers of 2 um, l = 0.26 um (same L as the nb_core diode for a clean 18:1 ratio).
 * First-cut runs at tt give 2.7 mA, not 3.6: with the tank at 0.85 V the pair's Vgs (~0.65 V) leaves
 * the tail ~0.19 V, below its Vdsat, so the pair's headroom, not the mirror, sets the current.

@@ -194,3 +194,59 @@ def read_wrdata(path, names):
     # last sample of each repeated time; a time that goes backwards is still an error (_check)
     keep = np.append(t[1:] != t[:-1], True)
     return t[keep], {n: raw[keep, 2 * i + 1] for i, n in enumerate(names)}
+
+
+def gear2_frequency_error(t, f):
+    """Relative frequency error of gear-2 (BDF2) integration of an oscillation at f over the
+    simulator's own time points t: -(w h)^2 / 3 per step, weighted by each step's share of the time,
+    so the whole window reads low by w^2 sum(h^3) / (3 sum(h)). Returns that (negative) fraction.
+    (Characteristic root of (3 y1 - 4 y0 + y-1) / 2h = j w y1: phase per step w h (1 - (w h)^2/3).)
+    """
+    t = np.asarray(t, dtype=float)
+    if t.ndim != 1 or t.size < 3 or not np.all(np.isfinite(t)) or np.any(np.diff(t) <= 0):
+        raise MeasureError("the time points must be finite, increasing and at least three")
+    if not f > 0:
+        raise MeasureError("the frequency must be positive")
+    h = np.diff(t)
+    w = 2 * np.pi * f
+    return float(-(w ** 2) * np.sum(h ** 3) / (3 * np.sum(h)))
+
+
+def gear2_corrected_frequency(t, f_read):
+    """The frequency that a gear-2 run read as f_read over the time points t, corrected by the
+    integrator's known error (gear2_frequency_error, applied at the corrected frequency)."""
+    f = float(f_read)
+    for _ in range(3):                      # the error is evaluated at the true frequency
+        f = f_read / (1 + gear2_frequency_error(t, f))
+    return f
+
+
+def inrush(t, i_supply, t_on, t_end, i_settled):
+    """Wake-up inrush from a supply's current (positive = drawn): the peak current after t_on and
+    the charge drawn between t_on and t_end above the settled current i_settled.
+    Returns (peak_a, charge_c)."""
+    tw, iw = window(t, i_supply, t_on, t_end)
+    peak = float(iw.max())
+    charge = float(np.sum(0.5 * ((iw[1:] - i_settled) + (iw[:-1] - i_settled)) * np.diff(tw)))
+    return peak, charge
+
+
+def max_pair_voltage(waves, pairs):
+    """Largest |v(a) - v(b)| over the record for each pair (a, b) of node names in waves (arrays of
+    equal length; a node named '0' is ground). Returns (value, (a, b)) of the worst pair."""
+    if not pairs:
+        raise MeasureError("no terminal pairs to measure")
+    worst, where = -1.0, None
+    for a, b in pairs:
+        try:
+            va = 0.0 if a == "0" else np.asarray(waves[a], dtype=float)
+            vb = 0.0 if b == "0" else np.asarray(waves[b], dtype=float)
+        except KeyError as exc:
+            raise MeasureError(f"no waveform for node {exc}") from exc
+        d = np.abs(va - vb)
+        if np.ndim(d) == 0 or not np.all(np.isfinite(d)):
+            raise MeasureError(f"pair {a}, {b}: no finite waveform")
+        m = float(np.max(d))
+        if m > worst:
+            worst, where = m, (a, b)
+    return worst, where

@@ -193,3 +193,71 @@ def test_moving_average_known_answers():
         meas.moving_average(t, t, 0.0)
     with pytest.raises(MeasureError):
         meas.moving_average(t, t[:-1], 1.0)
+
+
+def _bdf2_oscillator(f, h, n):
+    """x'' = -w^2 x integrated by BDF2 (gear-2) at a fixed step h: times and x."""
+    w = 2 * np.pi * f
+    a = np.array([[0.0, 1.0], [-w * w, 0.0]])
+    y = [np.array([0.0, w]), None]
+    y[1] = np.linalg.solve(np.eye(2) - h * a, y[0])          # one backward-Euler start step
+    ident = np.eye(2)
+    for _ in range(n):
+        y.append(np.linalg.solve(3 * ident - 2 * h * a, 4 * y[-1] - y[-2]))
+    x = np.array([v[0] for v in y])
+    return np.arange(x.size) * h, x
+
+
+def test_gear2_correction_known_answer():
+    f, h = 10.3e9, 1e-12
+    t, x = _bdf2_oscillator(f, h, 6000)
+    f_read = meas.frequency_lsq(t[1000:], x[1000:], 0.0, 20)
+    # gear-2 reads low by (w h)^2/3 = 0.14% at 1 ps: 14.4 MHz at 10.3 GHz
+    assert (f - f_read) / f == pytest.approx((2 * np.pi * f * h) ** 2 / 3, rel=0.02)
+    # the next order, (w h)^4, leaves ~8e-6 (0.08 MHz of the 14.4 MHz read low)
+    assert meas.gear2_corrected_frequency(t[1000:], f_read) == pytest.approx(f, rel=1e-5)
+    # a factor of 2 in the step is a factor of 4 in the error: not corrected by the other step's figure
+    assert meas.gear2_corrected_frequency(t[1000::2], f_read) != pytest.approx(f, rel=2e-4)
+
+
+def test_gear2_error_weights_the_long_steps():
+    t = np.concatenate((np.arange(0, 100) * 1e-12, 99e-12 + np.arange(1, 51) * 0.5e-12))
+    w = 2 * np.pi * 10e9
+    expect = -(w ** 2) * (99 * 1e-36 + 50 * 0.125e-36) / (3 * (99e-12 + 25e-12))
+    assert meas.gear2_frequency_error(t, 10e9) == pytest.approx(expect, rel=1e-9)
+    assert meas.gear2_frequency_error(t[::-1][::-1], 10e9) < 0
+    with pytest.raises(MeasureError):
+        meas.gear2_frequency_error(t[::-1], 10e9)
+    with pytest.raises(MeasureError):
+        meas.gear2_frequency_error(t[:2], 10e9)
+    with pytest.raises(MeasureError):
+        meas.gear2_frequency_error(t, 0.0)
+
+
+def test_inrush_peak_and_charge():
+    t = np.linspace(0, 50e-9, 50001)
+    i = 2e-3 + 40e-3 * np.exp(-t / 5e-9)            # 40 mA decaying with 5 ns over a 2 mA floor
+    peak, q = meas.inrush(t, i, 0.0, 50e-9, 2e-3)
+    assert peak == pytest.approx(42e-3, rel=1e-6)
+    assert q == pytest.approx(40e-3 * 5e-9 * (1 - np.exp(-10)), rel=1e-5)   # 0.2 nC, not 0.4
+    with pytest.raises(MeasureError):
+        meas.inrush(t, i, 60e-9, 70e-9, 2e-3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_max_pair_voltage_worst_in_either_order(order):
+    t = np.linspace(0, 1e-9, 1001)
+    waves = {"a": 0.8 + 0.4 * np.sin(2 * np.pi * 10e9 * t), "b": np.full_like(t, 0.3), "c": np.full_like(t, 1.2)}
+    pairs = [("a", "0"), ("a", "b"), ("c", "b")][::order]
+    v, where = meas.max_pair_voltage(waves, pairs)
+    assert v == pytest.approx(1.2, abs=1e-4)      # a against ground peaks at 1.2 V; c - b is 0.9 V
+    assert where == ("a", "0")
+
+
+def test_max_pair_voltage_fails_on_missing_nodes():
+    with pytest.raises(MeasureError):
+        meas.max_pair_voltage({"a": np.zeros(3)}, [("a", "z")])
+    with pytest.raises(MeasureError):
+        meas.max_pair_voltage({}, [])
+    with pytest.raises(MeasureError):
+        meas.max_pair_voltage({"a": np.array([0.0, np.nan])}, [("a", "0")])

@@ -170,3 +170,21 @@
   and at l = 2 um the copy ran out of headroom (0.55-0.75 V/V). Open: vref needs a source that does
   not take its headroom from vdd - vref (a cascoded copy with its own bias, or vref formed from the
   reference current on the ground side).
+
+## benches (corners and mismatch)
+
+- startup: the "all off" run never switched the fine units off. Cause: its control block wrote
+  `alter Vfv dc = {vdd}`, and an ngspice control block does not evaluate {vdd}: the fine lines
+  stayed at 0 V (units on), so the first cut's mode2_alloff and loop_gain_alloff were taken at
+  coarse 127 with fine 0. Found when the bench was extended to four states (coarse 0 and 127, fine
+  0 and 63) and states 1 and 2 printed the same numbers. Fix: the supply's value is read into a
+  control variable after the operating point (`let vsup = v(vdd)`, `set vsup = $&vsup`) and the
+  alter lines use it. With the fine units truly off, coarse 127 / fine 63 gives f2 = 35.42 GHz
+  (33.86 with fine 0) and a second-mode loop gain of -0.51 at tt (signoff sim startup, tt).
+- wake: "timestep too small" at time = 5e-09 with timestep = 1.25e-24, first seen when the seed's
+  density came from the core alone (3.0 uA instead of 7.8 uA); with no seed at all the run stopped at
+  the same point. Cause: with the step limit at 1 ps the steps fell on whole picoseconds, so the
+  clock's breakpoint at 5 ns (and later at 15 ns) came 1e-24 s after a step: a step below the least
+  allowed. The first cut's runs passed by the luck of their seed. Fix: the step limit is 0.9731 ps,
+  which no breakpoint of the deck is a multiple of; the gear-2 correction of f_mid_ghz uses the
+  steps actually taken.
