@@ -7,6 +7,8 @@ vastapline pd: supply and reference current of the macro in power-down
 * operating point: a failed one would pass unnoticed). The code lines' sources (Vhi, Vlo) carry what
 * the banks draw through their control lines (the fine units' junctions, the coarse drivers' gates),
 * so the figure counts every supply of the analog blocks, each by its magnitude (design review R9).
+* vreg_pd_v: the tank's DC in power-down, held low by treg's minimum load against the pass device's
+* leakage (a vreg left near vdd would start the next wake-up over the devices' rating).
 .include $ROOT/circuits/vastapline.spice
 .include $ROOT/benches/divload.inc
 .include $ROOT/benches/iref_src.inc
@@ -100,6 +102,7 @@ tran 10p 30n
 meas tran ivdd avg i(Vdd) from=20n to=30n
 meas tran iiref avg i(Viref) from=20n to=30n
 meas tran ihi avg i(Vhi) from=20n to=30n
+meas tran vreg_pd avg v(xdut.vreg) from=20n to=30n
 meas tran ilo avg i(Vlo) from=20n to=30n
 let ipd = (abs(ivdd) + abs(iiref) + abs(ihi) + abs(ilo)) * 1e6
 let icode_ua = (abs(ihi) + abs(ilo)) * 1e6
@@ -109,6 +112,7 @@ echo "i_pd_ua = $&ipd"
 echo "i_vdd_ua = $&ivdd_ua"
 echo "i_iref_ua = $&iiref_ua"
 echo "i_code_ua = $&icode_ua"
+echo "vreg_pd_v = $&vreg_pd"
 rusage all
 .endc
 .end

@@ -11,8 +11,13 @@
 * Ports: inp inn (tank, open end), outp outn (to the divider's clock pair), nb_buf (gate of the
 * bias block's NU diodes: sg13_lv_nmos w=4u l=0.26u ng=2 at 200 uA), buf_en/buf_enb (full-swing
 * from kit standard cells), vdd, vss.
-* Off (buf_en low): tail gate line tg clamped to vss and cut from nb_buf; replica off, vb falls to
-* vss; outputs pulled to vdd by the loads; no DC path from vdd.
+* Off (buf_en low): tail gate line tg clamped to vss and cut from nb_buf; outputs pulled to vdd by
+* the loads. The replica that sets the gates' bias vb runs from nb_buf itself, which is live from
+* bias_en (one clock edge before core_en): the gates sit at vb before the tank starts to swing, so
+* no gate is pulled below vss behind its coupling capacitor while the drains sit at vdd (design
+* review V7: with the replica on buf_en the gates sat near vss for ~5 ns of every wake-up, Vdg
+* 1.45-1.7 V). In power-down the bias block clamps nb_buf to vss: the replica is off, vb falls to
+* vss and no DC path from vdd is left.
 *
 * Measured on private runs (10.3 GHz differential sine through 150 ohm per side into inp/inn,
 * outputs loaded by benches/divload.inc and circuits/det.spice; slow / tt / fast):
@@ -79,18 +84,17 @@ xrgp vb gp vss rppd w=0.5u l=10u
 xrgn vb gn vss rppd w=0.5u l=10u
 
 * ---- replica bias vb ----
-* NU unit on tg (200 uA) into a PMOS diode; PMOS mirror 6:16 gives ~70 uA into the replica
-* diode, a 1/16 copy of one pair side, over rppd rx (~4 kohm: ~0.25 V). Wide PMOS (low Vsd
-* needed) so that vb can rise to ~0.1 V below vdd at the slow corner.
-xrn pg tg vss vss sg13_lv_nmos w=4u l=0.26u ng=2 as=0.6p ad=0.6p ps=5.2u pd=5.2u
+* NU unit on nb_buf (200 uA, live from bias_en) into a PMOS diode; PMOS mirror 6:16 gives ~70 uA
+* into the replica diode, a 1/16 copy of one pair side, over rppd rx (~4 kohm: ~0.25 V). Wide PMOS
+* (low Vsd needed) so that vb can rise to ~0.1 V below vdd at the slow corner. No clamp on pg: with
+* nb_buf at vss the NU unit is off and the PMOS pair carries leakage only.
+xrn pg nb_buf vss vss sg13_lv_nmos w=4u l=0.26u ng=2 as=0.6p ad=0.6p ps=5.2u pd=5.2u
 xrpd pg pg vdd vdd sg13_lv_pmos w=16u l=0.26u ng=16 as=2.6p ad=2.6p ps=33u pd=33u
 xrpm vb pg vdd vdd sg13_lv_pmos w=6u l=0.26u ng=6 as=1.05p ad=1.05p ps=12.6u pd=12.6u
-* pg clamp to vdd while off (replica current source fully off)
-xrpc pg buf_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 * replica diode: 0.75u = 12u/16
 xrd vb vb rx vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.23p ad=0.23p ps=2.1u pd=2.1u
 xrx rx vss vss rppd w=0.5u l=7.5u
-* vb decoupling, small: vb (and with it the gates) is within 1% ~5 ns after buf_en at slow
-* (private run, slow corner), with tg within 2% after ~2 ns
+* vb decoupling, small: vb (and with it the gates) is within 1% ~5 ns after its enable at slow
+* (first cut's private run, slow corner; the enable is now bias_en, 10 ns before core_en)
 xcvb vb vss cap_cmim w=3.5u l=3.5u
 .ends buf

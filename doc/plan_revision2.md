@@ -75,10 +75,19 @@ gates sit at vb before core_en; only the buffer's tail waits for buf_en. The seq
   the tap of 600 / 300 / 150 ohm takes the second mode's peak impedance from 64 to 60 / 55 / 43 ohm
   but the ratio at the large-signal f1 only to 0.204 / 0.202 / 0.194: 3 f1 sits on the mode's flank.
   A small series RC (50-200 fF, 100-400 ohm) moved f2 onto 3 f1 and raised the ratio (0.20-0.29).
-- Plan: a capacitance at the tap in series with a damping rppd, sized with the frequency plan so
-  that f2 lies >= 7% below 3 f1 at every code (the fine bank moves f2 by ~4.6%, the coarse bank
-  moves f2/(3 f1) by ~8%), the damping resistor at the mode's own impedance; the line re-derived
-  with it. Attempts are recorded only when run.
+- Tried next [E] (startup-style AC runs at tt, first-cut blocks): a capacitance at the tap in series
+  with a damping resistor (200-800 fF with 15-60 ohm): the second mode is damped out (no second
+  resonance found), but |Z(3 f1)|/|Z(f1)| stays 0.10-0.26 at the top codes and the fundamental's
+  start-up gain falls 15-45%. Damping at the tap does not lower the impedance at 3 f1, which is the
+  line's own flank there, not the mode's peak.
+- What works [E]: a shorter line with fixed capacitance across the open end, so that the resonator
+  is more lumped and the second mode lies farther above 3 f1. With 48 sections (2.4 mm) and 40 fF
+  across op/on: f1 = 9.70 GHz (all on) to 10.86 GHz (coarse 127, fine 0), f2/(3 f1) = 1.13-1.22 and
+  |Z(3 f1)|/|Z(f1)| = 0.03-0.09 at f1 and at f1 + 2-3.5%, for 5% of the start-up gain; 40 sections
+  with 80 fF give 1.19-1.30 and 0.06-0.11. The wider pair of section 2 adds part of that
+  capacitance itself. The line's length and the fixed capacitance (kit cap_cmim, drawn with the
+  coarse bank) are chosen with the final blocks so that f2/(3 f1) >= 1.1 and the ratio <= 0.15 at
+  every code and corner, with the band still covered at every corner.
 - The model carries the harmonic term from the ladder's own Z(3f) and Z(5f) with the core's
   harmonic currents from its large-signal block runs; the fine-step rows are judged with it.
 
