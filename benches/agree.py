@@ -104,7 +104,7 @@ def main():
     vdd = float(env["SIGNOFF_VDD"])
     blocks = Blocks.simulate(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd,
                              float(env["SIGNOFF_TEMP"]))
-    table, amp = blocks.table(with_amplitude=True)
+    table, amp, cur = blocks.table(with_amplitude=True)
     (folder / "agree.sp").write_text(transient_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd))
     with open(folder / "agree.log", "w") as fh:
         done = subprocess.run(["ngspice", "-b", "agree.sp"], cwd=folder, stdout=fh, stderr=subprocess.STDOUT)
@@ -121,7 +121,7 @@ def main():
     # below still leaves the run's frequencies in the log
     for code in CODES:
         print(f"# code {code}: tran {f_tran[code] / 1e9:.5f} GHz, model {table[code] / 1e9:.5f} GHz, "
-              f"error {errors[code]:.3f} %, model amplitude {amp[code]:.3f} V, "
+              f"error {errors[code]:.3f} %, model amplitude {amp[code]:.3f} V, model boost {cur[code] * 1e6:.0f} uA, "
               f"tran amplitude {amp_tran[code]:.3f} V (differential peak)")
     span_err = []
     for c in (LOW_C, HIGH_C):

@@ -20,8 +20,9 @@
 Vsup vsups 0 PWL(0 {vdd} 14n {vdd} 14.2n {vdd+vstep})
 Rsup vsups vsupm 0.5
 Lsup vsupm vdd 0.5n
-Vrs vrsup 0 {vdd}
-Xref iref vrsup iref_src
+* the bench's reference source on the stepped supply too: its own supply coefficient is part of
+* the figure (design review Z3), as the chip's bias generator shares the macro's supply
+Xref iref vdd iref_src
 Vbe bes 0 {vdd}
 Rbe bes bias_en 200
 Rce bes core_en 200

@@ -27,7 +27,7 @@ def main():
     folder = Path(env["SIGNOFF_DIR"])
     blocks = Blocks.simulate(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
                              float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"]))
-    table, amp = blocks.table(with_amplitude=True)
+    table, amp, cur = blocks.table(with_amplitude=True)
     np.savetxt(folder / "table.csv", table, delimiter=",", fmt="%.1f",
                header="f[coarse, fine] in Hz (rows: coarse 0..127; columns: fine 0..63)")
     step_min, step_max = meas.fine_steps(table)
@@ -44,8 +44,9 @@ def main():
     print(f"unit_step_open_mhz = {step_open / 1e6:.4f}")
     print(f"unit_step_tap_mhz = {step_tap / 1e6:.4f}")
     print(f"unit_step_tap_over_open = {step_tap / step_open:.5f}")
-    print(f"amp_lowest_vpk = {amp[0, 0]:.3f}")
-    print(f"amp_highest_vpk = {amp[-1, -1]:.3f}")
+    print(f"amp_loop_vpk = {blocks.a_loop:.4f}")
+    print(f"boost_lowest_code_ua = {cur[0, 0] * 1e6:.1f}")
+    print(f"boost_highest_code_ua = {cur[-1, -1] * 1e6:.1f}")
     coarse_lsb = np.diff(table[:, 0])
     print(f"coarse_lsb_max_mhz = {coarse_lsb.max() / 1e6:.3f}")
     print(f"fine_span_min_lsb = {np.min((table[:-1, -1] - table[:-1, 0]) / coarse_lsb):.3f}")

@@ -2,22 +2,39 @@
 
 At the open end the differential admittance is
 
-    Y_open(f; C, F) = Y_line(f; Y_tap(f; F)) + Y_fixed(f) + Y_coarse(f; C)
+    Y(f; C, F, I) = Y_line(f; Y_tap(f; F)) + Y_load(f) + Y_coarse(f; C) + Y_core(f; I)
 
-where Y_line is the shorted ladder seen from the open end with the fine bank's admittance Y_tap
-across the tap (model/ladder.py, ABCD matrices), Y_fixed the core, the buffer's input (loaded by
-the divider) and the open-end wiring, and Y_coarse the coarse bank at code C. The oscillation is at
-the parallel resonance, where Im Y_open = 0. Each block admittance comes from an AC run of that
-block alone at the same corner (and mismatch sample), with its real bias: block_deck() writes it.
-Large signal: the core, the buffer's input and the coarse bank are also driven by a differential
-sine of amplitude A (peak, differential) at F_DRIVE in transient block runs; the fundamental of
-each one's current gives its describing function Y1(A). Its departure from the small-signal
-admittance at F_DRIVE, dY(A) = Y1(A) - Y(F_DRIVE), is taken as a capacitance dY/(jw) and a
-conductance, flat across the band, and added to the small-signal blocks. For each code the model
-then finds, on the grid of amplitudes, the resonance f(A) (Im Y_open = 0) and the loss Re Y_open
-there; the oscillation is where the loss vanishes (the core's describing-function conductance
-cancels the tank's), interpolated between the two amplitudes that bracket it. The harmonic
-(Groszkowski) term is not in it yet.
+Y_line is the shorted ladder seen from the open end with the fine bank's admittance across the tap
+(model/ladder.py, ABCD matrices); Y_load is the buffer's input (loaded by the divider), the
+amplitude loop's sensor and the open-end wiring; Y_coarse the coarse bank at code C, the sum of its
+seven bits' admittances (each bit is a separate pair of devices on the tank, so the bank is exactly
+the sum of its bits in small signal: one run with every bit off and one with each bit on); Y_core
+the core with its boost tail carrying the current I that the amplitude loop sets.
+
+Small signal: every admittance comes from an AC run of that block alone at the same corner (and
+mismatch sample), fed at DC from the regulated vreg, over the carrier's band (8-13 GHz) and over
+the band of its 3rd to 7th harmonics (24-92 GHz).
+
+Large signal, at the carrier: the amplitude loop holds the tank's differential peak amplitude at
+A_loop, where its sensor's output equals its target: a block run of the loop's sensor (the alc
+block) driven by a sine of each amplitude of A_SENSE gives v(hs) - v(r0) against A, and A_loop is its
+zero. The core (for each boost current I), the buffer, the loop's sensor and the coarse bank's eight
+states are then driven by a differential sine at F_DRIVE, at A_loop and at A_REF = 0.05 V (standing
+for small signal); the fundamental of each one's current gives its describing function Y1, and
+Y1(A_loop) - Y1(A_REF) is added as a capacitance and a conductance flat across the band.
+
+Harmonics: the core also gives its n-th harmonic currents I_n(A, I). For a current source whose
+harmonics flow into the impedance Z(n f) = 1/Y(n f) of everything at the open end, the reactive
+powers of all harmonics balance (sum over n of n |I_n|^2 Im Z(n f) = 0 for a memoryless source;
+checked against a transient of an LC tank with a tanh conductance, where the sum over n = 3..21 gave
+-111.7 MHz for the simulated -114.0 MHz), so the carrier settles where
+
+    Im Y(f) = B_h(f) = sum_{n = 3, 5, 7} n |I_n|^2 Im Z(n f) / A^2.
+
+The oscillation at a code: at A = A_loop, the boost current I at which Re Y vanishes at that
+resonance (the loop's integrator leaves no static error). Where no I of I_GRID reaches it, the loop
+would sit at its end stop: the model then stops with an error, since the design means the loop to
+hold every code at every corner.
 
 Codes: coarse C in 0..127 and fine F in 0..63, higher codes give higher frequencies.
 Coarse line c[k] = NOT bit k of C (high = bit's capacitors on); fine line f[j] = (j < F).
@@ -33,11 +50,16 @@ from model.ladder import Line, spice_number
 
 ROOT = Path(__file__).resolve().parents[1]
 N_COARSE, N_FINE = 128, 64
-F_GRID = np.linspace(8.0e9, 13.0e9, 101)    # AC points of the block runs
-L_FEED = 1e-6                                # DC feed of each copy from vreg, per side
-F_DRIVE = 10.3e9                             # frequency of the large-signal block runs
-A_GRID = np.array([0.05, 0.3, 0.5, 0.7, 0.85, 1.0, 1.15, 1.3])   # V, differential peak
-LS_STATES = 8                                # coarse bank: all off, then bit k alone on (k = 0..6)
+F_FUND = np.linspace(8.0e9, 13.0e9, 101)         # AC points at the carrier
+F_HARM = np.linspace(24.0e9, 92.0e9, 273)        # AC points of the 3rd to 7th harmonics
+HARMONICS = (3, 5, 7)
+L_FEED = 1e-6                                    # DC feed of each copy from vreg, per side
+F_DRIVE = 10.3e9                                 # frequency of the large-signal block runs
+A_SENSE = np.linspace(0.2, 1.2, 11)             # V, differential peak: the loop sensor's run
+A_REF = 0.05                                     # V: the smallest drive, standing for small signal
+I_GRID = np.array([0.0, 30e-6, 60e-6, 100e-6, 150e-6, 210e-6, 280e-6])  # into the boost's diode
+LS_STATES = 8                                    # coarse bank: all off, then bit k alone on
+DIODE = "sg13_lv_nmos w=8u l=0.26u ng=4 ad=1.52p pd=9.52u as=2.12p ps=14.12u"  # the loop's 2-NU diode
 
 
 class SimulationError(RuntimeError):
@@ -45,12 +67,10 @@ class SimulationError(RuntimeError):
 
 
 def wire_caps(top_text):
-    """Wiring estimates of the analog top: (open end, tap), each per side in farads."""
+    """Wiring estimates of the analog top: (open end, tap), each per side in farads; 0 where the
+    top carries none (a drawn block's extraction holds its wiring)."""
     caps = dict((m[0].lower(), spice_number(m[1])) for m in re.findall(r"(?im)^(cw\w+)\s+\S+\s+\S+\s+(\S+)", top_text))
-    try:
-        return caps["cwop"], caps["cwtp"]
-    except KeyError as exc:
-        raise SimulationError(f"no wiring estimate {exc} in circuits/vastapline.spice") from exc
+    return caps.get("cwop", 0.0), caps.get("cwtp", 0.0)
 
 
 def coarse_lines(code):
@@ -61,6 +81,11 @@ def coarse_lines(code):
 def fine_lines(code):
     """Levels (0/1) of f[0..62] for fine code F: f[j] = (j < F)."""
     return [1 if j < code else 0 for j in range(N_FINE - 1)]
+
+
+def coarse_state_lines(state):
+    """c[0..6] of a coarse bank state: 0 = every bit off, k = bit k-1 alone on."""
+    return [0] * 7 if state == 0 else [1 if k == state - 1 else 0 for k in range(7)]
 
 
 def _bias_lines(title, header, netlist, vdd):
@@ -81,244 +106,357 @@ def _bias_lines(title, header, netlist, vdd):
     ]
 
 
+def _boost(tag, current):
+    """The loop's output stage as the block runs stand it in: a fixed current into the loop's 2-NU
+    diode, whose gate line feeds a core copy's boost tail."""
+    return [f"Ib{tag} vdd nba{tag} dc {current}", f"XD{tag} nba{tag} nba{tag} 0 0 {DIODE}"]
+
+
+def _port(tag):
+    """A copy's DC feed from vreg, 1 uH per side."""
+    return [f"L{tag}p vreg {tag}p {L_FEED}", f"L{tag}n vreg {tag}n {L_FEED}"]
+
+
 def block_deck(header, netlist, vdd, top_text):
-    """The deck of the block runs: the fixed open-end load, the coarse bank at every coarse code
-    and the fine bank at every fine code, each a copy fed at DC from the regulated vreg through
-    1 uH per side and driven by a differential AC current of 1 A."""
+    """The AC block runs: the fixed open-end load (port ld), a core copy for each boost current
+    (ports k0..), the coarse bank in its eight states and the fine bank at every fine code, each
+    copy fed at DC from vreg and driven by a differential AC current of 1 A."""
     c_open, c_tap = wire_caps(top_text)
-    c_init, f_init = coarse_lines(0), fine_lines(0)
-    lines = _bias_lines("vastapline block runs for the frequency model", header, netlist, vdd) + [
-        "* fixed open-end load: core, buffer (loaded by the divider) and wiring",
-        f"Lap vreg ap {L_FEED}", f"Lan vreg an {L_FEED}",
-        "Xcore ap an nb_core en enb 0 core",
-        "Xbuf ap an outp outn nb_buf en enb vdd 0 buf",
-        f"Vld vld 0 {vdd}", "Xload outp outn vld 0 divload",
-        f"Cwap ap 0 {c_open}", f"Cwan an 0 {c_open}",
-        "Ia an ap dc 0 ac 1",
-        "* coarse bank",
-        f"Lbp vreg bp {L_FEED}", f"Lbn vreg bn {L_FEED}",
-        "Xcb bp bn " + " ".join(f"c{k}" for k in range(7)) + " vreg 0 cbank",
-        *[f"Vc{k} c{k} 0 {vdd * lv}" for k, lv in enumerate(c_init)],
-        "Ib bn bp dc 0 ac 1",
-        "* fine bank and the tap's wiring",
-        f"Ltp vreg tq {L_FEED}", f"Ltn vreg tr {L_FEED}",
-        "Xfb tq tr " + " ".join(f"f{j}" for j in range(N_FINE - 1)) + " 0 fbank",
-        *[f"Vf{j} f{j} 0 {vdd * lv}" for j, lv in enumerate(f_init)],
-        f"Cwtq tq 0 {c_tap}", f"Cwtr tr 0 {c_tap}",
-        "It tr tq dc 0 ac 1",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-    ]
-    ac = f"ac lin {F_GRID.size} {F_GRID[0]} {F_GRID[-1]}"
-    out = ("let ya = 1/(v(ap)-v(an))", "let yb = 1/(v(bp)-v(bn))", "let yt = 1/(v(tq)-v(tr))")
-    state_c, state_f = list(c_init), list(f_init)
-    for code in range(N_COARSE):
-        for k, lv in enumerate(coarse_lines(code)):
-            if lv != state_c[k]:
-                lines.append(f"alter Vc{k} dc = {vdd * lv}")
-                state_c[k] = lv
-        if code < N_FINE:
-            for j, lv in enumerate(fine_lines(code)):
-                if lv != state_f[j]:
-                    lines.append(f"alter Vf{j} dc = {vdd * lv}")
-                    state_f[j] = lv
-        lines += [ac, *out,
-                  "let yar = real(ya)", "let yai = imag(ya)", "let ybr = real(yb)", "let ybi = imag(yb)",
-                  "let ytr = real(yt)", "let yti = imag(yt)",
-                  f"wrdata blk_{code}.dat yar yai ybr ybi ytr yti"]
+    lines = _bias_lines("vastapline block runs for the frequency model", header, netlist, vdd)
+    lines += ["* fixed open-end load: buffer (loaded by the divider), the loop's sensor, wiring", *_port("ld"),
+              "Xbuf ldp ldn outp outn nb_buf en enb vdd 0 buf",
+              f"Vld vld 0 {vdd}", "Xload outp outn vld 0 divload",
+              "Xal ldp ldn nbadummy nb_det en enb vdd 0 alc",
+              f"Cwldp ldp 0 {c_open}", f"Cwldn ldn 0 {c_open}", "Ild ldn ldp dc 0 ac 1"]
+    for k, cur in enumerate(I_GRID):
+        lines += [f"* core copy {k}: boost current {cur}", *_port(f"k{k}"), *_boost(k, cur),
+                  f"Xc{k} k{k}p k{k}n nb_core nba{k} en enb 0 core", f"Ik{k} k{k}n k{k}p dc 0 ac 1"]
+    lines += ["* coarse bank", *_port("cb"),
+              "Xcb cbp cbn " + " ".join(f"c{k}" for k in range(7)) + " vreg 0 cbank",
+              *[f"Vc{k} c{k} 0 0" for k in range(7)], "Icb cbn cbp dc 0 ac 1",
+              "* fine bank and the tap's wiring", *_port("tq"),
+              "Xfb tqp tqn " + " ".join(f"f{j}" for j in range(N_FINE - 1)) + " 0 fbank",
+              *[f"Vf{j} f{j} 0 0" for j in range(N_FINE - 1)],
+              f"Cwtqp tqp 0 {c_tap}", f"Cwtqn tqn 0 {c_tap}", "Itq tqn tqp dc 0 ac 1",
+              ".control", "set num_threads=1"]
+    ports = ["ld"] + [f"k{k}" for k in range(I_GRID.size)] + ["cb", "tq"]
+    state_c, state_f = [0] * 7, [0] * (N_FINE - 1)
+    for it in range(N_FINE):
+        if it < LS_STATES:
+            for k, lv in enumerate(coarse_state_lines(it)):
+                if lv != state_c[k]:
+                    lines.append(f"alter Vc{k} dc = {vdd * lv}")
+                    state_c[k] = lv
+        for j, lv in enumerate(fine_lines(it)):
+            if lv != state_f[j]:
+                lines.append(f"alter Vf{j} dc = {vdd * lv}")
+                state_f[j] = lv
+        keep = ports if it == 0 else (["cb", "tq"] if it < LS_STATES else ["tq"])
+        for band, grid in (("f", F_FUND), ("h", F_HARM)):
+            lines.append(f"ac lin {grid.size} {grid[0]} {grid[-1]}")
+            names = []
+            for p in keep:
+                lines += [f"let y = 1/(v({p}p)-v({p}n))", f"let {p}_r = real(y)", f"let {p}_i = imag(y)"]
+                names += [f"{p}_r", f"{p}_i"]
+            lines.append(f"wrdata blk_{band}_{it}.dat " + " ".join(names))
     lines += ["rusage all", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\n", ports
 
 
-def read_block(path):
-    raw = np.loadtxt(path, skiprows=1, ndmin=2)
-    if raw.shape != (F_GRID.size, 7) or not np.all(np.isfinite(raw)):
-        raise SimulationError(f"{path}: {raw.shape}, expected {(F_GRID.size, 7)} finite values")
-    if not np.allclose(raw[:, 0], F_GRID, rtol=1e-9):
+def _read_ac(path, grid, n_ports):
+    raw = np.loadtxt(path, ndmin=2)
+    if raw.shape != (grid.size, 4 * n_ports) or not np.all(np.isfinite(raw)):
+        raise SimulationError(f"{path}: {raw.shape}, expected {(grid.size, 4 * n_ports)} finite values")
+    if not np.allclose(raw[:, 0], grid, rtol=1e-9):
         raise SimulationError(f"{path}: frequencies differ from the grid")
-    return raw[:, 1] + 1j * raw[:, 2], raw[:, 3] + 1j * raw[:, 4], raw[:, 5] + 1j * raw[:, 6]
+    return [raw[:, 4 * p + 1] + 1j * raw[:, 4 * p + 3] for p in range(n_ports)]
+
+
+def _drive(tag, amplitude):
+    """A copy's two nodes driven by vreg +- amplitude/2 sin(2 pi F_DRIVE t)."""
+    half = amplitude / 2
+    return [f"V{tag}p {tag}p vreg SIN(0 {half} {F_DRIVE} 0 0 0)",
+            f"V{tag}n {tag}n vreg SIN(0 {half} {F_DRIVE} 0 0 180)"]
+
+
+def sensor_deck(header, netlist, vdd):
+    """A transient of the loop's sensor (the alc block) driven at each amplitude of A_SENSE: its
+    output v(hs) - v(r0), which the loop's integrator holds at zero."""
+    lines = _bias_lines("vastapline block run of the amplitude loop's sensor", header, netlist, vdd)
+    names = []
+    for m, amplitude in enumerate(A_SENSE):
+        lines += _drive(f"s{m}", amplitude) + [f"Xal{m} s{m}p s{m}n nbadummy{m} nb_det en enb vdd 0 alc"]
+        names += [f"v(xal{m}.hs)", f"v(xal{m}.r0)"]
+    stop = 40 / F_DRIVE
+    lines += [".control", "set num_threads=1", f"tran 1p {stop:.6e} 0 1p",
+              "linearize", "wrdata sense.dat " + " ".join(names), "rusage all", ".endc", ".end"]
+    return "\n".join(lines) + "\n", len(names)
 
 
 def large_signal_deck(header, netlist, vdd, amplitude):
-    """A transient of the core, the buffer (loaded by the divider) and the coarse bank in its eight
-    states, each copy driven at its two nodes by vreg +- amplitude/2 sin(2 pi F_DRIVE t)."""
-    half = amplitude / 2
-    period = 1 / F_DRIVE
+    """A transient of the core at every boost current, the buffer (loaded by the divider), the loop's
+    sensor and the coarse bank in its eight states, each copy driven at its two nodes by
+    vreg +- amplitude/2 sin(2 pi F_DRIVE t)."""
     lines = _bias_lines("vastapline large-signal block runs for the frequency model", header, netlist, vdd)
-
-    def drive(tag):
-        return [f"V{tag}p {tag}p vreg SIN(0 {half} {F_DRIVE} 0 0 0)",
-                f"V{tag}n {tag}n vreg SIN(0 {half} {F_DRIVE} 0 0 180)"]
-
-    lines += drive("a") + ["Xcore ap an nb_core en enb 0 core"]
-    lines += drive("u") + ["Xbuf up un outp outn nb_buf en enb vdd 0 buf",
-                           f"Vld vld 0 {vdd}", "Xload outp outn vld 0 divload"]
+    names = []
+    for k, cur in enumerate(I_GRID):
+        lines += _drive(f"k{k}", amplitude) + _boost(k, cur) + [f"Xc{k} k{k}p k{k}n nb_core nba{k} en enb 0 core"]
+        names += [f"i(Vk{k}p)", f"i(Vk{k}n)"]
+    lines += _drive("u", amplitude) + ["Xbuf up un outp outn nb_buf en enb vdd 0 buf", f"Vld vld 0 {vdd}",
+                                       "Xload outp outn vld 0 divload"]
+    lines += _drive("s", amplitude) + ["Xal sp sn nbadummy nb_det en enb vdd 0 alc"]
+    names += ["i(Vup)", "i(Vun)", "i(Vsp)", "i(Vsn)"]
     for st in range(LS_STATES):
-        levels = [0] * 7 if st == 0 else [1 if k == st - 1 else 0 for k in range(7)]
-        lines += drive(f"b{st}")
+        lines += _drive(f"b{st}", amplitude)
         lines.append(f"Xcb{st} b{st}p b{st}n " + " ".join(f"c{st}_{k}" for k in range(7)) + " vreg 0 cbank")
-        lines += [f"Vc{st}_{k} c{st}_{k} 0 {vdd * lv}" for k, lv in enumerate(levels)]
-    names = ["i(Vap)", "i(Van)", "i(Vup)", "i(Vun)"] + [f"i(Vb{st}{side})" for st in range(LS_STATES) for side in "pn"]
-    stop = 12 * period
+        lines += [f"Vc{st}_{k} c{st}_{k} 0 {vdd * lv}" for k, lv in enumerate(coarse_state_lines(st))]
+        names += [f"i(Vb{st}p)", f"i(Vb{st}n)"]
+    stop = 16 / F_DRIVE
     lines += [".control", "set num_threads=1", f"tran 0.5p {stop:.6e} 0 0.5p",
               "linearize", "wrdata ls.dat " + " ".join(names), "rusage all", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\n", len(names)
 
 
-def fundamental_admittance(t, i_p, i_n, amplitude):
-    """Describing function of a copy: the fundamental of its differential current over the last
-    four whole drive periods, over the drive's differential phasor (amplitude, sine phase).
-    The source currents flow into the source's + node, so the copy takes -i."""
-    period = 1 / F_DRIVE
-    keep = t >= t[-1] - 4 * period
-    tw = t[keep]
-    i_d = -(i_p[keep] - i_n[keep]) / 2
-    w = 2 * np.pi * F_DRIVE
-    basis = np.exp(-1j * w * tw)
-    weights = np.gradient(tw)
-    phasor = 2 * np.sum(i_d * basis * weights) / np.sum(weights)   # complex amplitude of i_d
-    v_phasor = amplitude * np.exp(-1j * np.pi / 2)                  # A sin(wt) = Re(A e^{j(wt - pi/2)})
-    return phasor / v_phasor
+def harmonic_phasor(t, x, n):
+    """Complex amplitude of the n-th harmonic of x over exactly the last four drive periods
+    (x = Re(X e^{j n w t})), by the trapezoidal rule with the window's start interpolated."""
+    t = np.asarray(t, dtype=float)
+    x = np.asarray(x, dtype=float)
+    t1 = t[-1]
+    t0 = t1 - 4 / F_DRIVE
+    if t[0] > t0:
+        raise SimulationError("the record is shorter than four drive periods")
+    keep = t > t0
+    tw = np.concatenate(([t0], t[keep]))
+    xw = np.concatenate(([np.interp(t0, t, x)], x[keep]))
+    y = xw * np.exp(-1j * n * 2 * np.pi * F_DRIVE * tw)
+    return 2 * np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(tw)) / (t1 - t0)
 
 
-def run_large_signal(folder, header, netlist, vdd):
-    """dY(A) of the core, the buffer and the coarse bank's states: arrays over A_GRID."""
-    y_core, y_buf, y_cb = [], [], []
-    for n, amplitude in enumerate(A_GRID):
-        sub = Path(folder) / f"ls_{n}"
+def copy_currents(t, i_p, i_n, amplitude):
+    """A driven copy's describing function Y1 (fundamental of its differential current over the
+    drive's phasor) and its harmonic currents I_n (n in HARMONICS). The source currents flow into
+    the source's + node, so the copy takes -i."""
+    i_d = -(i_p - i_n) / 2
+    v_phasor = amplitude * np.exp(-1j * np.pi / 2)          # A sin(wt) = Re(A e^{j(wt - pi/2)})
+    y1 = harmonic_phasor(t, i_d, 1) / v_phasor
+    return y1, np.array([harmonic_phasor(t, i_d, n) for n in HARMONICS])
+
+
+def run_ngspice(folder, name):
+    log = Path(folder) / f"{name}.log"
+    with open(log, "w") as fh:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=fh, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0 or re.search(r"(?im)^\s*error|simulation interrupted|no such vector|too small", text):
+        raise SimulationError(f"{name}.sp failed, see {log}")
+    return text
+
+
+def _read_columns(path, cols):
+    raw = np.loadtxt(path, ndmin=2)
+    if raw.shape[1] != 2 * cols or not np.all(np.isfinite(raw)):
+        raise SimulationError(f"{path}: {raw.shape[1]} columns, {2 * cols} expected")
+    return raw[:, 0], raw[:, 1::2]
+
+
+def run_sensor(folder, header, netlist, vdd):
+    """The loop's sensor output v(hs) - v(r0) over A_SENSE (mean over the last four periods)."""
+    sub = Path(folder) / "sense"
+    sub.mkdir(parents=True, exist_ok=True)
+    text, cols = sensor_deck(header, netlist, vdd)
+    (sub / "sense.sp").write_text(text)
+    run_ngspice(sub, "sense")
+    t, col = _read_columns(sub / "sense.dat", cols)
+    keep = t >= t[-1] - 4 / F_DRIVE
+    return np.array([np.mean(col[keep, 2 * m] - col[keep, 2 * m + 1]) for m in range(A_SENSE.size)])
+
+
+def run_large_signal(folder, header, netlist, vdd, amplitudes):
+    """Describing functions at each amplitude: core Y1 and I_n for every boost current, and the
+    buffer's, the sensor's and the coarse states' Y1."""
+    n_i, n_a = I_GRID.size, len(amplitudes)
+    core_y = np.zeros((n_a, n_i), complex)
+    core_h = np.zeros((n_a, n_i, len(HARMONICS)), complex)
+    buf_y, sens_y = np.zeros(n_a, complex), np.zeros(n_a, complex)
+    cb_y = np.zeros((n_a, LS_STATES), complex)
+    for a, amplitude in enumerate(amplitudes):
+        sub = Path(folder) / f"ls_{a}"
         sub.mkdir(parents=True, exist_ok=True)
-        (sub / "ls.sp").write_text(large_signal_deck(header, netlist, vdd, amplitude))
-        with open(sub / "ls.log", "w") as fh:
-            done = subprocess.run(["ngspice", "-b", "ls.sp"], cwd=sub, stdout=fh, stderr=subprocess.STDOUT)
-        text = (sub / "ls.log").read_text(errors="replace")
-        if done.returncode != 0 or re.search(r"(?im)^\s*error|simulation interrupted", text):
-            raise SimulationError(f"large-signal block run failed, see {sub / 'ls.log'}")
-        raw = np.loadtxt(sub / "ls.dat", ndmin=2)
-        cols = 4 + 2 * LS_STATES
-        if raw.shape[1] != 2 * cols or not np.all(np.isfinite(raw)):
-            raise SimulationError(f"{sub / 'ls.dat'}: {raw.shape[1]} columns, {2 * cols} expected")
-        t = raw[:, 0]
-        cur = raw[:, 1::2]
-        y_core.append(fundamental_admittance(t, cur[:, 0], cur[:, 1], amplitude))
-        y_buf.append(fundamental_admittance(t, cur[:, 2], cur[:, 3], amplitude))
-        y_cb.append([fundamental_admittance(t, cur[:, 4 + 2 * st], cur[:, 5 + 2 * st], amplitude)
-                     for st in range(LS_STATES)])
-    return np.array(y_core), np.array(y_buf), np.array(y_cb)
+        text, cols = large_signal_deck(header, netlist, vdd, amplitude)
+        (sub / "ls.sp").write_text(text)
+        run_ngspice(sub, "ls")
+        t, col = _read_columns(sub / "ls.dat", cols)
+        for k in range(n_i):
+            core_y[a, k], core_h[a, k] = copy_currents(t, col[:, 2 * k], col[:, 2 * k + 1], amplitude)
+        c = 2 * n_i
+        buf_y[a] = copy_currents(t, col[:, c], col[:, c + 1], amplitude)[0]
+        sens_y[a] = copy_currents(t, col[:, c + 2], col[:, c + 3], amplitude)[0]
+        for st in range(LS_STATES):
+            cb_y[a, st] = copy_currents(t, col[:, c + 4 + 2 * st], col[:, c + 5 + 2 * st], amplitude)[0]
+    return {"core_y": core_y, "core_h": core_h, "buf_y": buf_y, "sens_y": sens_y, "cb_y": cb_y}
+
+
+def loop_amplitude(sense):
+    """A_loop: the amplitude at which the loop's sensor output crosses zero (rising with A), by
+    linear interpolation on A_SENSE. Raises unless it crosses exactly once inside the grid."""
+    sense = np.asarray(sense, dtype=float)
+    if sense.shape != A_SENSE.shape or not np.all(np.isfinite(sense)):
+        raise SimulationError("the loop's sensor gave no finite output over A_SENSE")
+    up = np.nonzero((sense[:-1] < 0) & (sense[1:] >= 0))[0]
+    down = np.nonzero((sense[:-1] >= 0) & (sense[1:] < 0))[0]
+    if up.size != 1 or down.size:
+        raise SimulationError(f"the loop's sensor does not cross its target once, rising, inside A_SENSE: {sense}")
+    k = up[0]
+    return float(A_SENSE[k] + (A_SENSE[k + 1] - A_SENSE[k]) * (-sense[k]) / (sense[k + 1] - sense[k]))
 
 
 class Blocks:
-    """The model's parameters: small-signal admittances on F_GRID (less the 1 uH feeds), the
-    large-signal departures dY over A_GRID, and the line as netlisted."""
+    """The model's parameters: small-signal admittances on F_FUND and F_HARM (less the 1 uH feeds),
+    the loop's amplitude A_loop (from its sensor's run over A_SENSE), the large-signal describing
+    functions at A_REF and A_loop (index 0 and 1; the core's for every boost current of I_GRID), and
+    the line as netlisted."""
 
-    def __init__(self, y_fixed, y_coarse, y_tap, line, dy_core=None, dy_buf=None, dy_cb=None):
-        self.y_fixed, self.y_coarse, self.y_tap, self.line = y_fixed, y_coarse, y_tap, line
-        zero = np.zeros(A_GRID.size, dtype=complex)
-        self.dy_core = zero if dy_core is None else dy_core
-        self.dy_buf = zero if dy_buf is None else dy_buf
-        self.dy_cb = np.zeros((A_GRID.size, LS_STATES), dtype=complex) if dy_cb is None else dy_cb
+    def __init__(self, ss, ls, a_loop, line):
+        self.ss, self.ls, self.a_loop, self.line = ss, ls, a_loop, line
 
     @classmethod
-    def simulate(cls, folder, header, netlist, vdd, temp_c, large_signal=True):
+    def simulate(cls, folder, header, netlist, vdd, temp_c):
         folder = Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
         top = (ROOT / "circuits" / "vastapline.spice").read_text()
-        (folder / "blocks.sp").write_text(block_deck(header, netlist, vdd, top))
-        log = folder / "blocks.log"
-        with open(log, "w") as fh:
-            done = subprocess.run(["ngspice", "-b", "blocks.sp"], cwd=folder, stdout=fh, stderr=subprocess.STDOUT)
-        text = log.read_text(errors="replace")
-        if done.returncode != 0 or re.search(r"(?im)^\s*error|simulation interrupted|no such vector", text):
-            raise SimulationError(f"block runs failed, see {log}")
-        feed = 1 / (1j * 2 * np.pi * F_GRID * 2 * L_FEED)
-        ya, yb, yt = [], [], []
-        for code in range(N_COARSE):
-            a, b, t = read_block(folder / f"blk_{code}.dat")
-            ya.append(a - feed)
-            yb.append(b - feed)
-            if code < N_FINE:
-                yt.append(t - feed)
-        line = Line(Path(netlist).read_text(), temp_c)
-        if not large_signal:
-            return cls(np.mean(ya, axis=0), np.array(yb), np.array(yt), line)
-        y_core, y_buf, y_cb = run_large_signal(folder, header, netlist, vdd)
-        # departures from the smallest drive, which stands for the small-signal admittance
-        return cls(np.mean(ya, axis=0), np.array(yb), np.array(yt), line,
-                   y_core - y_core[0], y_buf - y_buf[0], y_cb - y_cb[0])
+        text, ports = block_deck(header, netlist, vdd, top)
+        (folder / "blocks.sp").write_text(text)
+        run_ngspice(folder, "blocks")
+        ss = {}
+        for band, grid in (("f", F_FUND), ("h", F_HARM)):
+            feed = 1 / (1j * 2 * np.pi * grid * 2 * L_FEED)
+            first = _read_ac(folder / f"blk_{band}_0.dat", grid, len(ports))
+            cb, tq = [], []
+            for it in range(N_FINE):
+                if it == 0:
+                    ys = first
+                    cb.append(ys[-2] - feed)
+                else:
+                    ys = _read_ac(folder / f"blk_{band}_{it}.dat", grid, 2 if it < LS_STATES else 1)
+                    if it < LS_STATES:
+                        cb.append(ys[0] - feed)
+                tq.append(ys[-1] - feed)
+            ss[band] = {"load": first[0] - feed, "core": np.array([y - feed for y in first[1:1 + I_GRID.size]]),
+                        "cb": np.array(cb), "tap": np.array(tq)}
+        a_loop = loop_amplitude(run_sensor(folder, header, netlist, vdd))
+        ls = run_large_signal(folder, header, netlist, vdd, [A_REF, a_loop])
+        return cls(ss, ls, a_loop, Line(Path(netlist).read_text(), temp_c))
 
-    def dy_coarse(self, code):
-        """Large-signal departure of the coarse bank at a code, over A_GRID: the all-off state plus,
-        for each bit that is on, that bit's own departure over the all-off one."""
-        dy = self.dy_cb[:, 0].copy()
+    def coarse(self, band, code):
+        """Coarse bank's admittance at code C: all bits off plus each on bit's own change."""
+        y = self.ss[band]["cb"]
+        out = y[0].copy()
         for k, on in enumerate(coarse_lines(code)):
             if on:
-                dy += self.dy_cb[:, k + 1] - self.dy_cb[:, 0]
-        return dy
+                out = out + y[k + 1] - y[0]
+        return out
 
     def table(self, with_amplitude=False):
-        """f[C, F] in Hz for every code (and the differential peak amplitude, if asked)."""
-        f, amp = _table(self)
-        return (f, amp) if with_amplitude else f
+        """f[C, F] in Hz for every code (and the differential peak amplitude, and the boost current)."""
+        f, amp, cur = _table(self)
+        return (f, amp, cur) if with_amplitude else f
 
 
-def _as_capacitance(y):
-    """Splines of Y/(jw) over F_GRID, which vary slowly (capacitances and small losses)."""
-    w = 2 * np.pi * F_GRID
-    return CubicSpline(F_GRID, y / (1j * w), axis=-1)
+def _spline(grid, y):
+    """Splines of Y/(jw) over a grid, which vary slowly (capacitances and small losses)."""
+    return CubicSpline(grid, y / (1j * 2 * np.pi * grid), axis=-1)
 
 
 def _resonances(fine_grid, im, re):
-    """Rising zero of im along the last axis, by linear interpolation; re at that point."""
+    """Rising zero of im along the last axis, by linear interpolation: (f, re there, d im/df,
+    d re/df)."""
     rising = (im[..., :-1] < 0) & (im[..., 1:] >= 0)
     has = rising.any(axis=-1)
     i = np.argmax(rising, axis=-1)
+    step = fine_grid[1] - fine_grid[0]
     a = np.take_along_axis(im, i[..., None], -1)[..., 0]
     b = np.take_along_axis(im, i[..., None] + 1, -1)[..., 0]
     x = -a / (b - a)
-    f = fine_grid[i] + (fine_grid[1] - fine_grid[0]) * x
+    f = fine_grid[i] + step * x
     ra = np.take_along_axis(re, i[..., None], -1)[..., 0]
     rb = np.take_along_axis(re, i[..., None] + 1, -1)[..., 0]
-    return np.where(has, f, np.nan), np.where(has, ra + (rb - ra) * x, np.nan)
+    nan = np.nan
+    return (np.where(has, f, nan), np.where(has, ra + (rb - ra) * x, nan),
+            np.where(has, (b - a) / step, nan), np.where(has, (rb - ra) / step, nan))
+
+
+def _at(grid, values, f):
+    """values[..., grid] linearly interpolated at f[...] (one frequency per row; uniform grid)."""
+    step = grid[1] - grid[0]
+    pos = (f - grid[0]) / step
+    if np.any(~np.isfinite(pos)) or np.any(pos < 0) or np.any(pos > grid.size - 1):
+        raise SimulationError("a harmonic falls outside the model's harmonic band (24-92 GHz)")
+    i0 = np.minimum(pos.astype(int), grid.size - 2)
+    x = pos - i0
+    lo = np.take_along_axis(values, i0[..., None], -1)[..., 0]
+    hi = np.take_along_axis(values, i0[..., None] + 1, -1)[..., 0]
+    return lo * (1 - x) + hi * x
+
+
+def harmonic_susceptance(i_n, z_n, amplitude):
+    """B_h = sum over the harmonics n of n |I_n|^2 Im Z(n f) / A^2 (module docstring)."""
+    return sum(n * np.abs(i_n[..., m]) ** 2 * z_n[..., m].imag for m, n in enumerate(HARMONICS)) / amplitude ** 2
 
 
 def _table(blocks):
-    """For each amplitude of A_GRID the resonance f(A) of every code and the net conductance there;
-    the oscillation's amplitude is where that conductance crosses zero (growing below, decaying
-    above), and its frequency f(A) interpolated there."""
-    fine_grid = np.arange(F_GRID[0], F_GRID[-1], 1e6)
+    """For each code and boost current: the resonance at A_loop with the harmonic term, and the net
+    conductance there; the oscillation is where that conductance crosses zero in the boost current."""
+    b = blocks
+    fine_grid = np.arange(F_FUND[0], F_FUND[-1], 2e6)
     w = 2 * np.pi * fine_grid
     wd = 2 * np.pi * F_DRIVE
-    c_fixed = _as_capacitance(blocks.y_fixed)(fine_grid)
-    c_coarse = _as_capacitance(blocks.y_coarse)(fine_grid)           # (128, n)
-    c_tap = _as_capacitance(blocks.y_tap)(fine_grid)                 # (64, n)
-    dy_c = np.array([blocks.dy_coarse(c) for c in range(N_COARSE)])  # (128, nA)
-    dy = dy_c + (blocks.dy_core + blocks.dy_buf)[None, :]
-    d_cap, d_g = dy.imag / wd, dy.real                               # (128, nA)
-    n_a = A_GRID.size
-    f_a = np.full((n_a, N_COARSE, N_FINE), np.nan)
-    g_a = np.full((n_a, N_COARSE, N_FINE), np.nan)
+    a = b.a_loop
+    c_load = _spline(F_FUND, b.ss["f"]["load"])(fine_grid)
+    c_core = _spline(F_FUND, b.ss["f"]["core"])(fine_grid)                           # (nI, n)
+    c_tap = _spline(F_FUND, b.ss["f"]["tap"])(fine_grid)                             # (64, n)
+    c_coarse = np.array([_spline(F_FUND, b.coarse("f", c))(fine_grid) for c in range(N_COARSE)])
+    # large-signal departures at A_loop from the smallest drive, as a capacitance and a conductance
+    # flat across the band
+    dep = lambda y: y[1] - y[0]
+    d_core = dep(b.ls["core_y"])                                                      # (nI,)
+    d_load = dep(b.ls["buf_y"]) + dep(b.ls["sens_y"])
+    d_cb_state = dep(b.ls["cb_y"])                                                    # (8,)
+    d_cb = np.array([d_cb_state[0] + sum(d_cb_state[k + 1] - d_cb_state[0]
+                                         for k, on in enumerate(coarse_lines(c)) if on) for c in range(N_COARSE)])
+    h_core = b.ls["core_h"][1]                                                        # (nI, nh)
+    yh_cb = np.array([b.coarse("h", c) for c in range(N_COARSE)])                    # (128, n_h)
+    n_i = I_GRID.size
+    f_ci = np.full((n_i, N_COARSE, N_FINE), np.nan)
+    g_ci = np.full((n_i, N_COARSE, N_FINE), np.nan)
     for fc in range(N_FINE):
-        y_line = blocks.line.y_open(fine_grid, 1j * w * c_tap[fc])
-        base = y_line + 1j * w * (c_fixed + c_coarse)                # (128, n)
-        for ia in range(n_a):
-            y = base + 1j * w * d_cap[:, ia, None] + d_g[:, ia, None]
-            f_a[ia, :, fc], g_a[ia, :, fc] = _resonances(fine_grid, y.imag, y.real)
-    if not np.all(np.isfinite(f_a)):
+        y_line = b.line.y_open(fine_grid, 1j * w * c_tap[fc])
+        y_line_h = b.line.y_open(F_HARM, b.ss["h"]["tap"][fc])
+        for k in range(n_i):
+            d = d_core[k] + d_load + d_cb                                              # (128,)
+            y = ((y_line + 1j * w * (c_load + c_core[k]))[None, :] + 1j * w[None, :] * c_coarse
+                 + 1j * w[None, :] * (d.imag / wd)[:, None] + d.real[:, None])
+            f0, g0, s_im, s_re = _resonances(fine_grid, y.imag, y.real)
+            z_h = 1 / ((y_line_h + b.ss["h"]["load"] + b.ss["h"]["core"][k])[None, :] + yh_cb)
+            z_n = np.stack([_at(F_HARM, z_h, n * f0) for n in HARMONICS], axis=-1)       # (128, nh)
+            b_h = harmonic_susceptance(h_core[k][None, :], z_n, a)
+            df = b_h / s_im                        # Im Y(f) = B_h: one Newton step from f0
+            f_ci[k, :, fc], g_ci[k, :, fc] = f0 + df, g0 + s_re * df
+    if not np.all(np.isfinite(f_ci)):
         raise SimulationError("some codes have no resonance in the model's band (8-13 GHz)")
-    if np.allclose(blocks.dy_core, 0) and np.allclose(blocks.dy_buf, 0) and np.allclose(blocks.dy_cb, 0):
-        return f_a[0], np.full((N_COARSE, N_FINE), np.nan)
     table = np.full((N_COARSE, N_FINE), np.nan)
-    amp = np.full((N_COARSE, N_FINE), np.nan)
+    cur = np.full((N_COARSE, N_FINE), np.nan)
     for c in range(N_COARSE):
         for fc in range(N_FINE):
-            g = g_a[:, c, fc]
-            if g[0] >= 0:
-                raise SimulationError(f"code ({c}, {fc}) does not start in the model: net conductance "
-                                      f"{g[0] * 1e3:.3f} mS at the smallest amplitude")
-            up = np.nonzero(g >= 0)[0]
-            k = up[0] if up.size else n_a - 1          # beyond the grid: extrapolate from the last two
-            x = -g[k - 1] / (g[k] - g[k - 1])
-            amp[c, fc] = A_GRID[k - 1] + x * (A_GRID[k] - A_GRID[k - 1])
-            table[c, fc] = f_a[k - 1, c, fc] + x * (f_a[k, c, fc] - f_a[k - 1, c, fc])
-    return table, amp
+            g = g_ci[:, c, fc]
+            down = np.nonzero((g[:-1] >= 0) & (g[1:] < 0))[0]
+            if not down.size:
+                raise SimulationError(
+                    f"code ({c}, {fc}): the loop cannot hold {a:.3f} V with a boost current in "
+                    f"{I_GRID[0] * 1e6:.0f}-{I_GRID[-1] * 1e6:.0f} uA (net conductance {g[0] * 1e3:.3f} to "
+                    f"{g[-1] * 1e3:.3f} mS)")
+            k = down[0]
+            x = g[k] / (g[k] - g[k + 1])
+            table[c, fc] = f_ci[k, c, fc] + x * (f_ci[k + 1, c, fc] - f_ci[k, c, fc])
+            cur[c, fc] = I_GRID[k] + x * (I_GRID[k + 1] - I_GRID[k])
+    return table, np.full((N_COARSE, N_FINE), a), cur
