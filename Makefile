@@ -1,7 +1,8 @@
-# vastapline: build and check targets. The sign-off itself is `signoff run signoff/vastapline.toml`.
+# vastapline: build and check targets. The sign-off itself is `signoff run` on each configuration
+# in signoff/ (vastapline.toml, and core, cbank and fbank for the drawn blocks).
 PYTHON ?= python3
 
-.PHONY: all cosim logic flow test tt clean
+.PHONY: all cosim logic flow layout test tt clean
 all: cosim
 
 # Sequencer compiled for ngspice's d_cosim (Icarus), and its self-checking bench.
@@ -14,6 +15,11 @@ logic:
 flow:
 	$(MAKE) -s -C flow flow
 
+# The drawn blocks core, cbank and fbank (the kit's PCells through klayout's Python module):
+# build/gds/{core,cbank,fbank}.gds, which signoff/{core,cbank,fbank}.toml read.
+layout:
+	$(PYTHON) layout/draw_core.py
+
 clean:
 	rm -rf build
 
@@ -22,9 +28,13 @@ clean:
 tt: cosim
 	signoff sim signoff/vastapline.toml wake --corner tt
 
-# test: the measurement code's tests, the d_cosim build, the whole sign-off, and the open list.
-test: cosim
+# test: the measurement code's tests, the d_cosim build, the drawn blocks, the whole sign-off of
+# every configuration in signoff/ (the drawn blocks' first, then the macro's), and the open list.
+test: cosim layout
 	$(PYTHON) -m pytest -q tests
 	@echo "== signoff/pending: what is not met or not built yet =="
 	@cat signoff/pending
+	signoff run signoff/cbank.toml -j $$(nproc)
+	signoff run signoff/fbank.toml -j $$(nproc)
+	signoff run signoff/core.toml -j $$(nproc)
 	signoff run signoff/vastapline.toml -j $$(nproc)

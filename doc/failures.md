@@ -188,3 +188,40 @@
   allowed. The first cut's runs passed by the luck of their seed. Fix: the step limit is 0.9731 ps,
   which no breakpoint of the deck is a multiple of; the gear-2 correction of f_mid_ghz uses the
   steps actually taken.
+
+## layout (core, cbank, fbank drawn by layout/draw_core.py)
+
+- cbank, first floorplan: 61 fF between op and on in the extracted netlist (signoff extract
+  signoff/cbank.toml). Cause: every row had its own op bus above and on bus below, so each op bus ran
+  210 nm beside the next row's on bus across the array (Metal2 side coupling), and a full-width
+  Metal2 bar on each unit's node ran 265 nm from both buses (0.46 fF from op to the node per unit).
+  Fix: rows in mirrored pairs that share their gate contacts and buses (op buses face only op rows,
+  on only on), and a 0.44 x 0.33 um Metal2 landing per unit in place of the bar: 14.4 fF op to on
+  (16.9 fF in the final layout, whose middle break puts one op bus 620 nm from one on bus), 0.18 fF
+  per unit from op to the node.
+- cbank: op, on and vss shorted in LVS after the change to mirrored rows. Causes: the 128th slot
+  (a dummy, gates tied to vss) shared its gate contacts with the op and on gates of its neighbours in
+  the two mirrored rows around it; and a dummy row's gate contact pad reached the PCell finger ends of
+  the first active row (poly overlap). Fix: that slot is left empty; the dummy rows sit 600 nm
+  farther out, with their gate contacts clear of the active rows' fingers (Gat.b) and buses.
+- cbank: op and on unequal, 11.6 and 16.9 fF to vss. Cause: with eight rows in mirrored pairs op had
+  four buses and on five (one alone at each end). Fix: rows 1-4 and 5-8 are two stacks mirrored
+  against each other, so op and on have five buses each (three shared, two alone): 14.4 and 14.0 fF.
+  A vss Metal2 shield between the two lone buses in the middle was tried and removed: it raised the
+  bank's differential capacitance with every bit off from 67.1 to 68.6 fF (blk_cbank, tt).
+- cbank: the bit lines of the centre columns crossed unequal numbers of op and on buses (3 on, 2 op
+  for bit 0: 0.74 fF from on to its node, 0.23 fF from op). Fix: every bit line runs across all ten
+  buses.
+- cbank, fbank, core DRC (signoff run --only drc): M1.d on the unit's lone source/drain strips and
+  gate pads (Metal1 joined across the fingers; pads 220 x 410 nm), V1.c1 where a via sat at a Metal1
+  corner, a 20 nm notch where two mirrored dummies' ties met short of their shared axis (ties drawn
+  to the axis), M2.d on the drivers' output landings and on the core resistor terminals (one landing
+  per terminal).
+- fbank bench: the running min and max of the 63 steps stayed at their start values. Cause: an `if`
+  on a vector of the AC plot inside the `repeat` loop never fired in ngspice 45 (the same lines in an
+  operating-point test did). Fix: min and max by arithmetic, (a + b -+ |a - b|) / 2. A `reset` per
+  code (alterparam) took 20 s a run; `alter` on the line sources takes 3 s with the same figures.
+- core, first drawing: 10.8 fF from op (and from on) to the tail node. Cause: op, tail and on ran as
+  three Metal2 buses 250 nm apart over the 2 um fingers. Fix: tail on Metal3 in the middle (each source
+  through a via stack), op and on narrower on Metal2 at the fingers' edges: 7.4 fF, most of it the
+  source and drain strips' own Metal1 side by side.

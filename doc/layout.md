@@ -1,0 +1,185 @@
+# Layout of core, cbank and fbank
+
+The three blocks at the line's open end and tap are drawn by one klayout.db script,
+layout/draw_core.py, from the kit's PCells (library SG13_dev: nmos, pmos, rppd, ptap1, ntap1); the
+script adds only the poly, contacts, vias and metal that wire them. Each block has a configuration of
+kind analog (signoff/cbank.toml, fbank.toml, core.toml) that includes its locked corners
+(signoff/*.limits.toml), names its layout (build/gds/{cell}.gds, not committed) and schematic
+(circuits/{cell}.spice), and holds one bench and one row on that block alone, simulated on the
+netlist that signoff extracts from the layout (Magic, capacitance only) at tt, slow and fast.
+
+    make layout                          # python3 layout/draw_core.py: build/gds/{cbank,fbank,core}.gds
+    python3 layout/draw_core.py --png    # the same, and doc/layout_{cbank,fbank,core}.png
+    signoff run signoff/cbank.toml -j 2
+    signoff run signoff/fbank.toml -j 2
+    signoff run signoff/core.toml -j 2
+
+Any python3 with the klayout module from PyPI runs the script (CI installs it; $PYTHON_EXE has it
+too). The configurations read the GDS files, so `make layout` comes before `signoff run`.
+
+## The bank unit (cbank and fbank)
+
+One nmos PCell, w = 0.8u, l = 0.3u, ng = 2: source | gate p | drain | gate n | source, all three
+diffusions on the unit's node s. Its two fingers are the schematic's two devices of a unit (XP, gate
+on op or tp; XN, gate on on or tn), 0.4u/0.3u each. The diffusions are joined by one Metal1 bar across
+the fingers; gate p leaves upwards to a contact on the p axis, gate n downwards to the n axis; a Via1,
+a Metal2 landing and a Via2 take s up to its Metal3 line. Units sit 1.9 um apart in x.
+
+Rows alternate with a copy mirrored about the unit's middle, so two rows share each gate contact and
+each bus (1.02 um row pitch): an op (tp) bus has only op rows beside it and an on (tn) bus only on
+rows. With every row's own op bus above and on bus below (the first floorplan), op and on ran 210 nm
+apart across the array and the extracted cbank had 61 fF from op to on (doc/failures.md, layout).
+
+![cbank](layout_cbank.png)
+
+## cbank
+
+- Array: 8 rows x 16 columns of units in a ring of dummy units (one column each side, one row above
+  and below), inside a ptap ring. Bit k is 2^k units per side. Columns carry one bit each: bit 6 in 8
+  columns, bit 5 in 4, bit 4 in 2, placed in mirror pairs about the array's centre (columns
+  6 5 6 4 6 5 6 L R 6 5 6 4 6 5 6), so each of these bits has its centroid at the centre in x, and a
+  full column at the centre in y. The two centre columns hold bit 3 (4 + 4 units), bit 2 (2 + 2) and
+  bit 1 (1 + 1) in rows symmetric about the middle, and bit 0 (one unit, half a unit off the centre
+  in both directions). The 128th slot is left empty: both its gate contacts are shared with op and
+  on gates of the rows around it, so a dummy there could not be tied to vss.
+- Rows 1-4 and 5-8 are two stacks of mirrored pairs, mirrored against each other, so op and on have
+  five buses each (three shared by two rows, two serving one row) and equal loads: extracted 14.4 fF
+  from op and 14.0 fF from on to vss. Every bus spans the array; op's are fed from a Metal3 spine on
+  the left, on's from one on the right. The dummy rows face the lone buses with their other gate pads,
+  600 nm farther out.
+- Bit lines: Metal3 over each column (one per 1-bit column, over the middle strip; four in each centre
+  column), each across all ten buses (equal coupling to op and on), down to seven Metal2 straps under
+  the array, each strap only as long as its bit's lines and driver.
+- Drivers: the seven inverters (the schematic's sizes, l = 0.13u; bits 5 and 6 with ng = 2) in a row
+  under the straps, NMOS on a ptap rail (vss), PMOS in one n-well on an ntap rail (vreg), each output
+  up on Metal3 to its strap, each input down on Metal2 to its port.
+- Dummies: every terminal on the dummy's own Metal1, tied to the ring. LVS drops them (gate, source
+  and drain on one net).
+- Ports: op, on (Metal3 spines, top), c0..c6 (Metal2, bottom edge), vreg (Metal1 rail), vss (ring).
+
+## fbank
+
+One row: a dummy unit, the 63 units, a dummy unit (the schematic's XDP0/XDN0 and XDP1/XDN1, all on
+vss), in a ptap ring. The tp bus (Metal2) runs above the row from its port on the left, the tn bus
+below from its port on the right, equally long. Each unit's line f[j] leaves on Metal3 over the
+unit's middle strip, from above the tp bus (so that it crosses both buses once) down through the ring
+to its port at the bottom edge; a unit has its own line and nothing else on it. Ports: tp, tn
+(Metal2), f0..f62 (Metal3), vss (ring).
+
+![fbank](layout_fbank.png)
+
+## core
+
+![core](layout_core.png)
+
+- Pair: one nmos PCell of 52 fingers (2 um, l = 0.13u): 2 dummy fingers, 48 fingers of XM1 and XM2,
+  2 dummy fingers. Each drain diffusion is shared by two fingers of one device; the drains alternate
+  XM1 (op) and XM2 (on), so a half turn about the row's centre swaps the two devices and their wiring.
+  Buses over the row: op (Metal2) along the fingers' lower edge, on (Metal2) along the upper edge, the
+  tail (Metal3, each source through a via stack) in the middle. XM1's gates are contacted above the
+  row (bus g1), XM2's below (g2), so each drain bus lies beside the gate bus that carries its own
+  signal (g1 follows on through XRG1). The dummies' gates, sources and drains are on the tail (LVS
+  drops them).
+- Gate resistors: XRG1 (on to g1) above the pair and XRG2 (op to g2) below it, a half turn apart
+  (rppd PCell, w = 4.65u, l = 0.5u: the schematic's size); each far terminal reaches its drain bus on
+  Metal3.
+- Tail: one nmos PCell of 40 fingers (2 um, l = 0.26u) beside the pair in the same row: 36 fingers of
+  XMT and 2 dummies on vss at each end; drains on the tail bus, sources on two vss Metal2 buses to the
+  ring, gates contacted below (tail gate bus).
+- Power-down switches under the tail: XMS (nmos 2u), XMC (nmos 1u, its source tied to the ring
+  through a ptap strip on Metal1) and XMSP (pmos 2u in its own n-well, tapped on nb_core); their
+  drains on one Metal2 line up to the tail gate bus.
+- Ports: op, on (Metal2, left), core_en, core_enb (Metal2), nb_core (Metal3) at the bottom edge, vss
+  (ring).
+- Every size is a named constant at the top of the script's core part (PAIR_FINGERS, PAIR_FINGER_W,
+  PAIR_L, RG_W, RG_L, TAIL_FINGERS, TAIL_FINGER_W, TAIL_L, SW_W, SWP_W, CLAMP_W, the dummies); the
+  rest follows from them and from the PCells. DRC was clean with three other sets (108u/0.13u pair of
+  3 um fingers with a 90u tail of 3 um fingers; 80u pair with a 96u/0.2u tail and 4u/6u/2u switches;
+  0.15u pair with one dummy each end and a 3u/0.8u rppd) (signoff run signoff/core.toml --only drc on
+  each, not kept); LVS of such a set needs the schematic's sizes to match.
+
+## Results
+
+All from the runs named; "extracted" is the netlist that signoff extracts (build/signoff/NAME/
+netlists/NAME.spice), "schematic" the same bench on circuits/NAME.spice (`signoff sim ... --schematic`).
+CPU time is user + system of the whole `signoff run` (bash `time`), on 2 cores; an earlier run of the
+same files took 29, 155 and 17 s.
+
+| block (run) | DRC | LVS | area | wiring (pex) | row | CPU |
+|---|---|---|---|---|---|---|
+| cbank (`signoff run signoff/cbank.toml -j 2`) | no violation | match: 28 devices (merged) and 11 ports | 1093 um2 | 159.5 fF | cbank_carry_step met | 31 s |
+| fbank (`signoff run signoff/fbank.toml -j 2`) | no violation | match: 130 devices and 66 ports | 534 um2 | 79.6 fF | fbank_unit_step met (90 samples) | 133 s |
+| core (`signoff run signoff/core.toml -j 2`) | no violation | match: 8 devices (merged) and 6 ports | 750 um2 | 61.5 fF | core_loop_gain met | 16 s |
+
+Each of the three runs ended SIGNOFF PASS (lock, drc, lvs, pex, spec; fbank also faults: the planted
+fault tests/faults/layout_fbank_open_line.patch, line f62 left open, was caught by lvs: "port f62
+lacks 4 sg13_lv_nmos source/drain"). Not run by signoff here: antenna and density rules (its notes),
+wire resistance (parasitics "c"). Not checked by anything: current density in the core's buses (the
+tail bus carries 2.4-3.0 mA).
+
+### Rows per corner (extracted)
+
+| row (figure) | limit | tt | slow | fast |
+|---|---|---|---|---|
+| cbank_carry_step (blk_cbank.carry_step_lsb) | 0 to 2 LSB | 0.998 | 0.998 | 0.998 |
+| fbank_unit_step (blk_fbank.step_min_ff, worst of 30 samples) | >= 0.35 fF | 0.455 | 0.439 | 0.474 |
+| core_loop_gain (blk_core.loop_gain) | >= 2 | 2.225 | 2.218 | 2.200 |
+
+### Other figures of the same benches
+
+cbank (blk_cbank; differential, 10 GHz, vreg 0.80 V), extracted from the sign-off run above and
+schematic from `signoff sim signoff/cbank.toml blk_cbank --schematic --corner X`:
+
+| figure | tt extracted | tt schematic | slow extracted | slow schematic | fast extracted | fast schematic |
+|---|---|---|---|---|---|---|
+| c_off_ff (every bit off) | 67.06 | 29.06 | 66.56 | 28.40 | 67.58 | 29.75 |
+| lsb_ff | 0.4612 | 0.5084 | 0.4477 | 0.4932 | 0.4786 | 0.5278 |
+| msb_ff | 29.49 | 32.54 | 28.63 | 31.57 | 30.59 | 33.77 |
+| range_ff | 58.52 | 64.56 | 56.81 | 62.64 | 60.68 | 66.97 |
+| msb_ratio | 63.95 | 64.00 | 63.95 | 64.01 | 63.93 | 63.97 |
+
+fbank (blk_fbank; differential, 10 GHz, tp/tn at 0.80 V): in the sign-off run's 30 samples per
+corner the unit steps spread over 0.455-0.483 fF at tt, 0.439-0.466 at slow, 0.474-0.503 at fast.
+Without mismatch (`signoff sim signoff/fbank.toml blk_fbank --samples 0 --corner X`, with and
+without --schematic):
+
+| figure | tt extracted | tt schematic | slow extracted | slow schematic | fast extracted | fast schematic |
+|---|---|---|---|---|---|---|
+| step_mean_ff | 0.4682 | 0.5190 | 0.4522 | 0.5002 | 0.4883 | 0.5424 |
+| span_ff (63 steps) | 29.50 | 32.70 | 28.49 | 31.51 | 30.77 | 34.17 |
+| c_on_ff (every unit on) | 63.97 | 51.09 | 62.87 | 49.80 | 65.32 | 52.64 |
+
+core (blk_core; 450 ohm, 0.523 nH per side and 180 fF across, drains at 0.85 V), extracted from the
+sign-off run, schematic from `signoff sim signoff/core.toml blk_core --schematic --corner X`:
+
+| figure | tt extracted | tt schematic | slow extracted | slow schematic | fast extracted | fast schematic |
+|---|---|---|---|---|---|---|
+| loop_gain | 2.225 | 2.283 | 2.218 | 2.282 | 2.200 | 2.250 |
+| gneg_ms (-Re Y_core) | 4.945 | 5.074 | 4.929 | 5.071 | 4.889 | 5.001 |
+| core_cdiff_ff | 104.6 | 88.1 | 105.7 | 88.9 | 103.8 | 87.9 |
+| f0_ghz | 9.225 | 9.504 | 9.207 | 9.490 | 9.238 | 9.507 |
+| itail_ma | 2.747 | 2.747 | 2.432 | 2.432 | 2.994 | 2.994 |
+| loop_gain_350 (not judged) | 1.731 | 1.776 | 1.725 | 1.775 | 1.711 | 1.750 |
+
+### What the layouts add at the open end and the tap
+
+- The extracted cbank has 38.0 fF more differential capacitance with every bit off than its
+  schematic (c_off_ff, tt), and 9% less switched capacitance (lsb_ff, range_ff). Its wiring, in the
+  netlist of the sign-off run: 16.9 fF from op to on, 14.4 / 14.0 fF from op / on to vss, 23.4 /
+  23.8 fF from op / on to the bits' nodes (AC ground for a differential signal): about 0.3 fF of
+  differential load per unit, against a unit step of 0.46 fF. The smaller switched part is the kit's
+  model: extracted devices carry pre_layout=0, which shortens the overlap and charge lengths (lov,
+  dlq in sg13g2_moslv_parm.lib) and leaves those capacitances to the extraction.
+- The extracted core has 16.5 fF more differential capacitance than its schematic at tt
+  (core_cdiff_ff, 104.6 against 88.1), and 2.5% less negative conductance.
+- The fine bank has 12.9 fF more with every unit on (c_on_ff) and 10% smaller steps (step_mean_ff).
+- The macro's top still carries its estimated wire loads (10 fF per side at op/on, 5 fF per side at
+  the tap), and signoff/vastapline.toml still simulates the schematics; the drawn cbank and core add
+  54.5 fF of differential capacitance at the open end at tt (38.0 + 16.5 above), about 50 fF more than
+  the estimate stood for (5 fF differential). At the frequency plan's sensitivity (19-27 MHz/fF at the
+  open end) that moves the band down by roughly 1.0-1.4 GHz, so the line is to be re-derived once the
+  models configuration takes the layouts (not done here; no macro bench was run on the layouts). The drawn banks'
+  steps keep their binary weights (msb_ratio 63.93-63.95) and their coarse-to-fine ratio.
+- Start-up: on the plan's 350 ohm (design review R4) the present core gives a loop gain of 1.71-1.73
+  (loop_gain_350 above, extracted); the row uses 450 ohm, the tank resistance that the macro's
+  startup bench implies at fast (loop_gain 2.24 there over this core's 5.0 mS on its schematic).
