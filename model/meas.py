@@ -221,6 +221,29 @@ def gear2_corrected_frequency(t, f_read):
     return f
 
 
+def trap_frequency_error(t, f):
+    """Relative frequency error of trapezoidal integration of an oscillation at f over the time
+    points t: the phase per step is 2 atan(w h / 2), so the window reads low by
+    w^2 sum(h^3) / (12 sum(h)) to the first order. Returns that (negative) fraction."""
+    t = np.asarray(t, dtype=float)
+    if t.ndim != 1 or t.size < 3 or not np.all(np.isfinite(t)) or np.any(np.diff(t) <= 0):
+        raise MeasureError("the time points must be finite, increasing and at least three")
+    if not f > 0:
+        raise MeasureError("the frequency must be positive")
+    h = np.diff(t)
+    w = 2 * np.pi * f
+    return float(-(w ** 2) * np.sum(h ** 3) / (12 * np.sum(h)))
+
+
+def trap_corrected_frequency(t, f_read):
+    """The frequency that a trapezoidal run read as f_read over the time points t, corrected by the
+    integrator's known error (trap_frequency_error, at the corrected frequency)."""
+    f = float(f_read)
+    for _ in range(3):
+        f = f_read / (1 + trap_frequency_error(t, f))
+    return f
+
+
 def inrush(t, i_supply, t_on, t_end, i_settled):
     """Wake-up inrush from a supply's current (positive = drawn): the peak current after t_on and
     the charge drawn between t_on and t_end above the settled current i_settled.

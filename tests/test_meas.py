@@ -261,3 +261,27 @@ def test_max_pair_voltage_fails_on_missing_nodes():
         meas.max_pair_voltage({}, [])
     with pytest.raises(MeasureError):
         meas.max_pair_voltage({"a": np.array([0.0, np.nan])}, [("a", "0")])
+
+
+def _trap_oscillator(f, h, n):
+    """x'' = -w^2 x integrated by the trapezoidal rule at a fixed step h: times and x."""
+    w = 2 * np.pi * f
+    a = np.array([[0.0, 1.0], [-w * w, 0.0]])
+    m = np.linalg.solve(np.eye(2) - h / 2 * a, np.eye(2) + h / 2 * a)
+    y = [np.array([0.0, w])]
+    for _ in range(n):
+        y.append(m @ y[-1])
+    return np.arange(n + 1) * h, np.array([v[0] for v in y])
+
+
+def test_trap_correction_known_answer():
+    f, h = 10.3e9, 1e-12
+    t, x = _trap_oscillator(f, h, 6000)
+    f_read = meas.frequency_lsq(t, x, 0.0, 20)
+    # the trapezoidal rule reads low by (w h)^2/12 = 0.035% at 1 ps: 3.6 MHz at 10.3 GHz
+    assert (f - f_read) / f == pytest.approx((2 * np.pi * f * h) ** 2 / 12, rel=0.02)
+    assert meas.trap_corrected_frequency(t, f_read) == pytest.approx(f, rel=1e-6)
+    # the gear-2 correction, four times larger, would overshoot by ~0.1%
+    assert meas.gear2_corrected_frequency(t, f_read) != pytest.approx(f, rel=5e-4)
+    with pytest.raises(MeasureError):
+        meas.trap_corrected_frequency(t[::-1], f_read)
