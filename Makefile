@@ -16,9 +16,19 @@ flow:
 	$(MAKE) -s -C flow flow
 
 # The drawn blocks core, cbank and fbank (the kit's PCells through klayout's Python module):
-# build/gds/{core,cbank,fbank}.gds, which signoff/{core,cbank,fbank}.toml read.
+# build/gds/{core,cbank,fbank}.gds, which signoff/{core,cbank,fbank}.toml read; then Magic's
+# extraction of each (signoff extract, on a copy of the block's configuration without its
+# extracted key, since that file does not exist yet) with its fingers merged into one device per transistor
+# (layout/merge_fingers.py): build/extracted/merged/{cell}.spice, the netlists that every
+# configuration simulates (a third of Magic's device count, the same capacitances).
 layout:
 	$(PYTHON) layout/draw_core.py
+	mkdir -p build/extract
+	for c in core cbank fbank; do \
+	  sed '/^extracted = /d' signoff/$$c.toml > build/extract/$$c.toml && \
+	  signoff extract build/extract/$$c.toml $$c && \
+	  $(PYTHON) layout/merge_fingers.py build/extracted/$$c.spice build/extracted/merged/$$c.spice || exit 1; \
+	done
 
 clean:
 	rm -rf build

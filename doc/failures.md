@@ -225,3 +225,11 @@
   three Metal2 buses 250 nm apart over the 2 um fingers. Fix: tail on Metal3 in the middle (each source
   through a via stack), op and on narrower on Metal2 at the fingers' edges: 7.4 fF, most of it the
   source and drain strips' own Metal1 side by side.
+- Extracted blocks: Magic's netlist of the drawn core, cbank and fbank moved the wake bench's mid
+  code from 10.263 GHz (schematic) to 9.351 GHz at tt and doubled its CPU time (1364 s against
+  661 s). Cause: Magic writes one device per finger, and the kit's model gives every device its own
+  edge and overlap capacitance (36 single fingers of 2 um: 80.6 fF of gate capacitance; one 72u
+  device with ng = 36: 52.8 fF), and computes default diffusion areas for the fingers to which
+  Magic gave none, while the device count tripled. Fix: layout/merge_fingers.py merges each
+  transistor's fingers into one multi-finger device as the kit's model describes a PCell, keeping
+  every extracted capacitance; the configurations simulate that netlist (doc/layout.md).

@@ -17,6 +17,31 @@ netlist that signoff extracts from the layout (Magic, capacitance only) at tt, s
 Any python3 with the klayout module from PyPI runs the script (CI installs it; $PYTHON_EXE has it
 too). The configurations read the GDS files, so `make layout` comes before `signoff run`.
 
+## The netlist that is simulated: Magic's extraction with each transistor's fingers merged
+
+`make layout` also runs `signoff extract` on each block and then layout/merge_fingers.py, which
+writes build/extracted/merged/{cell}.spice: Magic's netlist with the fingers of each transistor (same
+model, L, gate, bulk and the same two diffusion nets) merged into one device of their total width and
+finger count, its diffusion areas and perimeters summed per net, shorted dummies left out, and every
+extracted capacitance kept. Every configuration simulates that netlist (`extracted` in
+signoff/{core,cbank,fbank}.toml, and the blocks' layout keys in the macro's), and signoff matches it
+against the schematic. The reasons, from runs at tt:
+- The kit's MOS model charges each device its own edge and overlap capacitance. Magic writes one
+  device per finger, so each finger is simulated as a lone transistor: 36 fingers of 2 um as 36
+  devices gave 80.6 fF of gate capacitance, as one device of w = 72u, ng = 36 (the PCell's
+  multi-finger device, the one the schematic and the model's ng describe) 52.8 fF (AC at 1 GHz, the
+  same total junction areas on both: /tmp deck of two copies side by side, not kept). signoff's own
+  notes give the same for IHP: "simulated finger by finger, with up to 20% more gate capacitance".
+- Magic gives a net's whole diffusion area to one of its fingers and 0 to the others, and the
+  kit's model computes default areas for a device given as = 0, so the other fingers' diffusions
+  were counted again.
+- Magic's per-finger netlist has three times the schematic's MOS devices (655 against 218 in the
+  startup bench's macro), and the benches' CPU time grows with them (the wake bench at tt: 1364 s
+  on Magic's netlist against 661 s on the schematic). The merged netlist has the schematic's count.
+With Magic's own netlist the macro's mid code fell from 10.263 GHz (schematic) to 9.351 GHz (wake at
+tt, core, cbank and fbank extracted; a private configuration that adds the layout keys to the
+macro's).
+
 ## The bank unit (cbank and fbank)
 
 One nmos PCell, w = 0.8u, l = 0.3u, ng = 2: source | gate p | drain | gate n | source, all three
