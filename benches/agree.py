@@ -6,9 +6,12 @@ $SIGNOFF_NETLIST and $SIGNOFF_DIR). It
   1. simulates the blocks and builds the model's code table (model/dco.py, as the table bench does);
   2. runs one transient of the whole macro (circuits/vastapline.spice, every block as transistors)
      through sixteen codes: both ends, top codes, and fine 0 and 63 at a low and a high coarse code,
-     enabled from the start (its operating point has vreg settled; the oscillation starts from a seed);
-     each code is held 3.5 ns, and its frequency is a least-squares fit of the tank's rising
-     crossings over its last 2.5 ns (~25 cycles), with the step pinned at 0.5 ps (design review R8);
+     in the order of their coarse code so that each change asks little of the amplitude loop,
+     enabled from the start (its operating point has vreg settled; the oscillation starts from a seed
+     and the loop settles before the first code's window); each code is held HOLD_NS, and its
+     frequency is a least-squares fit of the tank's rising crossings over its last MEASURE_NS, with the
+     step pinned at 0.9731 ps and the trapezoidal rule's known error, (w h)^2/12, corrected (model/meas.py;
+     design review R8);
   3. compares them.
 Figures:
   err_max_pct        largest |f_tran - f_model| / f_model over the sixteen codes
@@ -31,11 +34,12 @@ from model import bench, meas  # noqa: E402
 from model.dco import ROOT, Blocks, SimulationError, coarse_lines, fine_lines  # noqa: E402
 
 LOW_C, HIGH_C = 16, 112
-CODES = [(0, 0), (127, 63), (127, 0), (126, 63), (120, 32), (HIGH_C, 0), (HIGH_C, 63),
-         (LOW_C, 0), (LOW_C, 63), (0, 63), (32, 32), (48, 10), (64, 32), (80, 50), (96, 20), (104, 40)]
-START_NS = 6.0      # start-up before the first code's window
-HOLD_NS = 3.5       # each code's time
+CODES = [(0, 0), (0, 63), (LOW_C, 0), (LOW_C, 63), (32, 32), (48, 10), (64, 32), (80, 50), (96, 20),
+         (104, 40), (HIGH_C, 0), (HIGH_C, 63), (120, 32), (126, 63), (127, 0), (127, 63)]
+START_NS = 20.0     # start-up and the loop's settling before the first code's window
+HOLD_NS = 6.0       # each code's time: the loop re-settles, then the window
 MEASURE_NS = 2.5    # the fit window: the last 2.5 ns of each hold
+STEP_PS = 0.9731    # pinned step (trapezoidal); not a divisor of the code edges (doc/failures.md, wake)
 EDGE_PS = 50        # code-line edges
 SPAN_LIMIT = 0.10   # fine span check
 
@@ -88,7 +92,7 @@ def transient_deck(header, netlist, vdd):
         "Inoise xdut.op xdut.on dc 0 trrandom(2 10p 0 5u 0)",
         ".control",
         "set num_threads=1",
-        f"tran 0.5p {stop:.6e} 0 0.5p",
+        f"tran {STEP_PS}p {stop:.6e} 0 {STEP_PS}p",
         "let vtank = v(xdut.op) - v(xdut.on)",
         "wrdata agree.dat vtank",
         "rusage all",
@@ -114,7 +118,8 @@ def main():
     f_tran, amp_tran = {}, {}
     for i, code in enumerate(CODES):
         t1 = segment_end(i)
-        f_tran[code] = meas.frequency_lsq(*meas.window(t, w["vtank"], t1 - MEASURE_NS * 1e-9, t1), 0.0, 20)
+        tw, vw = meas.window(t, w["vtank"], t1 - MEASURE_NS * 1e-9, t1)
+        f_tran[code] = meas.trap_corrected_frequency(tw, meas.frequency_lsq(tw, vw, 0.0, 20))
         amp_tran[code] = meas.peak_to_peak(t, w["vtank"], t1 - MEASURE_NS * 1e-9, t1) / 2
     errors = {code: abs(f_tran[code] - table[code]) / table[code] * 100 for code in CODES}
     # the per-code record first, as comment lines (not figures), so that a failed span check

@@ -19,9 +19,10 @@ Large signal, at the carrier: the amplitude loop holds the tank's differential p
 A_loop, where its sensor's output equals its target: a block run of the loop's sensor (the alc
 block) driven by a sine of each amplitude of A_SENSE gives v(hs) - v(r0) against A, and A_loop is its
 zero. The core (for each boost current I), the buffer, the loop's sensor and the coarse bank's eight
-states are then driven by a differential sine at F_DRIVE, at A_loop and at A_REF = 0.05 V (standing
-for small signal); the fundamental of each one's current gives its describing function Y1, and
-Y1(A_loop) - Y1(A_REF) is added as a capacitance and a conductance flat across the band.
+states are then driven by a differential sine of amplitude A_loop at F_DRIVE; the fundamental of
+each one's current gives its describing function Y1, and its departure from the block's small-signal
+admittance at F_DRIVE, Y1(A_loop) - Y(F_DRIVE), is added as a capacitance and a conductance flat
+across the band.
 
 Harmonics: the core also gives its n-th harmonic currents I_n(A, I). For a current source whose
 harmonics flow into the impedance Z(n f) = 1/Y(n f) of everything at the open end, the reactive
@@ -50,13 +51,13 @@ from model.ladder import Line, spice_number
 
 ROOT = Path(__file__).resolve().parents[1]
 N_COARSE, N_FINE = 128, 64
-F_FUND = np.linspace(8.0e9, 13.0e9, 101)         # AC points at the carrier
-F_HARM = np.linspace(24.0e9, 92.0e9, 273)        # AC points of the 3rd to 7th harmonics
+F_AC = np.linspace(8.0e9, 92.0e9, 337)          # one AC sweep, 0.25 GHz apart
+F_FUND = F_AC[F_AC <= 14.0e9]                    # its points at the carrier
+F_HARM = F_AC[F_AC >= 24.0e9]                    # and at the 3rd to 7th harmonics
 HARMONICS = (3, 5, 7)
 L_FEED = 1e-6                                    # DC feed of each copy from vreg, per side
 F_DRIVE = 10.3e9                                 # frequency of the large-signal block runs
-A_SENSE = np.linspace(0.2, 1.2, 11)             # V, differential peak: the loop sensor's run
-A_REF = 0.05                                     # V: the smallest drive, standing for small signal
+A_SENSE = np.linspace(0.2, 1.0, 9)              # V, differential peak: the loop sensor's run
 I_GRID = np.array([0.0, 30e-6, 60e-6, 100e-6, 150e-6, 210e-6, 280e-6])  # into the boost's diode
 LS_STATES = 8                                    # coarse bank: all off, then bit k alone on
 DIODE = "sg13_lv_nmos w=8u l=0.26u ng=4 ad=1.52p pd=9.52u as=2.12p ps=14.12u"  # the loop's 2-NU diode
@@ -117,12 +118,22 @@ def _port(tag):
     return [f"L{tag}p vreg {tag}p {L_FEED}", f"L{tag}n vreg {tag}n {L_FEED}"]
 
 
-def block_deck(header, netlist, vdd, top_text):
-    """The AC block runs: the fixed open-end load (port ld), a core copy for each boost current
-    (ports k0..), the coarse bank in its eight states and the fine bank at every fine code, each
-    copy fed at DC from vreg and driven by a differential AC current of 1 A."""
-    c_open, c_tap = wire_caps(top_text)
-    lines = _bias_lines("vastapline block runs for the frequency model", header, netlist, vdd)
+def _ac_lines(ports, out):
+    """One AC sweep over F_AC and the admittance of each port into file `out`."""
+    lines = [f"ac lin {F_AC.size} {F_AC[0]} {F_AC[-1]}"]
+    names = []
+    for p in ports:
+        lines += [f"let y = 1/(v({p}p)-v({p}n))", f"let {p}_r = real(y)", f"let {p}_i = imag(y)"]
+        names += [f"{p}_r", f"{p}_i"]
+    return lines + [f"wrdata {out} " + " ".join(names)]
+
+
+def load_deck(header, netlist, vdd, top_text):
+    """AC block run of the fixed open-end load (port ld: buffer loaded by the divider, the loop's
+    sensor, wiring) and of a core copy for each boost current (ports k0..), on the real bias and
+    vreg from treg; its operating point also gives vreg for the banks' run."""
+    c_open, _ = wire_caps(top_text)
+    lines = _bias_lines("vastapline block runs for the frequency model: load and core", header, netlist, vdd)
     lines += ["* fixed open-end load: buffer (loaded by the divider), the loop's sensor, wiring", *_port("ld"),
               "Xbuf ldp ldn outp outn nb_buf en enb vdd 0 buf",
               f"Vld vld 0 {vdd}", "Xload outp outn vld 0 divload",
@@ -131,6 +142,19 @@ def block_deck(header, netlist, vdd, top_text):
     for k, cur in enumerate(I_GRID):
         lines += [f"* core copy {k}: boost current {cur}", *_port(f"k{k}"), *_boost(k, cur),
                   f"Xc{k} k{k}p k{k}n nb_core nba{k} en enb 0 core", f"Ik{k} k{k}n k{k}p dc 0 ac 1"]
+    ports = ["ld"] + [f"k{k}" for k in range(I_GRID.size)]
+    lines += [".control", "set num_threads=1", "op", 'echo "vreg_op = $&v(vreg)"',
+              *_ac_lines(ports, "blk_load.dat"), "rusage all", ".endc", ".end"]
+    return "\n".join(lines) + "\n", ports
+
+
+def bank_deck(header, netlist, vdd, top_text, vreg):
+    """AC block runs of the coarse bank in its eight states (port cb) and the fine bank at every fine
+    code with the tap's wiring (port tq), each fed at DC through 1 uH per side from vreg at the
+    value that the load run's treg gave (the banks draw no DC current from it)."""
+    _, c_tap = wire_caps(top_text)
+    lines = [f"vastapline block runs for the frequency model: banks", f".include {header}", f".include {netlist}",
+             f"Vreg vreg 0 {vreg:.6f}"]
     lines += ["* coarse bank", *_port("cb"),
               "Xcb cbp cbn " + " ".join(f"c{k}" for k in range(7)) + " vreg 0 cbank",
               *[f"Vc{k} c{k} 0 0" for k in range(7)], "Icb cbn cbp dc 0 ac 1",
@@ -139,7 +163,6 @@ def block_deck(header, netlist, vdd, top_text):
               *[f"Vf{j} f{j} 0 0" for j in range(N_FINE - 1)],
               f"Cwtqp tqp 0 {c_tap}", f"Cwtqn tqn 0 {c_tap}", "Itq tqn tqp dc 0 ac 1",
               ".control", "set num_threads=1"]
-    ports = ["ld"] + [f"k{k}" for k in range(I_GRID.size)] + ["cb", "tq"]
     state_c, state_f = [0] * 7, [0] * (N_FINE - 1)
     for it in range(N_FINE):
         if it < LS_STATES:
@@ -151,25 +174,20 @@ def block_deck(header, netlist, vdd, top_text):
             if lv != state_f[j]:
                 lines.append(f"alter Vf{j} dc = {vdd * lv}")
                 state_f[j] = lv
-        keep = ports if it == 0 else (["cb", "tq"] if it < LS_STATES else ["tq"])
-        for band, grid in (("f", F_FUND), ("h", F_HARM)):
-            lines.append(f"ac lin {grid.size} {grid[0]} {grid[-1]}")
-            names = []
-            for p in keep:
-                lines += [f"let y = 1/(v({p}p)-v({p}n))", f"let {p}_r = real(y)", f"let {p}_i = imag(y)"]
-                names += [f"{p}_r", f"{p}_i"]
-            lines.append(f"wrdata blk_{band}_{it}.dat " + " ".join(names))
+        lines += _ac_lines(["cb", "tq"] if it < LS_STATES else ["tq"], f"blk_bank_{it}.dat")
     lines += ["rusage all", ".endc", ".end"]
-    return "\n".join(lines) + "\n", ports
+    return "\n".join(lines) + "\n"
 
 
-def _read_ac(path, grid, n_ports):
+def _read_ac(path, n_ports):
+    """The admittances of n_ports ports over F_AC, less the two 1 uH feeds."""
     raw = np.loadtxt(path, ndmin=2)
-    if raw.shape != (grid.size, 4 * n_ports) or not np.all(np.isfinite(raw)):
-        raise SimulationError(f"{path}: {raw.shape}, expected {(grid.size, 4 * n_ports)} finite values")
-    if not np.allclose(raw[:, 0], grid, rtol=1e-9):
+    if raw.shape != (F_AC.size, 4 * n_ports) or not np.all(np.isfinite(raw)):
+        raise SimulationError(f"{path}: {raw.shape}, expected {(F_AC.size, 4 * n_ports)} finite values")
+    if not np.allclose(raw[:, 0], F_AC, rtol=1e-9):
         raise SimulationError(f"{path}: frequencies differ from the grid")
-    return [raw[:, 4 * p + 1] + 1j * raw[:, 4 * p + 3] for p in range(n_ports)]
+    feed = 1 / (1j * 2 * np.pi * F_AC * 2 * L_FEED)
+    return [raw[:, 4 * p + 1] + 1j * raw[:, 4 * p + 3] - feed for p in range(n_ports)]
 
 
 def _drive(tag, amplitude):
@@ -193,17 +211,19 @@ def sensor_deck(header, netlist, vdd):
     return "\n".join(lines) + "\n", len(names)
 
 
-def large_signal_deck(header, netlist, vdd, amplitude):
-    """A transient of the core at every boost current, the buffer (loaded by the divider), the loop's
-    sensor and the coarse bank in its eight states, each copy driven at its two nodes by
-    vreg +- amplitude/2 sin(2 pi F_DRIVE t)."""
+def large_signal_deck(header, netlist, vdd, amplitude, top_text):
+    """A transient of the core at every boost current, the buffer (loaded by the divider, with the
+    open end's wiring as in the load's AC run), the loop's sensor and the coarse bank in its eight
+    states, each copy driven at its two nodes by vreg +- amplitude/2 sin(2 pi F_DRIVE t)."""
+    c_open, _ = wire_caps(top_text)
     lines = _bias_lines("vastapline large-signal block runs for the frequency model", header, netlist, vdd)
     names = []
     for k, cur in enumerate(I_GRID):
         lines += _drive(f"k{k}", amplitude) + _boost(k, cur) + [f"Xc{k} k{k}p k{k}n nb_core nba{k} en enb 0 core"]
         names += [f"i(Vk{k}p)", f"i(Vk{k}n)"]
     lines += _drive("u", amplitude) + ["Xbuf up un outp outn nb_buf en enb vdd 0 buf", f"Vld vld 0 {vdd}",
-                                       "Xload outp outn vld 0 divload"]
+                                       "Xload outp outn vld 0 divload", f"Cwup up 0 {c_open}",
+                                       f"Cwun un 0 {c_open}"]
     lines += _drive("s", amplitude) + ["Xal sp sn nbadummy nb_det en enb vdd 0 alc"]
     names += ["i(Vup)", "i(Vun)", "i(Vsp)", "i(Vsn)"]
     for st in range(LS_STATES):
@@ -211,7 +231,7 @@ def large_signal_deck(header, netlist, vdd, amplitude):
         lines.append(f"Xcb{st} b{st}p b{st}n " + " ".join(f"c{st}_{k}" for k in range(7)) + " vreg 0 cbank")
         lines += [f"Vc{st}_{k} c{st}_{k} 0 {vdd * lv}" for k, lv in enumerate(coarse_state_lines(st))]
         names += [f"i(Vb{st}p)", f"i(Vb{st}n)"]
-    stop = 16 / F_DRIVE
+    stop = 10 / F_DRIVE            # the copies settle in ~3 periods; the last four are read
     lines += [".control", "set num_threads=1", f"tran 0.5p {stop:.6e} 0 0.5p",
               "linearize", "wrdata ls.dat " + " ".join(names), "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n", len(names)
@@ -272,7 +292,7 @@ def run_sensor(folder, header, netlist, vdd):
     return np.array([np.mean(col[keep, 2 * m] - col[keep, 2 * m + 1]) for m in range(A_SENSE.size)])
 
 
-def run_large_signal(folder, header, netlist, vdd, amplitudes):
+def run_large_signal(folder, header, netlist, vdd, amplitudes, top_text):
     """Describing functions at each amplitude: core Y1 and I_n for every boost current, and the
     buffer's, the sensor's and the coarse states' Y1."""
     n_i, n_a = I_GRID.size, len(amplitudes)
@@ -283,7 +303,7 @@ def run_large_signal(folder, header, netlist, vdd, amplitudes):
     for a, amplitude in enumerate(amplitudes):
         sub = Path(folder) / f"ls_{a}"
         sub.mkdir(parents=True, exist_ok=True)
-        text, cols = large_signal_deck(header, netlist, vdd, amplitude)
+        text, cols = large_signal_deck(header, netlist, vdd, amplitude, top_text)
         (sub / "ls.sp").write_text(text)
         run_ngspice(sub, "ls")
         t, col = _read_columns(sub / "ls.dat", cols)
@@ -314,8 +334,7 @@ def loop_amplitude(sense):
 class Blocks:
     """The model's parameters: small-signal admittances on F_FUND and F_HARM (less the 1 uH feeds),
     the loop's amplitude A_loop (from its sensor's run over A_SENSE), the large-signal describing
-    functions at A_REF and A_loop (index 0 and 1; the core's for every boost current of I_GRID), and
-    the line as netlisted."""
+    functions at A_loop (the core's for every boost current of I_GRID), and the line as netlisted."""
 
     def __init__(self, ss, ls, a_loop, line):
         self.ss, self.ls, self.a_loop, self.line = ss, ls, a_loop, line
@@ -325,28 +344,31 @@ class Blocks:
         folder = Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
         top = (ROOT / "circuits" / "vastapline.spice").read_text()
-        text, ports = block_deck(header, netlist, vdd, top)
-        (folder / "blocks.sp").write_text(text)
-        run_ngspice(folder, "blocks")
+        text, ports = load_deck(header, netlist, vdd, top)
+        (folder / "blocks_load.sp").write_text(text)
+        found = re.search(r"(?m)^vreg_op = (\S+)", run_ngspice(folder, "blocks_load"))
+        if not found or not 0.3 < float(found[1]) < vdd:
+            raise SimulationError(f"the load run gave no usable vreg (see {folder / 'blocks_load.log'})")
+        vreg = float(found[1])
+        (folder / "blocks_bank.sp").write_text(bank_deck(header, netlist, vdd, top, vreg))
+        run_ngspice(folder, "blocks_bank")
+        y_load = _read_ac(folder / "blk_load.dat", len(ports))
+        cb, tq = [], []
+        for it in range(N_FINE):
+            ys = _read_ac(folder / f"blk_bank_{it}.dat", 2 if it < LS_STATES else 1)
+            if it < LS_STATES:
+                cb.append(ys[0])
+            tq.append(ys[-1])
+        fund, harm = F_AC <= F_FUND[-1], F_AC >= F_HARM[0]
         ss = {}
-        for band, grid in (("f", F_FUND), ("h", F_HARM)):
-            feed = 1 / (1j * 2 * np.pi * grid * 2 * L_FEED)
-            first = _read_ac(folder / f"blk_{band}_0.dat", grid, len(ports))
-            cb, tq = [], []
-            for it in range(N_FINE):
-                if it == 0:
-                    ys = first
-                    cb.append(ys[-2] - feed)
-                else:
-                    ys = _read_ac(folder / f"blk_{band}_{it}.dat", grid, 2 if it < LS_STATES else 1)
-                    if it < LS_STATES:
-                        cb.append(ys[0] - feed)
-                tq.append(ys[-1] - feed)
-            ss[band] = {"load": first[0] - feed, "core": np.array([y - feed for y in first[1:1 + I_GRID.size]]),
-                        "cb": np.array(cb), "tap": np.array(tq)}
+        for band, sel in (("f", fund), ("h", harm)):
+            ss[band] = {"load": y_load[0][sel], "core": np.array([y[sel] for y in y_load[1:]]),
+                        "cb": np.array([y[sel] for y in cb]), "tap": np.array([y[sel] for y in tq])}
         a_loop = loop_amplitude(run_sensor(folder, header, netlist, vdd))
-        ls = run_large_signal(folder, header, netlist, vdd, [A_REF, a_loop])
-        return cls(ss, ls, a_loop, Line(Path(netlist).read_text(), temp_c))
+        ls = run_large_signal(folder, header, netlist, vdd, [a_loop], top)
+        blocks = cls(ss, ls, a_loop, Line(Path(netlist).read_text(), temp_c))
+        blocks.vreg = vreg
+        return blocks
 
     def coarse(self, band, code):
         """Coarse bank's admittance at code C: all bits off plus each on bit's own change."""
@@ -416,15 +438,18 @@ def _table(blocks):
     c_core = _spline(F_FUND, b.ss["f"]["core"])(fine_grid)                           # (nI, n)
     c_tap = _spline(F_FUND, b.ss["f"]["tap"])(fine_grid)                             # (64, n)
     c_coarse = np.array([_spline(F_FUND, b.coarse("f", c))(fine_grid) for c in range(N_COARSE)])
-    # large-signal departures at A_loop from the smallest drive, as a capacitance and a conductance
-    # flat across the band
-    dep = lambda y: y[1] - y[0]
-    d_core = dep(b.ls["core_y"])                                                      # (nI,)
-    d_load = dep(b.ls["buf_y"]) + dep(b.ls["sens_y"])
-    d_cb_state = dep(b.ls["cb_y"])                                                    # (8,)
+    # large-signal departures at A_loop from the small-signal admittance at F_DRIVE, as a capacitance
+    # and a conductance flat across the band
+    def at_drive(y):
+        y = np.atleast_2d(y)
+        return np.array([np.interp(F_DRIVE, F_FUND, r.real) + 1j * np.interp(F_DRIVE, F_FUND, r.imag) for r in y])
+
+    d_core = b.ls["core_y"][0] - at_drive(b.ss["f"]["core"])                           # (nI,)
+    d_load = b.ls["buf_y"][0] + b.ls["sens_y"][0] - at_drive(b.ss["f"]["load"])[0]
+    d_cb_state = b.ls["cb_y"][0] - at_drive(b.ss["f"]["cb"])                          # (8,)
     d_cb = np.array([d_cb_state[0] + sum(d_cb_state[k + 1] - d_cb_state[0]
                                          for k, on in enumerate(coarse_lines(c)) if on) for c in range(N_COARSE)])
-    h_core = b.ls["core_h"][1]                                                        # (nI, nh)
+    h_core = b.ls["core_h"][0]                                                        # (nI, nh)
     yh_cb = np.array([b.coarse("h", c) for c in range(N_COARSE)])                    # (128, n_h)
     n_i = I_GRID.size
     f_ci = np.full((n_i, N_COARSE, N_FINE), np.nan)
