@@ -1,36 +1,41 @@
-vastapline treg: loop gain and phase margin of the tank regulator with its real load
-* The blocks of circuits/vastapline.spice around treg: bias from the kit-PMOS reference
+vastapline treg: return ratio, supply terms and dropout of the tank regulator with its real load
+* The blocks of circuits/vastapline.spice around treg: bias from the cascoded kit-PMOS reference
 * (benches/iref_src.inc), the line with its short end on vreg, the core enabled and biased from
 * nb_core, the coarse bank (drivers on vreg, all bits on), the fine bank at the tap, the buffer with
-* the divider's input load, and the top's wire loads. treg has its own supply source (Vdt, same
-* voltage as vdd) so that its supply rejection and dropout are its own.
+* the divider's input load, and the top's wire loads, plus the estimated wire of the reference
+* current line (vref, 2.8 mm from the bias block at the open end to treg at the short end, 0.35 pF)
+* and 15 fF on each gate line. Four supplies at the corner's voltage, so that each term is its own:
+* Vdd (core, buffer, banks' lines, inverters), Vdt (treg), Vdb (bias), Vrs (the bench's reference).
 *
-* Loop gain. treg's loop closes inside the block (vreg drives the amplifier's input gate directly),
-* so no series probe can be placed in it from a bench. The reference enters the same differential
-* pair as the feedback, and the feedback factor is 1, so the closed-loop transfer from vref to vreg is
-* H = T / (1 + T) with T the loop's return ratio, loaded by everything on vreg here; the bench injects
-* an AC voltage in series with vref (Vinj, between the bias block's output and treg's input gate,
-* 0 V at DC) and takes T = H / (1 - H), H = v(vreg) / v(treg's vref pin). A private run of a copy of
-* treg with the amplifier's input gate brought out (true series voltage injection at that gate, a
-* 3-3.5 mA ideal load with 20 pF) gave phase margins within 1.3 deg of this method: this one 0.6-1.0
-* deg lower at tt, slow and fast, 1.3 deg higher at ff, -40 C, 1.32 V (45.3 against 46.5).
+* Return ratio. treg's loop passes through its level-shift node fb (vreg less the replica's V_gs)
+* into the gate of its amplifier's input device; treg carries a 0 V source VLP there (fbg, the gate,
+* = fb + VLP) as the loop's test point. Middlebrook's method with both injections at that point:
+*   T_v = -v(fb) / v(fbg)                 with VLP at 1 V AC (voltage injection)
+*   T_i = i(VLP) / (1 - i(VLP))           with 1 A AC into fbg (current injection, bench source Iinj)
+*   T   = (T_v T_i - 1) / (T_v + T_i + 2) the true return ratio, every load on every node included.
+* The gate is a high impedance, so T is within ~2 deg of T_v (private run, tt, 3.5 mA ideal load).
 *
 * Figures
 *   phase_margin_deg       180 + phase(T) at |T| = 1, core enabled (the locked row)
-*   phase_margin_idle_deg  the same with the core disabled (treg's own 20 uA minimum load, banks, leakage)
+*   phase_margin_idle_deg  the same with the core disabled (the replica's ~22 uA, banks and leakage)
 *   ugf_mhz                unity-gain frequency of T, core enabled
 *   loop_gain_db           |T| at 1 kHz, core enabled
-*   dc_rejection_db        -20 log10 |v(vreg) / v(treg supply)| at 10 Hz (AC on Vdt only)
-*   vreg_v, vref_v         operating point, core enabled
-*   dropout_mv             Vdt - vreg where, sweeping treg's supply down from the corner's vdd,
-*                          vreg first falls 1% below its value at the corner's vdd
-*   headroom_mv            vdd - vreg at the corner (how far the corner sits from that edge)
-* Analyses: operating point, AC, DC sweep; no transient, so no integration method is chosen.
+*   vreg_v                 operating point, core enabled
+*   headroom_mv            vdd - vreg at the corner, core enabled
+*   dropout_mv             Vdt - vreg where, sweeping treg's supply down from the corner's vdd
+*                          (to 10 mV above vreg), vreg first falls 1% below its value at the
+*                          corner's vdd
+*   a_reg_vv               dvreg/dVdt, treg's own supply term: Vdt at the corner's vdd +- 25 mV, the
+*                          other supplies held (operating points, core enabled)
+*   a_bias_vv              dvreg/dVdb, the bias block's supply term, the same way
+*   a_iref_vv              dvreg/dVrs, the bench reference's supply term, the same way
+* Analyses: operating points, AC, DC sweeps; no transient, so no integration method is chosen.
 .include $ROOT/benches/divload.inc
 .include $ROOT/benches/iref_src.inc
 
 Vdd vdd 0 {vdd}
-Vdt vddt 0 dc {vdd} ac 0
+Vdt vddt 0 {vdd}
+Vdb vddb 0 {vdd}
 Vrs vrsup 0 {vdd}
 Xref iref vrsup iref_src
 * enables through 200 ohm, complements from kit inverters as in the top
@@ -46,9 +51,9 @@ Rcv cvs cv 200
 Vfv fvs 0 0
 Rfv fvs fv 200
 
-Xbias iref en nb_core nb_buf nb_det vrefb vdd 0 bias
-Vinj vrefb vref dc 0 ac 0
+Xbias iref en nb_core nb_buf nb_det vref vddb 0 bias
 Xtreg vddt vreg vref en enb 0 treg
+Iinj 0 xtreg.fbg dc 0 ac 0
 Xline op on tp tn vreg line
 Xcore op on nb_core core_en core_enb 0 core
 Xcbank op on cv cv cv cv cv cv cv vreg 0 cbank
@@ -59,27 +64,41 @@ Cwop op 0 10f
 Cwon on 0 10f
 Cwtp tp 0 5f
 Cwtn tn 0 5f
+Cwref vref 0 0.35p
+Cwnc nb_core 0 15f
+Cwnb nb_buf 0 15f
+Cwnd nb_det 0 15f
 
 .control
 set num_threads=1
-save vreg vref vrefb vddt vdd
-* ---- core enabled ----
+save vreg vref vddt vdd xtreg.fb xtreg.fbg v.xtreg.vlp#branch
+* ---- core enabled: operating point ----
 op
 let vregop = v(vreg)
-let vrefop = v(vref)
 let vsup = v(vdd)
-let vlo = v(vdd) - 0.35
+let vlo = v(vreg) + 0.01
+let vm = v(vdd) - 0.025
+let vp = v(vdd) + 0.025
 let hroom = (v(vdd) - v(vreg)) * 1000
 * figures are kept in variables: each analysis opens a new plot
 set vreg_s = $&vregop
-set vref_s = $&vrefop
 set hroom_s = $&hroom
 set vsup_s = $&vsup
 set vlo_s = $&vlo
-alter Vinj acmag = 1
+set vm_s = $&vm
+set vp_s = $&vp
+* ---- return ratio, core enabled ----
+alter @v.xtreg.vlp[acmag] = 1
 ac dec 40 1e3 1e9
-let h = v(vreg) / v(vref)
-let tl = h / (1 - h)
+let tv = -v(xtreg.fb) / v(xtreg.fbg)
+set ptv = $curplot
+alter @v.xtreg.vlp[acmag] = 0
+alter Iinj acmag = 1
+ac dec 40 1e3 1e9
+alter Iinj acmag = 0
+let ti = i(v.xtreg.vlp) / (1 - i(v.xtreg.vlp))
+let tvi = {$ptv}.tv
+let tl = (tvi * ti - 1) / (tvi + ti + 2)
 let tdb = db(tl)
 let tph = 180 / pi * cph(tl)
 meas ac ugf_on when tdb=0 fall=1
@@ -90,15 +109,17 @@ let ugfm = ugf_on / 1e6
 set pm_s = $&pm_on
 set ugf_s = $&ugfm
 set t0_s = $&t0_on
-* ---- supply rejection, core enabled ----
-alter Vinj acmag = 0
-alter Vdt acmag = 1
-ac dec 10 10 1e9
-let rj = -db(v(vreg) / v(vddt))
-meas ac rej_dc find rj at=10
-set rej_s = $&rej_dc
-alter Vdt acmag = 0
-* ---- dropout: treg's supply swept down to 0.35 V below the corner's ----
+* ---- supply terms: each supply at vdd -+ 25 mV, the others held ----
+dc Vdt $vm_s $vp_s 0.025
+let areg = (v(vreg)[2] - v(vreg)[0]) / 0.05
+set areg_s = $&areg
+dc Vdb $vm_s $vp_s 0.025
+let abias = (v(vreg)[2] - v(vreg)[0]) / 0.05
+set abias_s = $&abias
+dc Vrs $vm_s $vp_s 0.025
+let airef = (v(vreg)[2] - v(vreg)[0]) / 0.05
+set airef_s = $&airef
+* ---- dropout: treg's supply swept down to 10 mV above vreg ----
 dc Vdt $vlo_s $vsup_s 0.002
 let vtop = v(vreg)[length(v(vreg)) - 1]
 let vlim = 0.99 * vtop
@@ -109,12 +130,19 @@ set drop_s = $&dropmv
 * ---- core disabled (idle load) ----
 alter Vce dc = 0
 op
-alter Vinj acmag = 1
+alter @v.xtreg.vlp[acmag] = 1
 ac dec 40 1e3 1e9
-let hi = v(vreg) / v(vref)
-let ti = hi / (1 - hi)
-let tidb = db(ti)
-let tiph = 180 / pi * cph(ti)
+let tvx = -v(xtreg.fb) / v(xtreg.fbg)
+set ptvx = $curplot
+alter @v.xtreg.vlp[acmag] = 0
+alter Iinj acmag = 1
+ac dec 40 1e3 1e9
+alter Iinj acmag = 0
+let tix = i(v.xtreg.vlp) / (1 - i(v.xtreg.vlp))
+let tvxi = {$ptvx}.tvx
+let tlx = (tvxi * tix - 1) / (tvxi + tix + 2)
+let tidb = db(tlx)
+let tiph = 180 / pi * cph(tlx)
 meas ac ugf_idle when tidb=0 fall=1
 meas ac ph_idle find tiph at=ugf_idle
 let pm_idle = ph_idle + 180
@@ -122,11 +150,12 @@ echo "phase_margin_deg = $pm_s"
 echo "phase_margin_idle_deg = $&pm_idle"
 echo "ugf_mhz = $ugf_s"
 echo "loop_gain_db = $t0_s"
-echo "dc_rejection_db = $rej_s"
 echo "vreg_v = $vreg_s"
-echo "vref_v = $vref_s"
-echo "dropout_mv = $drop_s"
 echo "headroom_mv = $hroom_s"
+echo "dropout_mv = $drop_s"
+echo "a_reg_vv = $areg_s"
+echo "a_bias_vv = $abias_s"
+echo "a_iref_vv = $airef_s"
 rusage all
 .endc
 .end

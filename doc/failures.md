@@ -188,3 +188,63 @@
   allowed. The first cut's runs passed by the luck of their seed. Fix: the step limit is 0.9731 ps,
   which no breakpoint of the deck is a multiple of; the gear-2 correction of f_mid_ghz uses the
   steps actually taken.
+
+## treg and bias (closing the corners)
+
+Private block runs through /tmp/tools/prun.py unless a bench is named; decks and figures in
+doc/pushing_budget.md.
+
+- bias: the ND copy for treg's reference current sat in triode under a cascode gated by nb_det
+  (drain 0.20 V against a V_dsat of 0.25 V, tt): I_r 41.5 uA instead of ~50, and 4.8 %/V of the
+  block's supply. Cause: nb_det's overdrive leaves no room for a cascode gated by nb_det itself.
+  Fix: a regulated cascode (XMA holds the copy's drain at its own V_gs, 0.31-0.43 V): 46.3-47.0 uA
+  at every corner, 0.9-2.0 %/V.
+- bias: the regulated cascode's amplifier load first came from pg (k1 moved 53-100 mV/V at slow,
+  the load's V_sd being ~0.2 V there): I_r 3-5 %/V. Fix: the load is a copy of the I_r line itself.
+- bias: power-down states that made I_r start fast drew current (gc pre-charged high with the copy's
+  drain clamped low: a path vdd - clamp - cascode - clamp - vss, 25 uA); with gc clamped low the
+  line took 40-85 ns to settle (the regulated cascode starts regeneratively from ~0.5 uA). Fix: gc
+  clamped low and kicked up by bias_en's edge through 0.15 pF (XCKK): the vref line within 2% in
+  23-35 ns.
+- bias: the cascode gates of the I_r mirror (2 x 80u/0.5u) on pg delayed nb_core by 5-30 ns at
+  wake. Fix: their own gate line pc (an ND copy into a PMOS diode).
+- treg: with the first structure (5T amplifier, R to the diode node, M5 into a plain PD diode) the
+  DC loop gain was 28 dB and treg's own supply term 0.028-0.082 V/V. Causes: (1) the pass device's
+  output conductance (2.8 mS at slow, V_sd 0.22 V) reached vreg through a gate referred to vdd;
+  (2) the tail current moved 10-20 %/V with vdd (a degenerated NMOS copy still has ~25 mV/V of
+  drain-induced threshold shift at l = 1 um) and the amplifier's balance, at a stage gain of ~1.2,
+  passed it on. Fix: PD's drain held at vreg by the cascode MQ (bias MK/M5B), so PD sees the pass
+  device's V_sd; RO raised to ~36 kohm (stage gain ~14). a_reg 0.0033-0.0088 V/V at every corner.
+  A cascoded tail did not fit at slow (the copy's drain fell to ~0.23 V).
+- treg: the pass device's gate, pulled by a cascoded M5 from the reference pin, fed the loop's swing
+  into vr through MC5's gate: margin 31-48 deg when vr's cap was removed or halved. Fix: CR
+  (0.94 pF) kept on vr; a separate diode for MC5's gate removed the coupling but doubled a_reg
+  (M5 at l = 0.13 um then saw the diode's supply dependence).
+- treg: the level-shift node's bypass (3.75 pF from vreg to fb, with R2 9 kohm) made fb follow
+  vreg's slope during wake (fb = R2 C dvreg/dt ~ vr), so the loop held the ramp at ~25 mV/ns and a
+  fast rise left fb high for ~34 ns. Fix: 0.6 pF, enough to cancel fb's pole (without it the margin
+  fell by 7-8 deg).
+- treg: power-down current 0.62-0.65 uA at fast, 85 C. Causes: the tail copy MBC leaked 0.22 uA at
+  V_ds = 1.32 V, and the reference pin floated. Fix: the pin clamped to vss (XPNC) and a series
+  switch MBS above MBC: 0.41 uA, of which the pass device is 0.32 uA (l = 0.26 um, a sixth of the
+  first cut's leakage per width; the first cut's 1.5 uA is gone).
+- bench reference (benches/iref_src.inc): a 4u/1u single-transistor copy needs V_sg ~1 V at 50 uA;
+  cascoded 20-40u/1u stacks gave 1.8-5.6 %/V at ss, 85 C, 1.08 V (no headroom for the stack at a
+  0.62 V pin); 80u/1u main and cascode gave <= 0.9 %/V but held nb_det and the gate lines off their
+  final value for ~40 ns after the pin's power-down clamp released (the charge on the node between
+  them). Fix: 80u/1u main, 40u/0.26u cascode, 5 kohm self-bias: <= 1.08 %/V at every corner and
+  crossing; gate lines within 2% in 4.9 ns at slow.
+- Open, treg and bias: vreg's wake from power-down is slower than the first cut's: within 1% at
+  57.0 / 64.7 / 53.1 ns after bias_en (tt / slow / fast) against 33.1 / 46.2 / 31.0 ns in the same
+  deck. Causes: the vref line is a current line, ~0.7 pC on the pin, vr and 0.35 pF of wire at
+  47 uA takes 23-35 ns to settle within 2%; and the gate drive reaches only ~0.35 V on the pass gate
+  at tt (the amplifier's output swings to ~0.62-0.7 V, set by its input pair's common mode at
+  fb ~0), so vreg ramps at ~25-30 mV/ns against the first cut's 60-70. Tried: M5 twice as wide and
+  the replica at 4-8x current (47-48 ns at tt, but 5-8% overshoot and 45-48 deg of margin in block
+  runs), I_r at 94 uA (the line settled in 13 ns, but the mirror's gates slowed nb_core to 7-9 ns
+  and the margin fell to 31-39 deg). Not kept. The wake bench was not run.
+- Open, with the first-cut core: startup_margin at fast reads 1.79 (signoff sim startup --corner
+  fast; 2.28 at tt, 2.98 at slow). Cause: vreg is now 0.67 V at fast (the first cut's 0.87 V), set
+  for the 96u pair of the plan's lean core; the first-cut core's 48u pair at ~1.35 mA per side
+  needs more V_gs. It waits for the core of the plan's section 2.
+

@@ -1,0 +1,366 @@
+# Pushing budget: the tank's DC, its headroom and its supply terms (treg, bias, bench reference)
+
+Revision 2 of the architecture sets the pushing sum as S_reg x dvreg/dvdd + S_amp + S_direct, with
+dvreg/dvdd the sum of the bias block's, treg's own and the bench reference's supply terms, each
+<= 0.01 V/V and together <= 0.02 V/V at every corner (with S_reg ~400 MHz/V, <= 8 MHz/V of pushing).
+This page records the tank DC that circuits/treg.spice and circuits/bias.spice now set, the
+headroom it leaves at every corner and crossing, and the three supply terms, each from runs named
+below. S_amp and S_direct are not measured here (core, buffer, detector, code lines), and neither is
+the pushing itself: push_lo and push_hi were not run for this page.
+
+## How vreg is set
+
+vreg = V_R + V_gs,rep. The bias block sends a current I_r (~47 uA, an ND copy of iref through a
+regulated NMOS cascode and a cascoded PMOS mirror) on the vref line; treg passes it through a diode
+into R1 (rppd, ~4.4 kohm), so V_R = I_r x R1 ~0.205 V at tt, formed at the short end. The replica
+(sg13_lv_nmos 2u/0.13u at ~11 uA/um, the core pair's device at ~1.05 mA per side) sits between vreg
+and the amplifier's feedback input, so vreg follows the pair's V_gs over process and temperature;
+R1's corner (+-10%) is the one term that vreg follows and the pair does not.
+
+## Headroom
+
+Operating points of benches/iref_src.inc + bias + treg with the core's load as an ideal current
+from vreg (3.5 mA and 1.0 mA), one supply; the pair's V_gs from a 96u/0.13u device (48 fingers of
+2 um) with gate and drain at vreg and an ideal source current of 1.0 or 1.5 mA (deck headroom.sp
+below; the 1.0 mA load is the same deck with `.param iload=1m`):
+
+    PROJECT=/work/wt_reg python3 /tmp/tools/prun.py CORNER headroom.sp
+
+CORNER: tt, slow (ss, -40 C, 1.08 V, wcs), fast (ff, 85 C, 1.32 V, bcs), ss,1.08,85,wcs,wcs,
+ff,1.08,-40,bcs,bcs, ss,1.08,-40,bcs,bcs, ff,1.32,85,wcs,wcs.
+
+Columns (mV unless stated): vdd - vreg; pass sat = the pass device's V_sd less its V_dsat (the kit
+model's vdss at the operating point); pair 1.0 / 1.5 = vreg - V_gs,pair at 1.0 / 1.5 mA per side;
+copy = the bias block's output pair XPV / XPVC, V_sd less V_dsat; bank = vreg - 0.25 V - (V_th +
+0.1 V) of a bank unit (sg13_lv_nmos 0.4u/0.3u, the model's vth at V_gs 0.5 V).
+
+| corner | load (mA) | vreg (V) | vdd - vreg | pass sat | pair 1.0 | pair 1.5 | copy | bank |
+|---|---|---|---|---|---|---|---|---|
+| tt | 3.5 | 0.769 | 431 | 234 | 206 | 177 | 70 / 253 | 94 |
+| slow | 3.5 | 0.871 | 210 | 34 | 221 | 193 | 52 / 118 | 95 |
+| fast | 3.5 | 0.667 | 653 | 436 | 192 | 161 | 84 / 400 | 94 |
+| ss,1.08,85,wcs,wcs | 3.5 | 0.816 | 264 | 40 | 228 | 196 | 66 / 43 | 114 |
+| ff,1.08,-40,bcs,bcs | 3.5 | 0.724 | 356 | 185 | 182 | 154 | 59 / 239 | 75 |
+| ss,1.08,-40,bcs,bcs | 3.5 | 0.824 | 256 | 82 | 178 | 151 | 53 / 162 | 49 |
+| ff,1.32,85,wcs,wcs | 3.5 | 0.711 | 609 | 392 | 232 | 201 | 84 / 355 | 138 |
+| tt | 1.0 | 0.780 | 420 | 274 | 217 | 187 | 70 / 253 | 106 |
+| slow | 1.0 | 0.879 | 201 | 79 | 228 | 200 | 52 / 118 | 104 |
+| fast | 1.0 | 0.683 | 637 | 471 | 207 | 176 | 84 / 400 | 110 |
+| ss,1.08,85,wcs,wcs | 1.0 | 0.828 | 252 | 85 | 239 | 208 | 66 / 43 | 127 |
+| ff,1.08,-40,bcs,bcs | 1.0 | 0.735 | 345 | 222 | 192 | 164 | 59 / 239 | 86 |
+| ss,1.08,-40,bcs,bcs | 1.0 | 0.835 | 246 | 124 | 188 | 160 | 53 / 162 | 59 |
+| ff,1.32,85,wcs,wcs | 1.0 | 0.725 | 596 | 430 | 244 | 213 | 84 / 355 | 151 |
+
+Limits: vdd - vreg >= 200 mV with the pass device saturated; pair >= ~150 mV; copy > 0; bank >= 0
+(asked at slow). All hold. The tightest: vdd - vreg at slow with the 1 mA load (201 mV), the pair
+at 1.5 mA per side at ss, -40 C, 1.08 V, bcs with the 3.5 mA load (151 mV). The two pull against
+each other through R1's corner (V_R moves +-0.02 V between wcs and bcs while the transistors stay
+at ss): the window at ss, -40 C is 52 mV wide and R1 takes 40 of it. vreg at tt is 0.769 V (3.5 mA)
+to 0.780 V (1.0 mA): the 0.78-0.80 V aimed at would put the slow corner under 200 mV. Load
+regulation from 1 to 3.5 mA: 8-14 mV.
+
+## Supply terms
+
+Block runs: the same blocks with three supply sources (Vdt for treg, Vdb for the bias block, Vrs for
+the bench reference), each stepped by +-25 mV around the corner's supply with the other two held,
+operating points, ideal 3.5 mA load on vreg (deck supply.sp below):
+
+    PROJECT=/work/wt_reg python3 /tmp/tools/prun.py CORNER supply.sp
+
+| corner | a_reg (treg) | a_bias (bias block) | a_iref (bench reference) | sum (V/V) |
+|---|---|---|---|---|
+| tt | 0.0035 | 0.0032 | 0.0016 | 0.0083 |
+| slow | 0.0048 | 0.0081 | 0.0032 | 0.0161 |
+| fast | 0.0052 | 0.0028 | 0.0013 | 0.0093 |
+| ss,1.08,85,wcs,wcs | 0.0088 | 0.0062 | 0.0031 | 0.0182 |
+| ff,1.08,-40,bcs,bcs | 0.0033 | 0.0042 | 0.0023 | 0.0098 |
+| ss,1.08,-40,bcs,bcs | 0.0046 | 0.0065 | 0.0033 | 0.0144 |
+| ff,1.32,85,wcs,wcs | 0.0041 | 0.0032 | 0.0010 | 0.0084 |
+
+Budget: each term <= 0.01, sum <= 0.02 V/V: held at every corner and crossing. The worst sum, 0.018
+at ss, 85 C, 1.08 V, wcs, gives ~7 MHz/V of pushing with S_reg = 400 MHz/V.
+
+The same terms in the treg bench (benches/treg.sp: the line, core, banks and buffer as load, the
+bias block's supply Vdb also feeding the nb_core and nb_buf branches and so the core's current):
+
+    signoff sim signoff/vastapline.toml treg --corner tt|slow|fast
+
+| corner | a_reg_vv | a_bias_vv | a_iref_vv |
+|---|---|---|---|
+| tt | 0.0033 | 0.0003 | 0.0016 |
+| slow | 0.0049 | 0.0043 | 0.0031 |
+| fast | 0.0047 | 0.0005 | 0.0012 |
+
+In the bench a_bias is smaller than in the block runs: a higher bias supply also raises the core's
+tail current through nb_core, which lowers vreg through the first-cut core's load line. The block
+runs, with an ideal load, are the figures to budget.
+
+How each term arises:
+- a_reg: treg's own. The pass device's output conductance (2.8 mS at slow, V_sd ~0.22 V) would pass
+  vdd to vreg through a gate referred to vdd; PD's drain is held at vreg by a cascode at slow (where
+  it matters), so the 20:1 mirror holds as vdd moves, and what is left is divided by the loop's DC
+  gain (~60 dB at slow in block runs).
+- a_bias: I_r's supply coefficient (1.0 / 2.0 / 0.9 %/V at tt / slow / fast, the pin held; the
+  regulated cascode holds the ND copy's drain to 13-29 mV/V) times V_R, plus the replica's
+  logarithmic share.
+- a_iref: the bench reference's own coefficient (below) times the same.
+
+## The bench reference
+
+benches/iref_src.inc: 50 uA from two kit PMOS in series (80u/1u main, 40u/0.26u cascode) with a
+self-biased cascode input stack; the ideal 50 uA is only the bench's reference at its input.
+Output current change per volt of its supply pin vsup, the pin at the macro's own iref voltage
+(deck irefcoef.sp below):
+
+    PROJECT=/work/wt_reg python3 /tmp/tools/prun.py CORNER irefcoef.sp
+
+| corner | pin (V) | I (uA) | dI/I (%/V) |
+|---|---|---|---|
+| tt | 0.564 | 50.05 | 0.50 |
+| slow | 0.618 | 49.97 | 0.95 |
+| fast | 0.515 | 50.15 | 0.41 |
+| ss,1.08,85,wcs,wcs | 0.620 | 49.99 | 0.89 |
+| ff,1.08,-40,bcs,bcs | 0.515 | 50.06 | 0.76 |
+| ss,1.08,-40,bcs,bcs | 0.618 | 49.97 | 1.08 |
+| ff,1.32,85,wcs,wcs | 0.515 | 50.12 | 0.29 |
+
+Limit 1.25 %/V: held.
+
+## Wake and power-down (the same blocks, for the headers of bias and treg)
+
+Transient from power-down (deck wake.sp below): bias_en through two kit inverters at 5 ns, the
+gate lines loaded by 18 NU gates (nb_core), 14 NU (nb_buf), 4 ND (nb_det) and 15 fF each, 0.35 pF
+on the vref line, the core's current from 15 ns (2 ns ramp, falling off below ~0.2 V of vreg as a
+tail would). Times after bias_en's 50% point. The first cut's blocks ran in the same deck (its
+circuits and its uncascoded bench reference from the commit before this work, vref wired as its
+voltage line; the save list and the waveform dump trimmed to the nodes it has).
+
+    PROJECT=/work/wt_reg python3 /tmp/tools/prun.py CORNER wake.sp
+
+| corner | nb_core / nb_buf / nb_det within 2% (ns) | vref line within 2% (ns) | vreg within 1% (ns) | vreg peak (V) | first cut: vreg within 1% (ns) |
+|---|---|---|---|---|---|
+| tt | 5.2 / 5.2 / 5.0 | 27.2 | 57.0 | 0.783 | 33.1 |
+| slow | 4.9 / 4.9 / 4.6 | 35.4 | 64.7 | 0.885 | 46.2 |
+| fast | 5.8 / 5.8 / 5.6 | 22.7 | 53.1 | 0.684 | 31.0 |
+
+Gate lines: within 5 ns at slow (4.9 ns), the limit; over it at tt and fast (the bench reference's
+release from its power-down clamp overshoots into the iref diode; the first cut's lines took
+~3 ns). vreg wakes 20-24 ns later than the first cut's: not met (doc/failures.md, treg and bias).
+
+Power-down (deck powerdown.sp below: bias_en low, transient of 40 ns, averages over the last 10 ns):
+
+    PROJECT=/work/wt_reg python3 /tmp/tools/prun.py fast powerdown.sp
+
+fast (ff, 85 C, 1.32 V): treg 0.41 uA, bias 0.13 uA, the iref pin 0.018 uA (at 1.32 V: clamped to
+vdd), vreg 0.2 mV. The whole macro's powerdown_current row: 0.79 uA at fast (signoff sim
+signoff/vastapline.toml pd --corner fast; the first cut's sign-off run: 1.87 uA).
+
+wake.sp:
+
+```
+wake from power-down: gate lines and vreg after bias_en; the core's load on vreg from core_en
+.include $ROOT/benches/iref_src.inc
+Vdd vdd 0 {vdd}
+Xref iref0 vdd iref_src
+Vmi iref0 iref 0
+Vbe bes 0 PWL(0 0 5n 0 5.1n {vdd})
+Xi1 be1 bes vdd 0 sg13g2_inv_1
+Xi2 bias_en be1 vdd 0 sg13g2_inv_1
+Xi3 enb bias_en vdd 0 sg13g2_inv_1
+Xbias iref bias_en nb_core nb_buf nb_det vref vdd 0 bias
+Xtreg vdd vreg vref bias_en enb 0 treg
+Cwref vref 0 0.35p
+Vtd td 0 0.25
+XLC td nb_core 0 0 sg13_lv_nmos w=72u l=0.26u ng=36
+XLB td nb_buf 0 0 sg13_lv_nmos w=56u l=0.26u ng=28
+XLD td nb_det 0 0 sg13_lv_nmos w=8u l=0.5u ng=4
+Cwc nb_core 0 15f
+Cwb nb_buf 0 15f
+Cwd nb_det 0 15f
+* the core's current from core_en (15 ns, 2 ns ramp), falling off below 0.2 V of vreg as a tail would
+Bl vreg 0 I = {iload} * min(max((time-15n)/2n, 0), 1) * tanh(max(v(vreg), 0) / 0.1)
+.param iload=3.5m
+.control
+save nb_core nb_buf nb_det vreg vref bias_en iref i(vmi) xbias.pg xbias.pr xbias.gc xtreg.vr xtreg.fb xtreg.o1 xtreg.g
+tran 0.05n 400n 0 0.05n
+meas tran t50 when v(bias_en)=0.5 rise=1
+let fc = v(nb_core)[length(v(nb_core))-1]
+let fb = v(nb_buf)[length(v(nb_buf))-1]
+let fd = v(nb_det)[length(v(nb_det))-1]
+let fr = v(vreg)[length(v(vreg))-1]
+let fv = v(vref)[length(v(vref))-1]
+let ec = abs(v(nb_core) - fc) / fc
+let eb = abs(v(nb_buf) - fb) / fb
+let ed = abs(v(nb_det) - fd) / fd
+let er = abs(v(vreg) - fr) / fr
+let ev = abs(v(vref) - fv) / fv
+meas tran sc when ec=0.02 cross=last
+meas tran sb when eb=0.02 cross=last
+meas tran sd when ed=0.02 cross=last
+meas tran sv when ev=0.02 cross=last
+meas tran sr when er=0.01 cross=last
+meas tran vmax max v(vreg)
+meas tran imax max i(vmi)
+let nbc = (sc - t50)*1e9
+let nbb = (sb - t50)*1e9
+let nbd = (sd - t50)*1e9
+let nbv = (sv - t50)*1e9
+let vw = (sr - t50)*1e9
+print nbc nbb nbd nbv vw fr vmax imax
+wrdata wake2.dat v(nb_det) i(vmi) v(xbias.pg) v(nb_core) v(vref) v(xbias.pr) v(xbias.gc) v(xtreg.vr) v(vreg) v(xtreg.fb) v(xtreg.o1) v(xtreg.g)
+.endc
+.end
+```
+
+powerdown.sp:
+
+```
+power-down currents of treg, bias and the iref pin (bias_en low), with the core's tail as the line load
+.include $ROOT/benches/iref_src.inc
+Vdt vddt 0 {vdd}
+Vdb vddb 0 {vdd}
+Vrs vrsup 0 {vdd}
+Xref iref0 vrsup iref_src
+Vmi iref0 iref 0
+Ven en 0 0
+Xinv enb en vddb 0 sg13g2_inv_1
+Xbias iref en nb_core nb_buf nb_det vref vddb 0 bias
+Xtreg vddt vreg vref en enb 0 treg
+Cwref vref 0 0.35p
+.control
+tran 0.1n 40n
+meas tran it avg i(Vdt) from=30n to=40n
+meas tran ib avg i(Vdb) from=30n to=40n
+meas tran ii avg i(Vmi) from=30n to=40n
+meas tran vr avg v(vreg) from=30n to=40n
+meas tran vi avg v(iref) from=30n to=40n
+let itu = -it*1e6
+let ibu = -ib*1e6
+let iiu = ii*1e6
+print itu ibu iiu vr vi
+.endc
+.end
+```
+
+## Decks
+
+These decks ran through /tmp/tools/prun.py (the kit's corner header and every circuits/*.spice of
+PROJECT prepended, `num_threads=1`). They are recorded here so that each figure above can be
+regenerated; they are not sign-off benches.
+
+headroom.sp:
+
+```
+headroom: iref_src + bias + treg with the core's load as an ideal current; the pair's V_gs at vreg
+.include $ROOT/benches/iref_src.inc
+.param iload=3.5m
+Vrs vrsup 0 {vdd}
+Vdd vdd 0 {vdd}
+Xref iref vrsup iref_src
+Ven en 0 {vdd}
+Venb enb 0 0
+Xbias iref en nb_core nb_buf nb_det vref vdd 0 bias
+Xtreg vdd vreg vref en enb 0 treg
+Il vreg 0 {iload}
+* the pair's device (96u/0.13u, 48 fingers of 2 um), gate and drain at vreg, ideal source current
+Evp vp 0 vreg 0 1
+XM1 vp vp s1 0 sg13_lv_nmos w=96u l=0.13u ng=48
+I1 s1 0 1.0m
+XM2 vp vp s2 0 sg13_lv_nmos w=96u l=0.13u ng=48
+I2 s2 0 1.5m
+* a bank unit at its on state for its threshold (PSP's vth at the operating point)
+Vbu bu 0 0.5
+XBU 0 bu 0 0 sg13_lv_nmos w=0.4u l=0.3u ng=1
+.control
+save all @n.xtreg.xmp.nsg13_lv_pmos[vdss] @n.xbias.xpv.nsg13_lv_pmos[vdss] @n.xbias.xpvc.nsg13_lv_pmos[vdss] @n.xbu.nsg13_lv_nmos[vth] @n.xtreg.xmrep.nsg13_lv_nmos[ids]
+op
+let vsup = v(vdd)
+let vgs1 = v(vreg) - v(s1)
+let vgs15 = v(vreg) - v(s2)
+let hpair = v(s2)
+let hpass = v(vdd) - v(vreg) - @n.xtreg.xmp.nsg13_lv_pmos[vdss]
+let hxpv = v(vdd) - v(xbias.c2) - @n.xbias.xpv.nsg13_lv_pmos[vdss]
+let hxpvc = v(xbias.c2) - v(vref) - @n.xbias.xpvc.nsg13_lv_pmos[vdss]
+let dd = v(vdd) - v(vreg)
+let bank = v(vreg) - 0.25 - @n.xbu.nsg13_lv_nmos[vth] - 0.1
+print v(vreg) dd vgs1 vgs15 hpair hpass hxpv hxpvc bank v(xtreg.vr) v(xtreg.fb) @n.xtreg.xmrep.nsg13_lv_nmos[ids] @n.xbu.nsg13_lv_nmos[vth]
+.endc
+.end
+```
+
+supply.sp:
+
+```
+block runs: iref_src + bias + treg, ideal load on vreg; operating point, supply terms, loop by voltage injection at VLP
+.include $ROOT/benches/iref_src.inc
+
+.param iload=3.5m
+Vrs vrsup 0 {vdd}
+Vdb vddb 0 {vdd}
+Vdt vddt 0 {vdd}
+Xref iref vrsup iref_src
+Ven en 0 {vdd}
+Venb enb 0 0
+Xbias iref en nb_core nb_buf nb_det vref vddb 0 bias
+Xtreg vddt vreg vref en enb 0 treg
+Il vreg 0 {iload}
+.control
+save all @n.xbias.xnr.nsg13_lv_nmos[ids] @n.xbias.xnr.nsg13_lv_nmos[vdss] @n.xbias.xpv.nsg13_lv_pmos[vdss] @n.xbias.xpvc.nsg13_lv_pmos[vdss] @n.xtreg.xmp.nsg13_lv_pmos[vdss] @n.xtreg.xma1.nsg13_lv_pmos[ids] @n.xtreg.xma2.nsg13_lv_pmos[ids] @n.xtreg.xma2.nsg13_lv_pmos[gm] @n.xtreg.xm5.nsg13_lv_nmos[ids] @n.xbias.xnrc.nsg13_lv_nmos[vdss] @n.xbias.xpr.nsg13_lv_pmos[vdss]
+op
+print v(vreg) v(vref) v(xtreg.vr) v(xtreg.fb) v(xtreg.o1) v(xtreg.dm) v(xtreg.s5) v(xtreg.g) v(xtreg.q) v(xtreg.vcg) v(xtreg.ts) v(xtreg.pt)
+print v(xbias.k1) v(xbias.gc) v(xbias.pr) v(xbias.c1) v(xbias.c2) v(nb_det) v(xbias.pg)
+print @n.xbias.xnr.nsg13_lv_nmos[ids] @n.xbias.xnr.nsg13_lv_nmos[vdss] @n.xbias.xnrc.nsg13_lv_nmos[vdss] @n.xbias.xpr.nsg13_lv_pmos[vdss] @n.xbias.xpv.nsg13_lv_pmos[vdss] @n.xbias.xpvc.nsg13_lv_pmos[vdss] @n.xtreg.xmp.nsg13_lv_pmos[vdss] @n.xtreg.xma1.nsg13_lv_pmos[ids] @n.xtreg.xma2.nsg13_lv_pmos[ids] @n.xtreg.xma2.nsg13_lv_pmos[gm] @n.xtreg.xm5.nsg13_lv_nmos[ids]
+print i(Vdt) i(Vdb)
+let vs = v(vddt)
+let vlo = vs - 0.025
+let vhi = vs + 0.025
+set vlo_ = $&vlo
+set vhi_ = $&vhi
+dc Vdt $vlo_ $vhi_ 0.025
+let areg = (v(vreg)[2]-v(vreg)[0])/0.05
+dc Vdb $vlo_ $vhi_ 0.025
+let abias = (v(vreg)[2]-v(vreg)[0])/0.05
+dc Vrs $vlo_ $vhi_ 0.025
+let aref = (v(vreg)[2]-v(vreg)[0])/0.05
+print dc1.areg dc2.abias dc3.aref
+alter @v.xtreg.vlp[acmag] = 1
+ac dec 20 1e3 1e9
+let tl = -v(xtreg.fb) / v(xtreg.fbg)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+meas ac ugf when tdb=0 fall=1
+meas ac ph find tph at=ugf
+meas ac t0 find tdb at=1e3
+let pm = ph + 180
+print pm t0
+.endc
+.end
+```
+
+irefcoef.sp:
+
+```
+bench reference into the macro's iref pin: pin voltage and the source's supply coefficient
+.include $ROOT/benches/iref_src.inc
+Vrs vrsup 0 {vdd}
+Vdd vdd 0 {vdd}
+Xref iref1 vrsup iref_src
+Vm iref1 iref 0
+Ven en 0 {vdd}
+Xbias iref en nb_core nb_buf nb_det vref vdd 0 bias
+Vpin vref 0 0.6
+.control
+op
+let vpin = v(iref)
+let vs = v(vrsup)
+let vlo = vs - 0.025
+let vhi = vs + 0.025
+set vlo_ = $&vlo
+set vhi_ = $&vhi
+dc Vrs $vlo_ $vhi_ 0.025
+let io = i(Vm)
+let coef = (io[2]-io[0])/0.05/io[1]*100
+print op1.vpin io[1] coef
+.endc
+.end
+```
