@@ -8,8 +8,9 @@ vastapline treg: return ratio, supply terms and dropout of the tank regulator wi
 * Vdd (core, buffer, banks' lines, inverters), Vdt (treg), Vdb (bias), Vrs (the bench's reference).
 *
 * Return ratio. treg's loop passes through its level-shift node fb (vreg less the replica's V_gs)
-* into the gate of its amplifier's input device; treg carries a 0 V source VLP there (fbg, the gate,
-* = fb + VLP) as the loop's test point. Middlebrook's method with both injections at that point:
+* into the gate of its amplifier's input device. benches/treg.py runs this deck with a probed copy
+* of treg, treg_probe, in which that gate sits on fbg, joined to fb by a 0 V source VLP (the loop's
+* test point; the product's treg has no such source). Middlebrook's method with both injections there:
 *   T_v = -v(fb) / v(fbg)                 with VLP at 1 V AC (voltage injection)
 *   T_i = i(VLP) / (1 - i(VLP))           with 1 A AC into fbg (current injection, bench source Iinj)
 *   T   = (T_v T_i - 1) / (T_v + T_i + 2) the true return ratio, every load on every node included.
@@ -52,7 +53,7 @@ Vfv fvs 0 0
 Rfv fvs fv 200
 
 Xbias iref en nb_core nb_buf nb_det vref vddb 0 bias
-Xtreg vddt vreg vref en enb 0 treg
+Xtreg vddt vreg vref en enb 0 treg_probe
 Iinj 0 xtreg.fbg dc 0 ac 0
 Xline op on tp tn vreg line
 Xcore op on nb_core core_en core_enb 0 core

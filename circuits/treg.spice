@@ -25,7 +25,8 @@
 *   vreg through the gate drive. At tt and fast, where the gate sits above vreg, MQ runs in triode and
 *   PD falls back to a plain diode; there the pass device has V_sd >= 0.43 V and a low conductance.
 * Figures, signoff sim signoff/vastapline.toml treg --corner tt|slow|fast (benches/treg.sp: line,
-* core, banks, buffer as load; true return ratio by Middlebrook's double injection at VLP):
+* core, banks, buffer as load; true return ratio by Middlebrook's double injection at XMA2's gate, in a probed copy that
+* benches/treg.py writes):
 *   phase margin 54.2 / 50.5 / 56.7 deg core enabled, 80.9 / 77.5 / 94.0 deg core disabled; unity
 *   gain 37.5 / 43.4 / 32.5 MHz; vreg 0.773 / 0.874 / 0.673 V; vdd - vreg 427 / 206 / 647 mV;
 *   dropout 46 / 26 / 94 mV; treg's own supply term a_reg 0.0033 / 0.0049 / 0.0047 V/V.
@@ -65,7 +66,7 @@ XCPT pt en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p pd=2.68u as=0.34p ps=
 * MA1/MA2 60u/0.5u, 6 fingers of 10 um, ~68 uA each (weak inversion, gm ~0.9 mS): low V_sg keeps
 * ts at 0.58-0.76 V, so the tail keeps >= 0.3 V at slow. Bulks on ts (own n-well), no body term.
 XMA1 dm vr ts ts sg13_lv_pmos w=60u l=0.5u ng=6 ad=11.4p pd=62.28u as=14.4p ps=82.88u
-XMA2 o1 fbg ts ts sg13_lv_pmos w=60u l=0.5u ng=6 ad=11.4p pd=62.28u as=14.4p ps=82.88u
+XMA2 o1 fb ts ts sg13_lv_pmos w=60u l=0.5u ng=6 ad=11.4p pd=62.28u as=14.4p ps=82.88u
 * Mirror 8u/0.5u: dm at 0.36-0.48 V; l = 0.5 um for output resistance at o1.
 XMLD dm dm vss vss sg13_lv_nmos w=8u l=0.5u ng=1 ad=2.72p pd=16.68u as=2.72p ps=16.68u
 XMLO o1 dm vss vss sg13_lv_nmos w=8u l=0.5u ng=1 ad=2.72p pd=16.68u as=2.72p ps=16.68u
@@ -102,9 +103,6 @@ XMREP vreg vreg fb vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p pd=4.68u as=0.68p
 * R2: rppd 1u x 34.6u (~9 kohm): the replica's current follows V_R/R (iref's own corner).
 XR2 fb vss vss rppd w=1u l=34.6u
 XCLS vreg fb cap_cmim w=20u l=20u
-* VLP: 0 V, the loop's test point between the level-shift node and the amplifier's gate (benches/
-* treg.sp injects a voltage here and a current into fbg); a wire in layout.
-VLP fbg fb dc 0 ac 0
 * ---- power-down pull-downs (enb high): vreg, and the reference pin (stops the copies' leakage) ----
 XPDN vreg enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p pd=2.68u as=0.34p ps=2.68u
 XPNC vref enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p pd=2.68u as=0.34p ps=2.68u

@@ -293,3 +293,10 @@ doc/pushing_budget.md.
   for the 96u pair of the plan's lean core; the first-cut core's 48u pair at ~1.35 mA per side
   needs more V_gs. It waits for the core of the plan's section 2.
 
+- treg bench: the first version of the new treg carried its loop's test point, a 0 V source VLP
+  between the level-shift node and the amplifier's gate, in the product netlist. Cause: the loop
+  closes inside the block, so a plain deck could not reach a point to break it. Fix: the product's
+  treg has no source; benches/treg.py (a command bench) writes a probed copy from the netlist being
+  simulated, with only that gate moved behind VLP, and runs benches/treg.sp on it. The figures are
+  the same as with the source in the block (phase margin 54.2 / 50.5 / 56.7 deg at tt / slow / fast,
+  signoff sim treg).
