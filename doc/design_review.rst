@@ -191,3 +191,213 @@ each:
      - Measured rather than estimated: every bench prints its CPU time, and the README's table gives
        the sign-off run's time.
      - README results table.
+
+Review of the first cut and of Revision 2
+-----------------------------------------
+
+The first cut's netlists, benches and sign-off waveforms were read as at a design review (rows V1-V10),
+and Revision 2 of the plan was reviewed before work on it (W1-W5); both are in the project's shared
+design review. The project's answer to each, and what now covers it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - V1
+     - Second mode near 3f, moved by the fine bank: at coarse 112 the transistors' fine span was
+       24.5 MHz against the model's 32.0 (tt); f2 sits 2.9% above 3 x the top code's frequency.
+     - serious
+     - A shorter line with more fixed capacitance at the open end (the drawn blocks' own), so that
+       f2 lies farther above 3 f1; the model's harmonic term from the ladder's Z(3f), Z(5f), Z(7f)
+       with the core's harmonic currents.
+     - startup: f2_over_3f1_min, z3_ratio_max at coarse 0 and 127, fine 0 and 63; agree
+       (fine_span_agreement, model_agreement); the fine sweep target (make finesweep).
+   * - V2
+     - vref from a PMOS copy with 0.23-0.28 V above it at slow, in triode: 451 MHz/V at slow.
+     - serious
+     - vreg = I_r R1 + V_gs of a replica of the pair's device; I_r from a regulated-cascode copy of
+       iref through a cascoded PMOS mirror, formed into V_R at treg (doc/pushing_budget.md).
+     - treg: a_reg_vv, a_bias_vv, a_iref_vv at every corner; push_lo, push_hi.
+   * - V3
+     - Pushing benches drove the code lines from fixed sources, not from the logic's cells on the
+       stepped supply.
+     - moderate
+     - Every bank line from a kit buffer on the stepped supply.
+     - push_lo, push_hi (benches/push_body.inc).
+   * - V4
+     - Voltage-limited core: 1.71 Vppd at the tank, tail below Vdsat, model 0.9-1.3% high.
+     - serious
+     - An amplitude loop (alc) on a tank sensor holds ~0.24 V per side; a wider pair at a lower
+       overdrive with a split tail.
+     - wake: tank_swing_mvppd, device_v_max; alcstep; agree.
+   * - V5
+     - Wake-up inrush 44-48 mA for ~12-15 ns.
+     - moderate
+     - Measured and stated, not limited (W5).
+     - wake: inrush_peak_ma, inrush_charge_nc at every corner.
+   * - V6
+     - The first cut's sign-off took ~200 CPU-minutes.
+     - moderate
+     - Cheaper model runs (one AC sweep, banks on a light deck, one describing-function run), merged
+       fingers in the extracted netlists, pinned steps with the integrators' errors corrected.
+     - the README's CPU table.
+   * - V7
+     - Buffer gates near vss behind their coupling capacitors for ~5 ns of every wake-up:
+       Vdg 1.45-1.7 V.
+     - serious
+     - The buffer's replica runs from nb_buf, live from bias_en, so the gates sit at vb before
+       core_en.
+     - wake: device_v_max over the whole transient (project row device_voltage).
+   * - V8
+     - Detector offset against mismatch estimated at ~2.7 sigma.
+     - serious (not held as measured)
+     - Measured on the first cut's detector: its DC threshold is 121 mV of differential input at tt
+       with a sigma of 14.3 mV over 30 fixed-seed samples (8.5 sigma; 8.5 at slow and fast too).
+     - det_idle_low_mismatch (30 samples); the firing side is a listed item (Z14).
+   * - V9
+     - The wake bench's gear integration read f_mid ~11 MHz low.
+     - moderate
+     - f_mid_ghz corrected by gear-2's known error over the steps taken (model/meas.py, with a
+       known-answer test).
+     - wake: f_mid_read_ghz, gear2_correction_mhz; tests/test_meas.py.
+   * - V10
+     - Gate resistors below rppd's least length (0.5 um, rule Rppd.e).
+     - moderate
+     - rppd w = 4.65 um, l = 0.5 um (43 ohm), two in parallel per gate in the lean core.
+     - the drawn core's DRC and LVS (signoff/core.toml).
+   * - W1
+     - A divider from vreg to a low vref multiplies the reference's supply term and costs loop gain.
+     - serious
+     - No divider: a level shift (the replica's V_gs) with unity feedback.
+     - treg: a_bias_vv, a_iref_vv; doc/pushing_budget.md.
+   * - W2
+     - At slow, vref +10% puts vreg at ~0.935 V, 7 mV above the pass device's dropout.
+     - serious
+     - vreg follows the pair's V_gs plus a small I R term: 0.874 V at slow, dropout 26 mV at slow
+       (treg bench), the four crossings checked by operating points (doc/pushing_budget.md).
+     - treg: vreg_v, headroom_mv, dropout_mv at every corner.
+   * - W3
+     - A fixed tail cannot give both start-up and a bounded swing.
+     - serious
+     - The amplitude loop (alc): full current at enable, then the loop's integrator sets it.
+     - startup; wake; alcstep.
+   * - W4
+     - f2/(3 f1) crosses 1 across the fine range at the top code; |Z(3 f1)|/|Z(f1)| ~0.31-0.35.
+     - serious
+     - Damping at the tap did not lower |Z(3 f1)| (three attempts, doc/plan_revision2.md); a
+       shorter line with more fixed capacitance at the open end moves f2 away from 3 f1.
+     - startup: f2_over_3f1_min, z3_ratio_max.
+   * - W5
+     - A 20 mA inrush limit would break the wake timeline.
+     - serious
+     - No limit; measured and stated.
+     - wake: inrush_peak_ma, inrush_charge_nc.
+
+Review of the plan for closing the corners
+------------------------------------------
+
+The plan for meeting Revision 2 (doc/plan_revision2.md, first version) was reviewed before work on it
+by a reviewer who had only the specification, the architecture with Revision 2 and that plan, working
+cases by hand (no simulation). Its findings and what covers each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - Z1
+     - vreg = I x rppd alone: at ss, -40 C, rppd -10% vreg = 0.713 V, the core's tail in triode and
+       the on bank units out of inversion at the trough.
+     - serious
+     - vreg = V_R + V_gs of a pair replica: 0.824 V at ss, -40 C, 1.08 V, bcs, pair headroom 151 mV.
+     - doc/pushing_budget.md (operating points at the corners and four crossings); treg: vreg_v.
+   * - Z2
+     - ss, 85 C, 1.08 V, rppd +10%: vreg 0.889 V, pass device in triode.
+     - moderate
+     - The same fix: vreg 0.816 V there, 264 mV of headroom.
+     - doc/pushing_budget.md.
+   * - Z3
+     - The bench reference's own supply coefficient enters vreg with k = 2 and was missing.
+     - serious
+     - Cascoded bench reference (<= 1.08 %/V at every corner, stated in benches/iref_src.inc); it
+       is fed from the stepped supply in push_lo and push_hi; its term measured.
+     - treg: a_iref_vv; push_lo, push_hi.
+   * - Z4
+     - vreg drifts to vdd in a long power-down (pass-device leakage into 642 pF).
+     - serious (not held: the first cut's 42.5 kohm minimum load held vreg at ~64 mV)
+     - treg pulls vreg to vss in power-down (XPDN).
+     - pd: vreg_pd_v at every corner.
+   * - Z5
+     - The level shift adds a pole inside treg's loop.
+     - moderate
+     - cap_cmim from vreg to the level-shift node.
+     - treg: phase_margin_deg (true return ratio) at every corner.
+   * - Z6
+     - Error-amplifier tail headroom computed with the typical vref.
+     - minor
+     - V_R ~0.2 V with a PMOS input pair.
+     - treg: phase_margin_deg, dropout_mv at slow.
+   * - Z7
+     - A proportional amplitude loop leaves 10-30% static error across code and corner.
+     - serious
+     - The loop's error stage integrates (OTA into cap_cmim).
+     - alcstep; table: amp_loop_vpk, boost currents; agree.
+   * - Z8
+     - The loop sensed the buffer's compressing outputs.
+     - serious
+     - The loop senses the tank itself (alc's followers on op and on).
+     - alcstep; the model's sensor run (A_loop).
+   * - Z9
+     - det's seen-low rule with a rectifier live from buf_en.
+     - moderate (does not arise)
+     - The detector keeps its own rectifier clamped until det_en; the loop has a sensor of its own.
+     - logic bench; detidle.
+   * - Z10
+     - Device voltage before the loop acts.
+     - minor
+     - The loop runs from core_en.
+     - wake: device_v_max.
+   * - Z11
+     - Two adjacent 2-4 ns windows pass the settling test while 0.3-0.9 MHz from the asymptote.
+     - moderate
+     - push_lo and push_hi compare windows placed after the slowest time constant.
+     - push_post.py (its settled check).
+   * - Z12
+     - The damping options cannot reach 0.15.
+     - moderate
+     - Confirmed by runs (doc/plan_revision2.md); a shorter line with more open-end capacitance.
+     - startup: z3_ratio_max.
+   * - Z13
+     - 43 ohm gate resistors cost start-up gain and phase.
+     - moderate
+     - Two in parallel per gate (21.5 ohm); they stay in every run and in the model.
+     - startup; core's row in signoff/core.toml.
+   * - Z14
+     - The detector's firing side is never checked against mismatch.
+     - moderate
+     - Listed (signoff/pending: det_fires_mismatch).
+     - none yet.
+   * - Z15
+     - vref as a voltage on 2.8 mm of wire.
+     - minor
+     - The reference reaches treg as a current; V_R is formed at treg; 0.35 pF wire estimate.
+     - treg bench (with the wire estimate).
+   * - Z16
+     - The plan's CPU could reach ~430 CPU-minutes.
+     - serious
+     - Corrections in place of pinned short steps, cheaper model runs, merged fingers, a fast loop.
+     - the README's CPU table.
+   * - Z17
+     - Phase noise from the supply and bias noise and the loop is missing from the estimate.
+     - minor
+     - Left to the pn bench (signoff/pending: pn).
+     - none yet.
