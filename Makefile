@@ -2,7 +2,7 @@
 # in signoff/ (vastapline.toml, and core, cbank and fbank for the drawn blocks).
 PYTHON ?= python3
 
-.PHONY: all cosim logic flow layout test tt clean
+.PHONY: all cosim logic flow layout finesweep test tt clean
 all: cosim
 
 # Sequencer compiled for ngspice's d_cosim (Icarus), and its self-checking bench.
@@ -29,6 +29,15 @@ layout:
 	  signoff extract build/extract/$$c.toml $$c && \
 	  $(PYTHON) layout/merge_fingers.py build/extracted/$$c.spice build/extracted/merged/$$c.spice || exit 1; \
 	done
+
+# finesweep: outside CI. Every fine code at coarse 127 and at coarse 112 on transistors, at tt and
+# slow, four runs side by side (sweeps/finesweep.toml); each run's log in build/finesweep/.
+finesweep: cosim layout
+	mkdir -p build/finesweep
+	for c in tt slow; do for b in fine127 fine112; do \
+	  signoff sim sweeps/finesweep.toml $$b --corner $$c > build/finesweep/$$b.$$c.log 2>&1 & \
+	done; done; wait
+	grep -h "^fine1" build/finesweep/*.log
 
 clean:
 	rm -rf build

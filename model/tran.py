@@ -1,0 +1,95 @@
+"""The whole macro through a list of codes in one transient, and the frequency of each code.
+
+Used by the agree bench (sixteen codes against the model) and by the fine sweep (all 64 fine codes
+at one coarse code). The macro (circuits/vastapline.spice, every block as transistors, the drawn
+ones extracted) runs enabled from its operating point (vreg settled, the amplitude loop at full
+boost); a white current across the tank, signoff's seeded samples, starts the oscillation and is
+switched off after SEED_NS, so that each code's window sees the circuit alone. The first code holds
+until start_ns, each next one hold_ns more; the code lines step with 50 ps edges through 200 ohm.
+The step is pinned at step_ps (trapezoidal, which keeps the oscillator's amplitude), and each code's
+frequency is a least-squares fit of the tank's rising crossings over the last measure_ns of its hold,
+corrected by the trapezoidal rule's known error (model/meas.py; design review R8).
+"""
+import subprocess
+from pathlib import Path
+
+from model import meas
+from model.dco import ROOT, SimulationError, coarse_lines, fine_lines
+
+EDGE_PS = 50        # code-line edges
+SEED_NS = 3.0       # the start-up seed's length
+SEED_UA = 5.0       # its sigma: of the order of the core's own noise as the wake bench sizes it
+
+
+def segment_end(i, start_ns, hold_ns):
+    """Code i holds until this time (s)."""
+    return (start_ns + i * hold_ns) * 1e-9
+
+
+def _pwl(levels, vdd, start_ns, hold_ns):
+    pts = [f"0 {vdd * levels[0]}"]
+    for i in range(1, len(levels)):
+        if levels[i] != levels[i - 1]:
+            t = segment_end(i - 1, start_ns, hold_ns)
+            pts.append(f"{t:.6e} {vdd * levels[i - 1]}")
+            pts.append(f"{t + EDGE_PS * 1e-12:.6e} {vdd * levels[i]}")
+    return "PWL(" + " ".join(pts) + ")"
+
+
+def deck(title, header, netlist, vdd, codes, start_ns, hold_ns, step_ps, out):
+    """The transient deck through `codes` [(coarse, fine), ...], writing the tank's voltage to out."""
+    c_levels = [coarse_lines(c) for c, _ in codes]
+    f_levels = [fine_lines(f) for _, f in codes]
+    stop = segment_end(len(codes) - 1, start_ns, hold_ns)
+    cnames = " ".join(f"c{k}" for k in range(7))
+    fnames = " ".join(f"f{j}" for j in range(63))
+    lines = [
+        title, f".include {header}", f".include {netlist}",
+        f".include {ROOT}/circuits/vastapline.spice",
+        f".include {ROOT}/benches/iref_src.inc",
+        f".include {ROOT}/benches/divload.inc",
+        f"Vdd vdd 0 {vdd}", f"Vrs vrsup 0 {vdd}", "Xref iref vrsup iref_src",
+        f"Ven ens 0 {vdd}", "Rbe ens bias_en 200", "Rce ens core_en 200", "Rbu ens buf_en 200",
+        "Vde des 0 0", "Rde des det_en 200",
+    ]
+    for k in range(7):
+        lines += [f"Vc{k} c{k}s 0 {_pwl([lv[k] for lv in c_levels], vdd, start_ns, hold_ns)}", f"Rc{k} c{k}s c{k} 200"]
+    for j in range(63):
+        lines += [f"Vf{j} f{j}s 0 {_pwl([lv[j] for lv in f_levels], vdd, start_ns, hold_ns)}", f"Rf{j} f{j}s f{j} 200"]
+    lines += [
+        f"Xdut vdd 0 iref bias_en core_en buf_en det_en {cnames} {fnames} outp outn det vastapline",
+        f"Vld vld 0 {vdd}", "Xload outp outn vld 0 divload",
+        "* start-up seed: white current across the tank, 10 ps samples of a unit Gaussian (signoff's",
+        f"* seed) times {SEED_UA} uA, switched off after {SEED_NS} ns by a gate that multiplies it",
+        "Vnz nz 0 dc 0 trrandom(2 10p 0 1 0)",
+        f"Vng ng 0 PWL(0 1 {SEED_NS}n 1 {SEED_NS + 0.1}n 0)",
+        f"Bnoise xdut.op xdut.on I = {SEED_UA}u * v(nz) * v(ng)",
+        ".control", "set num_threads=1",
+        f"tran {step_ps}p {stop:.6e} 0 {step_ps}p",
+        "let vtank = v(xdut.op) - v(xdut.on)",
+        f"wrdata {out} vtank", "rusage all", ".endc", ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run(folder, name, text):
+    """Writes and runs a deck in folder; raises SimulationError when ngspice fails."""
+    folder = Path(folder)
+    (folder / f"{name}.sp").write_text(text)
+    with open(folder / f"{name}.log", "w") as fh:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=fh, stderr=subprocess.STDOUT)
+    log = (folder / f"{name}.log").read_text(errors="replace")
+    if done.returncode != 0 or "too small" in log or "simulation interrupted" in log:
+        raise SimulationError(f"the transient failed, see {folder / (name + '.log')}")
+
+
+def frequencies(path, codes, start_ns, hold_ns, measure_ns):
+    """{code: (frequency, differential peak amplitude)} over each code's last measure_ns."""
+    t, w = meas.read_wrdata(path, ["vtank"])
+    out = {}
+    for i, code in enumerate(codes):
+        t1 = segment_end(i, start_ns, hold_ns)
+        tw, vw = meas.window(t, w["vtank"], t1 - measure_ns * 1e-9, t1)
+        f = meas.trap_corrected_frequency(tw, meas.frequency_lsq(tw, vw, 0.0, 20))
+        out[code] = (f, float(vw.max() - vw.min()) / 2)
+    return out
