@@ -1,7 +1,7 @@
 * push_body.inc: the body of the supply-pushing benches push_lo and push_hi (included by them,
 * after they set .param clev and flev: the coarse and fine line levels of their code).
 * The macro runs from a supply that steps by {vstep} (50 mV, inward from the corner's supply) at
-* 14 ns with a 200 ps edge, through 0.5 ohm + 0.5 nH. bias_en, core_en and buf_en are high through
+* 26 ns with a 200 ps edge, through 0.5 ohm + 0.5 nH. bias_en, core_en and buf_en are high through
 * 200 ohm from the start, so the run starts from the enabled operating point with vreg settled (from
 * power-down vreg takes 18-44 ns to settle: the wake bench covers that); det_en stays low. The
 * oscillation starts from the seed.
@@ -9,15 +9,19 @@
 * supply, as the code logic's registers drive them in the product: a high line follows the step
 * (design review V3). The buffers' inputs are logic levels through 200 ohm.
 * The frequency is a least-squares fit of the tank's rising crossings (benches/push_post.py) over
-* 10-14 ns before the step and 24-28 ns after it, each ~40 cycles; the window 20-24 ns must agree
-* with 24-28 ns within 0.2 MHz (the response has settled), else the bench gives no figure; the step is pinned at 0.5 ps so the integrator's phase
-* error is the same before and after the step (design review R8). Trapezoidal integration: it keeps
-* the oscillator's amplitude (gear damps it numerically).
+* 22-26 ns before the step and 46-50 ns after it, each ~40 cycles; the windows 18-22 ns and 42-46 ns
+* must agree with them within 0.2 MHz (the start-up with its amplitude loop, and the response to the
+* step, have settled: 20 ns after the step is ~4 time constants of the regulator's loop, whose unity
+* gain is 32-43 MHz, treg bench), else the bench gives no figure. The step is pinned at 0.9731 ps
+* (no divisor of the deck's breakpoints), so the integrator's phase error is the same before and
+* after the step (design review R8), and the trapezoidal rule's known error is corrected in the
+* printed frequencies. Trapezoidal integration: it keeps the oscillator's amplitude (gear damps it
+* numerically).
 .include $ROOT/circuits/vastapline.spice
 .include $ROOT/benches/divload.inc
 .include $ROOT/benches/iref_src.inc
 .param sig=20u
-Vsup vsups 0 PWL(0 {vdd} 14n {vdd} 14.2n {vdd+vstep})
+Vsup vsups 0 PWL(0 {vdd} 26n {vdd} 26.2n {vdd+vstep})
 Rsup vsups vsupm 0.5
 Lsup vsupm vdd 0.5n
 * the bench's reference source on the stepped supply too: its own supply coefficient is part of
@@ -112,7 +116,7 @@ Xload outp outn vld 0 divload
 Inoise xdut.op xdut.on dc 0 trrandom(2 10p 0 {sig} 0)
 .control
 set num_threads=1
-tran 0.5p 28n 0 0.5p
+tran 0.9731p 50n 0 0.9731p
 let vtank = v(xdut.op) - v(xdut.on)
 wrdata push.dat vtank v(vdd)
 rusage all

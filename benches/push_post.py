@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 """Figures of the supply-pushing benches, from the waveforms that push_body.inc writes (push.dat).
 
-pushing_mhz_per_v = |f(24-28 ns) - f(10-14 ns)| / |V(vdd) after - V(vdd) before|, each frequency a
-least-squares fit of the tank's rising crossings (model/meas.py). The supply change is the one
-measured at the macro's pin, averaged over the same windows. The window before it, 20-24 ns, must
-give the same frequency within 0.2 MHz: else the response to the step has not settled, and the bench
-gives no figure.
+pushing_mhz_per_v = |f(46-50 ns) - f(22-26 ns)| / |V(vdd) after - V(vdd) before|, each frequency a
+least-squares fit of the tank's rising crossings (model/meas.py) corrected by the trapezoidal rule's
+known error. The supply change is the one measured at the macro's pin, averaged over the same
+windows. The windows before each, 18-22 ns and 42-46 ns, must give the same frequency within
+0.2 MHz: else the start-up or the response to the step has not settled, and the bench gives no
+figure.
 """
 import os
 import sys
@@ -14,21 +15,28 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model import meas  # noqa: E402
 
-BEFORE = (10e-9, 14e-9)
-AFTER = (24e-9, 28e-9)
-PREVIOUS = (20e-9, 24e-9)
+BEFORE = (22e-9, 26e-9)
+BEFORE_PREVIOUS = (18e-9, 22e-9)
+AFTER = (46e-9, 50e-9)
+AFTER_PREVIOUS = (42e-9, 46e-9)
 SETTLED_HZ = 0.2e6
+
+
+def frequency(t, v, span):
+    tw, vw = meas.window(t, v, *span)
+    return meas.trap_corrected_frequency(tw, meas.frequency_lsq(tw, vw, 0.0, 20))
 
 
 def main():
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
     t, w = meas.read_wrdata(run / "push.dat", ["vtank", "vdd"])
-    f0 = meas.frequency_lsq(*meas.window(t, w["vtank"], *BEFORE), 0.0, 20)
-    f1 = meas.frequency_lsq(*meas.window(t, w["vtank"], *AFTER), 0.0, 20)
-    fp = meas.frequency_lsq(*meas.window(t, w["vtank"], *PREVIOUS), 0.0, 20)
-    print(f"f_previous_ghz = {fp / 1e9:.6f}")
-    if abs(f1 - fp) > SETTLED_HZ:
-        raise meas.MeasureError(f"not settled: {fp / 1e9:.6f} GHz at 20-24 ns, {f1 / 1e9:.6f} GHz at 24-28 ns")
+    f0, f0p = frequency(t, w["vtank"], BEFORE), frequency(t, w["vtank"], BEFORE_PREVIOUS)
+    f1, f1p = frequency(t, w["vtank"], AFTER), frequency(t, w["vtank"], AFTER_PREVIOUS)
+    print(f"f_before_previous_ghz = {f0p / 1e9:.6f}")
+    print(f"f_after_previous_ghz = {f1p / 1e9:.6f}")
+    for a, b, name in ((f0p, f0, "before the step"), (f1p, f1, "after the step")):
+        if abs(a - b) > SETTLED_HZ:
+            raise meas.MeasureError(f"not settled {name}: {a / 1e9:.6f} then {b / 1e9:.6f} GHz")
     v0 = meas.mean(t, w["vdd"], *BEFORE)
     v1 = meas.mean(t, w["vdd"], *AFTER)
     if abs(v1 - v0) < 0.02:
