@@ -20,7 +20,6 @@
 .include $ROOT/circuits/vastapline.spice
 .include $ROOT/benches/divload.inc
 .include $ROOT/benches/iref_src.inc
-.param sig=20u
 Vsup vsups 0 PWL(0 {vdd} 26n {vdd} 26.2n {vdd+vstep})
 Rsup vsups vsupm 0.5
 Lsup vsupm vdd 0.5n
@@ -110,10 +109,12 @@ Xbf62 f62 fvi vdd 0 sg13g2_buf_1
 Xdut vdd 0 iref bias_en core_en buf_en det_en c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31 f32 f33 f34 f35 f36 f37 f38 f39 f40 f41 f42 f43 f44 f45 f46 f47 f48 f49 f50 f51 f52 f53 f54 f55 f56 f57 f58 f59 f60 f61 f62 outp outn det vastapline
 Vld vld 0 {vdd}
 Xload outp outn vld 0 divload
-* start-up seed: white current across the tank, 10 ps samples (signoff's seed); sigma 20 uA, a
-* fixed value about 2.6 times what the wake bench sizes from the core's .noise (6.9-8.5 uA in the
-* sign-off run): it only starts the oscillation, and the same seed runs before and after the step
-Inoise xdut.op xdut.on dc 0 trrandom(2 10p 0 {sig} 0)
+* start-up seed: white current across the tank, 10 ps samples of a unit Gaussian (signoff's seed)
+* times 5 uA (of the order of the core's own noise as the wake bench sizes it), switched off after
+* 3 ns by a gate that multiplies it: the windows then see the circuit alone, not the seed's jitter
+Vnz nz 0 dc 0 trrandom(2 10p 0 1 0)
+Vng ng 0 PWL(0 1 3n 1 3.1n 0)
+Bnoise xdut.op xdut.on I = 5u * v(nz) * v(ng)
 .control
 set num_threads=1
 tran 0.9731p 50n 0 0.9731p
