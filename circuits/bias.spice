@@ -60,11 +60,11 @@ XCG pg bias_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p pd=2.68u as=0.34p
 * ---- nb_core: 4x copy (200 uA) into one NU diode ----
 XPC nb_core pg vdd vdd sg13_lv_pmos w=20u l=0.26u ng=2 ad=3.8p pd=20.76u as=6.8p ps=41.36u
 XNC nb_core nb_core vss vss sg13_lv_nmos w=4u l=0.26u ng=2 ad=0.76p pd=4.76u as=1.36p ps=9.36u
-XCC nb_core benb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p pd=2.68u as=0.34p ps=2.68u
+XCC nb_core benbd vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.34p pd=2.68u as=0.68p ps=5.36u
 * ---- nb_buf: the same, own branch ----
 XPB nb_buf pg vdd vdd sg13_lv_pmos w=20u l=0.26u ng=2 ad=3.8p pd=20.76u as=6.8p ps=41.36u
 XNB nb_buf nb_buf vss vss sg13_lv_nmos w=4u l=0.26u ng=2 ad=0.76p pd=4.76u as=1.36p ps=9.36u
-XCB nb_buf benb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p pd=2.68u as=0.34p ps=2.68u
+XCB nb_buf benbd vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.34p pd=2.68u as=0.68p ps=5.36u
 * ---- reference current for treg ----
 * XNR: an exact ND unit (same W/L as the ND diode), so I_r tracks iref over corners (46.3-47.0 uA);
 * its V_dsat is 0.21 (slow) to 0.29 V (fast), and its drain k1 is held above that.
@@ -102,4 +102,17 @@ XCR pr bias_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p pd=2.68u as=0.34p
 XNK2 pc nb_det vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p pd=4.68u as=0.68p ps=4.68u
 XPCD pc pc vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=3.04p pd=16.76u as=5.44p ps=33.36u
 XCPC pc bias_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p pd=2.68u as=0.34p ps=2.68u
+* ---- the gate-line clamps' release, delayed (benbd) ----
+* At bias_en the PMOS line pg falls ~0.7 V in ~0.3 ns; through the copies' Cgd (20u) it pulled the
+* light nb_core and nb_buf to -0.10..-0.13 V, which put 1.36 V across the core's and the buffer's
+* PMOS switches (gate at vdd while off; wake bench, device_v_max). The clamps (4u: ~0.3 kohm) now
+* release ~0.5 ns after benb, once pg has fallen: private runs of this block with the core's and
+* the buffer's switch loads gave -3.4 / -3.4 / -3.6 mV at slow / tt / fast, nb_core within 2% 2.65 ns
+* after bias_en at slow (unchanged). Delay: a weak inverter (PMOS 0.3u/1u) charging 3u x 3u of
+* cap_cmim, then a normal one for a sharp edge; power-down's clamp is prompt (the NMOS side).
+XD1P dx benb vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 ad=0.1p pd=1.3u as=0.1p ps=1.3u
+XD1N dx benb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p pd=2.68u as=0.34p ps=2.68u
+XDC dx vss cap_cmim w=3u l=3u
+XD2P benbd dx vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p pd=4.68u as=0.68p ps=4.68u
+XD2N benbd dx vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p pd=2.68u as=0.34p ps=2.68u
 .ends bias
