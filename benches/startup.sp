@@ -32,7 +32,9 @@ Xtreg vdd vreg vref en enb 0 treg
 Xline op on tp tn vreg line
 Vmp op opc 0
 Vmn on onc 0
-Xcore opc onc nb_core en enb 0 core
+Xcore opc onc nb_core nb_amp en enb 0 core
+Xalc op on nb_amp nb_det en enb vdd 0 alc
+Cwamp nb_amp 0 15f
 Xcbank op on cv cv cv cv cv cv cv vreg 0 cbank
 Xfbank tp tn fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv 0 fbank
 Xbuf op on outp outn nb_buf en enb vdd 0 buf

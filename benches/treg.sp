@@ -56,7 +56,9 @@ Xbias iref en nb_core nb_buf nb_det vref vddb 0 bias
 Xtreg vddt vreg vref en enb 0 treg_probe
 Iinj 0 xtreg.fbg dc 0 ac 0
 Xline op on tp tn vreg line
-Xcore op on nb_core core_en core_enb 0 core
+Xcore op on nb_core nb_amp core_en core_enb 0 core
+Xalc op on nb_amp nb_det core_en core_enb vdd 0 alc
+Cwamp nb_amp 0 15f
 Xcbank op on cv cv cv cv cv cv cv vreg 0 cbank
 Xfbank tp tn fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv fv 0 fbank
 Xbuf op on outp outn nb_buf en enb vdd 0 buf

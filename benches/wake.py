@@ -4,7 +4,9 @@
 A command bench (signoff runs it once per corner, from the project's root, with $SIGNOFF_HEADER,
 $SIGNOFF_NETLIST and $SIGNOFF_DIR). It
   1. runs .noise on a copy of the core with its tail mirror (drains held at 0.85 V through 10 ohm
-     each, noiseless, so that the density is the core's own) and sizes the start-up seed from it:
+     each, noiseless, so that the density is the core's own), its boost line from a copy of the
+     amplitude loop sensing those drains (with no swing the loop sits at full boost, the core's
+     current at start-up, which is what the seed stands for), and sizes the start-up seed from it:
      white noise held for ts (9.7 ps) has a one-sided density of 2 sigma^2 ts, so
      sigma = i_n / sqrt(2 ts);
   2. runs benches/wake.sp with that seed, the corner's header, the blocks' netlists and the
@@ -31,7 +33,7 @@ from model import bench, devices, meas  # noqa: E402
 
 NAMES = ["vdiff", "vtank", "en", "ready", "bias_en", "core_en", "buf_en", "det_en",
          "tailg", "buf_tg", "nb_det", "i_vdd", "i_iref", "det"]
-BLOCKS = {"xcore", "xcbank", "xfbank", "xbuf", "xdet"}   # the blocks of the device-voltage figure
+BLOCKS = {"xcore", "xalc", "xcbank", "xfbank", "xbuf", "xdet"}   # the blocks of the device-voltage figure
 SETTLED_NS = 5.0       # the last 5 ns: ~50 cycles at 10.3 GHz
 AVG_NS = 1.0           # moving average for the gate lines: removes the oscillation's ripple
 
@@ -63,7 +65,10 @@ Vnenb nenb 0 0
 Vnsup nqsup 0 {{vdd}}
 Inb nqsup nnb 200u
 XNU nnb nnb 0 0 sg13_lv_nmos w=4u l=0.26u ng=2 ad=0.38p pd=2.76u as=0.68p ps=5.36u
-Xncore nqp nqn nnb nen nenb 0 core
+Ind nqsup nnd 50u
+XND nnd nnd 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p pd=4.68u as=0.68p ps=4.68u
+Xncore nqp nqn nnb nna nen nenb 0 core
+Xnalc nqp nqn nna nnd nen nenb nqsup 0 alc
 .control
 set num_threads=1
 noise v(nqp,nqn) Vnq lin 1 10e9 10e9

@@ -300,3 +300,64 @@ doc/pushing_budget.md.
   simulated, with only that gate moved behind VLP, and runs benches/treg.sp on it. The figures are
   the same as with the source in the block (phase margin 54.2 / 50.5 / 56.7 deg at tt / slow / fast,
   signoff sim treg).
+
+## core and amplitude loop (closing the corners)
+
+Private runs of the macro (circuits/vastapline.spice, transients from the enabled operating point)
+and of blocks, at tt, slow and fast unless a corner is named; the figures of the kept design are in
+the blocks' comments and the alcstep bench.
+
+- core, pair width: a 96u/0.13u pair put the band ~14% low (f with every unit on 8.20 GHz at tt
+  against 9.35 GHz for the first cut's 48u, AC runs of line + core + banks + buffer) for no gain in
+  loop gain (the tank's Rp falls with its capacitance; gm per fF of gate is what counts). Fix: 72u
+  (8.75-8.93 GHz with every unit on at tt), the least width that keeps the lean stack at slow. Open:
+  the line must be re-derived for the pair's capacitance (function_centre is not judged here).
+- core, gate resistors: with the 72u pair one 43 ohm rppd unit per gate left a loop gain of 1.96 at
+  fast with every unit on (row 2). Cause: the gate's RC doubles with the pair's gate. Fix: two units
+  in parallel (21.5 ohm): 2.27 at the same current, second-mode gain -0.04 (row 1).
+- alc, target: the first target (sink current x 27.7 kohm ~0.24 V) held the loop at full boost at
+  tt with the tank at 1.21 Vppd. Cause: the rectifier's h - r0 is ~A - 0.11 V, not the weak-inversion
+  A - n Ut ln sqrt(2 pi A / n Ut) ~ A - 0.065 V: at the peaks the 4u followers are in moderate
+  inversion. Fix: rt set for h - r0 ~0.12 V (A ~0.23 V per side at tt).
+- alc, speed: the first integrator (0.18 pF) settled the swing with a 6.5 ns time constant (~25 MHz).
+  Fix: a smaller integrating capacitor with the two-stage integrator below (settling ~6 ns to 2%).
+- alc, static error: a single-stage OTA into the integrating cap had a DC gain of ~17 (sg13_lv at
+  l = 1 um, Early voltage ~3 V; a symmetrical three-mirror OTA gave the same): the loop was a leaky
+  integrator and the swing moved ~5% between the code ends. Fix: a two-stage Miller integrator
+  (~52 dB, DC run of the block alone).
+- alc, windup: with the Miller integrator the first stage ran to ~0.9 V while the swing built and vc
+  sat at its floor, and the swing stayed at its full-boost value for ~18 ns after passing the target.
+  Fix: a diode-connected NMOS from o1 to vc holds o1 within one Vgs of vc (off in linear operation).
+- alc, o1 node: leaving that clamp took ~5 ns at tt. Cause: o1's own capacitance (the second stage's
+  8u/1u gate). Fix: second stage 4u/1u with the mirror halved (balance kept).
+- alc, full boost: with the V-to-I limited by (vdd - V(nb_amp)) / rs alone the full-boost current was
+  120 uA into the diode at slow against 240 uA at fast, and at slow the loop stayed at full boost short
+  of its target (hs - r0 = -17 mV). Fix: a PMOS current limit from pb (~120-150 uA at every corner),
+  a smaller rs and a 15:1 boost, so that the loop works at 50-90 uA of a ~130 uA range.
+- alc, V-to-I gain: with rs at 0.55 kohm (and a 6-NU main mirror) the loop gain rose ~2.6x and the
+  start-up settled with a 14% undershoot at slow. Fix: rs ~1.2 kohm and a 4-NU main mirror.
+- alc, boost diode at l = 0.13 um (to lower nb_amp at slow): nb_amp rose instead (0.66 against 0.58 V
+  at 130 uA, slow: the short device's higher threshold). Kept l = 0.26 um.
+- alc, OTA headroom: at slow with a 4u/1u input pair (Vsg ~0.70 V) the split tail sat at ~0.12 V and
+  the loop held the swing 9% off after a 50 mV supply step (alcstep, slow). Fix: 16u/0.5u pair
+  (Vsg ~0.55 V, weak inversion).
+- alc, target inside the OTA (unequal split tails instead of rt): the pair's inputs then sat at h,
+  ~0.12 V above r0, and the larger tail left saturation: the target moved 0.24 V per volt of supply
+  (DC runs of the block). Not kept: rt from h to hs, with the OTA at r0's level.
+- alc, rt's doublet: the OTA's gate on hs (~45 fF) against a 216 fF bypass left a pole-zero doublet
+  (rt x (cf + C_hs) ~4 ns, weight ~20%): the swing settled with a slow tail. Fix: cf 1 pF (weight ~4%).
+- core, boost switch: a series transmission gate (8u + 8u) from nb_amp to the boost gate measured
+  5.7 kohm at slow (both devices barely on at ~0.53 V, DC run) against ~0.4 pF of gate: a 2.3 ns pole
+  in the loop; the swing's response to a current step at slow was 3x slower than at tt and the alcstep
+  bench overshot 21% at slow. Fix: the boost gate is nb_amp itself, clamped to vss in power-down (the
+  loop's V-to-I is off then); the step response at slow then matched tt's (~0.6 ns) and alcstep at slow
+  overshot 7%.
+- alcstep bench, stimulus: a coarse-code step (64 -> 0 and 63 -> 127, then 127 <-> 0) hardly excited
+  the loop at slow: at a fixed current the swing differs only ~6% between the code ends there, and
+  the sensor reads the two codes' swings ~5% apart (the waveform's harmonics differ), so the loop saw
+  ~1% and the figure was the envelope's own shape. Fix: a 50 mV supply step (the V-to-I moves ~0.3 mA
+  of tail at once, 12-16% of the swing at every corner).
+- alcstep bench, ngspice: a tran inside a control 'while' loop crashed ngspice 45 (segmentation fault
+  after the first analysis); the square root of a negative sample (the meter's node at -1e-27 V at the
+  operating point) made meas crash it; a meas 'when ... cross=last' that finds no crossing fails the
+  bench in signoff. Fixes: the two runs written out, sqrt(abs()), settling from vector arithmetic.
