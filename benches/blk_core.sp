@@ -1,8 +1,10 @@
 vastapline blk_core: small-signal loop gain of the core alone on a fixed load that stands for the tank
 * The core as signoff hands it (the extracted layout in signoff/core.toml), enabled (core_en = vdd,
-* core_enb = 0), its tail mirror fed from the bias block's nb_core diode (NU: sg13_lv_nmos 4u/0.26u
-* ng=2, 200 uA from an ideal source), its drains at vreg = 0.85 V through the load's inductors (the
-* tank DC that the core's present sizes were set for; Revision 2's plan lowers it to 0.80 V). The load
+* core_enb = 0), its main tail mirror fed from the bias block's nb_core diode (NU: sg13_lv_nmos
+* 4u/0.26u ng=2, 200 uA from an ideal source) and its boost device from the amplitude loop's 2-NU
+* diode on nb_amp (sg13_lv_nmos 8u/0.26u ng=4) at 150 uA, the loop's full-boost current at slow, the
+* least of the corners (120-240 uA): the start-up state, before the swing builds. Its drains sit at
+* vreg = 0.80 V through the load's inductors (Revision 2's tank DC; 0.67-0.87 V over the corners). The load
 * is the tank at its worst for start-up (fast corner, 85 C, every coarse capacitor on): 450 ohm
 * differential, the tank's parallel resistance that the macro's startup bench implies there (its
 * loop_gain 2.24 at fast over this core's -Re(Y) of 5.0 mS at fast on its schematic), in parallel with
@@ -20,9 +22,11 @@ vastapline blk_core: small-signal loop gain of the core alone on a fixed load th
 * the operating point), loop_gain_350. The meas results (m_*) print too, under their own names.
 * A failed meas leaves its figure at -1 (set in the AC plot before it), so the row fails.
 Vdd vdd 0 {vdd}
-Vreg vreg 0 0.85
+Vreg vreg 0 0.80
 Inb vdd nb 200u
 XNU nb nb 0 0 sg13_lv_nmos w=4u l=0.26u ng=2 ad=0.76p pd=4.76u as=1.36p ps=9.36u
+Inba vdd nba 150u
+XNA nba nba 0 0 sg13_lv_nmos w=8u l=0.26u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 Ven core_en 0 {vdd}
 Venb core_enb 0 0
 Lp op vreg 0.523n
@@ -32,7 +36,7 @@ Cl op on 180f
 Idrv on op dc 0 ac 1
 Vmp op opc 0
 Vmn on onc 0
-Xdut opc onc nb core_en core_enb 0 core
+Xdut opc onc nb nba core_en core_enb 0 core
 
 .control
 set num_threads=1

@@ -1,26 +1,32 @@
 * push_body.inc: the body of the supply-pushing benches push_lo and push_hi (included by them,
 * after they set .param clev and flev: the coarse and fine line levels of their code).
 * The macro runs from a supply that steps by {vstep} (50 mV, inward from the corner's supply) at
-* 26 ns with a 200 ps edge, through 0.5 ohm + 0.5 nH. bias_en, core_en and buf_en are high through
+* 36 ns with a 200 ps edge, through 0.5 ohm + 0.5 nH. bias_en, core_en and buf_en are high through
 * 200 ohm from the start, so the run starts from the enabled operating point with vreg settled (from
-* power-down vreg takes 18-44 ns to settle: the wake bench covers that); det_en stays low. The
+* power-down vreg takes ~40-52 ns to settle: the wake bench covers that); det_en stays low. The
 * oscillation starts from the seed.
 * Code lines: each of the 70 bank lines is driven by a kit buffer (sg13g2_buf_1) on the stepped
 * supply, as the code logic's registers drive them in the product: a high line follows the step
 * (design review V3). The buffers' inputs are logic levels through 200 ohm.
 * The frequency is a least-squares fit of the tank's rising crossings (benches/push_post.py) over
-* 22-26 ns before the step and 46-50 ns after it, each ~40 cycles; the windows 18-22 ns and 42-46 ns
+* 32-36 ns before the step and 76-80 ns after it, each ~40 cycles; the windows 28-32 ns and 72-76 ns
 * must agree with them within 0.2 MHz (the start-up with its amplitude loop, and the response to the
-* step, have settled: 20 ns after the step is ~4 time constants of the regulator's loop, whose unity
-* gain is 32-43 MHz, treg bench), else the bench gives no figure. The step is pinned at 0.9731 ps
-* (no divisor of the deck's breakpoints), so the integrator's phase error is the same before and
+* step, have settled), else the bench gives no figure. 20 ns after the step was not enough: the
+* regulator's reference node vr (R1 x CR ~4 ns) and vreg, kicked ~7 mV up by the step at slow, took
+* ~30 ns to return (private deck of bias + treg), and the low code's frequency still moved 0.37 MHz
+* between 52-56 and 56-60 ns at tt. With the step at 26 ns the
+* frequency still crept by 0.22 MHz between 18-22 and 22-26 ns at the low code (tt; 2 ns windows:
+* 9.72878, 9.72884, 9.72896, 9.72910 GHz from 18 to 26 ns), so the start-up gets 36 ns.
+* The step is pinned at 1.9462 ps (no divisor of the deck's breakpoints; twice the other benches'
+* step, for CPU time: the trapezoidal rule's error then is ~0.13% of the frequency, the same before
+* and after the step, and corrected), so the integrator's phase error is the same before and
 * after the step (design review R8), and the trapezoidal rule's known error is corrected in the
 * printed frequencies. Trapezoidal integration: it keeps the oscillator's amplitude (gear damps it
 * numerically).
 .include $ROOT/circuits/vastapline.spice
 .include $ROOT/benches/divload.inc
 .include $ROOT/benches/iref_src.inc
-Vsup vsups 0 PWL(0 {vdd} 26n {vdd} 26.2n {vdd+vstep})
+Vsup vsups 0 PWL(0 {vdd} 36n {vdd} 36.2n {vdd+vstep})
 Rsup vsups vsupm 0.5
 Lsup vsupm vdd 0.5n
 * the bench's reference source on the stepped supply too: its own supply coefficient is part of
@@ -117,7 +123,7 @@ Vng ng 0 PWL(0 1 3n 1 3.1n 0)
 Bnoise xdut.op xdut.on I = 5u * v(nz) * v(ng)
 .control
 set num_threads=1
-tran 0.9731p 50n 0 0.9731p
+tran 1.9462p 80n 0 1.9462p
 let vtank = v(xdut.op) - v(xdut.on)
 wrdata push.dat vtank v(vdd)
 rusage all

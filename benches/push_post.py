@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 """Figures of the supply-pushing benches, from the waveforms that push_body.inc writes (push.dat).
 
-pushing_mhz_per_v = |f(46-50 ns) - f(22-26 ns)| / |V(vdd) after - V(vdd) before|, each frequency a
+pushing_mhz_per_v = |f(76-80 ns) - f(32-36 ns)| / |V(vdd) after - V(vdd) before|, each frequency a
 least-squares fit of the tank's rising crossings (model/meas.py) corrected by the trapezoidal rule's
 known error. The supply change is the one measured at the macro's pin, averaged over the same
-windows. The windows before each, 18-22 ns and 42-46 ns, must give the same frequency within
+windows. The windows before each, 28-32 ns and 72-76 ns, must give the same frequency within
 0.2 MHz: else the start-up or the response to the step has not settled, and the bench gives no
 figure.
 """
@@ -15,10 +15,10 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model import meas  # noqa: E402
 
-BEFORE = (22e-9, 26e-9)
-BEFORE_PREVIOUS = (18e-9, 22e-9)
-AFTER = (46e-9, 50e-9)
-AFTER_PREVIOUS = (42e-9, 46e-9)
+BEFORE = (32e-9, 36e-9)
+BEFORE_PREVIOUS = (28e-9, 32e-9)
+AFTER = (76e-9, 80e-9)
+AFTER_PREVIOUS = (72e-9, 76e-9)
 SETTLED_HZ = 0.2e6
 
 

@@ -13,7 +13,8 @@ $SIGNOFF_NETLIST and $SIGNOFF_DIR). It
      sequencer compiled for d_cosim (make cosim), in one transient (d_cosim runs only in a deck's
      first analysis, which is why the noise run is a deck of its own);
   3. measures the waveforms with model/meas.py, and reads the largest voltage across any two
-     terminals of any device of the core, the banks, the buffer and the detector, which the deck
+     terminals of any MOS device of the core, the amplitude loop, the banks, the buffer and the
+     detector, which the deck
      computes over the whole run (model/devices.py lists the pairs from the netlists simulated).
 The frequency is read from a gear-2 run (step at most 1 ps), which reads an oscillation low by
 (w h)^2 / 3 per step; f_mid_ghz is corrected by that known error over the window's own time points
@@ -34,6 +35,9 @@ from model import bench, devices, meas  # noqa: E402
 NAMES = ["vdiff", "vtank", "en", "ready", "bias_en", "core_en", "buf_en", "det_en",
          "tailg", "buf_tg", "nb_det", "i_vdd", "i_iref", "det"]
 BLOCKS = {"xcore", "xalc", "xcbank", "xfbank", "xbuf", "xdet"}   # the blocks of the device-voltage figure
+# the devices it covers: the thin-oxide MOS, whose 1.2 V rating (+10%, the macro's highest supply) the
+# row stands for; rppd bodies sit on field oxide and the MIM's dielectric is not the gate oxide
+MOS = {"sg13_lv_nmos", "sg13_lv_pmos"}
 SETTLED_NS = 5.0       # the last 5 ns: ~50 cycles at 10.3 GHz
 AVG_NS = 1.0           # moving average for the gate lines: removes the oscillation's ripple
 
@@ -80,16 +84,17 @@ echo "core_noise_a_rthz = $&in_core"
 
 
 def device_pairs(netlist, deck_text):
-    """Terminal pairs of every device of BLOCKS, named as in the wake deck (model/devices.py)."""
+    """Terminal pairs of every MOS device of BLOCKS, named as in the wake deck (model/devices.py)."""
     subs = devices.subcircuits(Path(netlist).read_text() + (ROOT / "circuits" / "vastapline.spice").read_text())
     xdut = re.search(r"(?im)^(xdut\s.*vastapline)\s*$", deck_text)
     if not xdut:
         raise meas.MeasureError("benches/wake.sp has no Xdut line of the vastapline top")
     nets = xdut[1].split()[1:-1]
     devs = devices.devices(subs, "vastapline", nets, "xdut", BLOCKS)
+    devs = [d for d in devs if d[1] in MOS]
     found = {d[0].split(".")[1] for d in devs}
     if found != BLOCKS:
-        raise meas.MeasureError(f"no devices found in {sorted(BLOCKS - found)}")
+        raise meas.MeasureError(f"no MOS devices found in {sorted(BLOCKS - found)}")
     return devices.terminal_pairs(devs)
 
 

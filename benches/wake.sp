@@ -12,8 +12,9 @@ vastapline wake: the whole macro woken from power-down by its sequencer, at the 
 *                    after the enable that loads it (design review R2)
 *   inrush_peak_ma, inrush_charge_nc: peak supply current after bias_en, and the charge drawn above
 *                    the settled current from bias_en to ready (design review V5, W5: measured)
-*   device_v_max     largest voltage across any two terminals of any core, bank, buffer or detector
-*                    device over the whole run (the control block below prints each pair's)
+*   device_v_max     largest voltage across any two terminals of any MOS device of the core, the
+*                    amplitude loop, the banks, the buffer and the detector over the whole run (the
+*                    control block below prints each pair's)
 * Start-up is seeded by a trrandom current across the tank, sized from the core's .noise; the seed is
 * signoff's.
 * Integration: gear (second order) with the step held at or below 0.9731 ps: with a 1 ps limit the
@@ -133,7 +134,7 @@ Gnoise xdut.op xdut.on nz 0 {gnoise}
 .options method=gear
 .control
 set num_threads=1
-tran 1p 95n 0 0.9731p
+tran 1p 115n 0 0.9731p
 let vdiff = v(outp) - v(outn)
 let vtank = v(xdut.op) - v(xdut.on)
 wrdata wake.dat vdiff vtank v(en) v(ready) v(bias_en) v(core_en) v(buf_en) v(det_en) v(xdut.xcore.tailg) v(xdut.xbuf.tg) v(xdut.nb_det) i(Vdd) i(Viref) v(det)

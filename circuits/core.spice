@@ -13,8 +13,9 @@
 * 200 uA), nb_amp (the amplitude loop's gate line: its 2-NU diode in circuits/alc.spice),
 * core_en/core_enb (full swing), vss.
 *
-* Operating points (private runs of the macro at coarse 0 and 127, the loop settled; this revision's
-* vreg, 0.80 / 0.86 / 0.89 V at slow / tt / fast): tail current 1.4-1.8 mA, tail node 0.25 / 0.35 /
+* Operating points (private runs of the macro at coarse 0 and 127, the loop settled, with an earlier
+* reference of this revision: vreg 0.80 / 0.86 / 0.89 V at slow / tt / fast, where the present treg
+* gives 0.874 / 0.773 / 0.673 V, treg bench): tail current 1.4-1.8 mA, tail node 0.25 / 0.35 /
 * 0.43 V mean (0.20 / 0.30 / 0.39 V least over the 2f ripple). The main mirror's NU density has
 * Vdsat ~0.17 / 0.24 / 0.31 V (model vdss at the NU diode's bias), so at slow and tt it runs near
 * its knee (~0.8 of its nominal current); the boost units run at 30-50 uA each (Vdsat ~0.1 V).

@@ -6,7 +6,7 @@ frequency plan derived on this ladder (doc/frequency_plan.md). Run: python3 circ
 """
 from pathlib import Path
 
-N_SECTIONS = 56          # 56 x 50 um = 2.8 mm (derived on this ladder: doc/frequency_plan.md)
+N_SECTIONS = 50          # 50 x 50 um = 2.5 mm (derived on this ladder: doc/frequency_plan.md)
 TAP = 9                  # tap node, counted in sections from the short end (0.45 mm)
 DX_MM = 0.05             # section length
 R_MM = 1.81              # ohm/mm, both strips together (Qc = 12 at 10 GHz)

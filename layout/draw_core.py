@@ -22,8 +22,8 @@ OUT = Path("build/gds")
 
 # GDS layers (layer, datatype)
 GATPOLY, CONT, NWELL = (5, 0), (6, 0), (31, 0)
-M1, M2, M3 = (8, 0), (10, 0), (30, 0)
-V1, V2 = (19, 0), (29, 0)
+M1, M2, M3, M4 = (8, 0), (10, 0), (30, 0), (50, 0)
+V1, V2, V3 = (19, 0), (29, 0), (49, 0)
 PIN = {M1: (8, 2), M2: (10, 2), M3: (30, 2)}
 TXT = {M1: (8, 25), M2: (10, 25), M3: (30, 25)}
 CUT = 160    # Cont (Cnt.a)
@@ -382,24 +382,38 @@ def draw_fbank():
 
 # ================================================================================================
 # core: the cross-coupled pair (XM1 drain op, XM2 drain on) interdigitated in one row of fingers with
-# shared drains, the tail (XMT) beside it in the same row, the gate resistors (XRG1, XRG2) above and
-# below the pair, and the power-down switches (XMS, XMSP, XMC) under the tail. Every size of the
-# core is one of the constants below (circuits/core.spice is the reference); the script derives the
-# rest from them and from the kit's PCells.
+# shared drains, its gate resistors (XRG1a/b above the pair, XRG2a/b below), the tail (boost XMB and
+# main mirror XMT side by side in one row) under it on a Metal4 tail plate, the power-down switches
+# (XMS, XMSP, XMC, XMCA) under the tail's vss plate. Every size of the core is one of the constants
+# below (circuits/core.spice is the reference); the script derives the rest from them and from the
+# kit's PCells.
+# Symmetry: everything that carries op, on, g1 or g2 is drawn once, for XM1's side (cell core_half:
+# XM1's drain vias and gate contacts, the g1 bus, the op bus, XRG1a/b and their strap to the on bus)
+# and placed twice, the second time turned by a half turn about the pair's centre. The half turn maps
+# every XM1 finger onto an XM2 finger, so it maps op onto on and g1 onto g2 with every wire.
 # ================================================================================================
-PAIR_FINGERS = 24          # fingers per device (XM1, XM2: w = 48u, ng = 24)
+PAIR_FINGERS = 36          # fingers per device (XM1, XM2: w = 72u, ng = 36)
 PAIR_FINGER_W = 2.0        # um per finger
 PAIR_L = 0.13              # um
 PAIR_DUMMIES = 2           # dummy fingers at each end of the pair's row (gate, source, drain on tail)
-RG_W, RG_L = 4.65, 0.5     # gate resistors XRG1, XRG2 (rppd, um)
-TAIL_FINGERS = 36          # XMT: w = 72u, ng = 36
-TAIL_FINGER_W = 2.0        # um per finger
+RG_UNITS = 2               # rppd units in parallel per gate (XRG1a/b, XRG2a/b)
+RG_W, RG_L = 4.65, 0.5     # each unit (rppd, um)
+RG_GAP = 1.0               # um between the two units' bodies (the on/op strap runs over the gap)
+BOOST_FINGERS = 60         # XMB: w = 120u, ng = 60 (gate nb_amp)
+MAIN_FINGERS = 8           # XMT: w = 16u, ng = 8 (gate tailg)
+TAIL_FINGER_W = 2.0        # um per finger, both tail devices
 TAIL_L = 0.26              # um
 TAIL_DUMMIES = 2           # dummy fingers at each end of the tail's row (all on vss)
-SW_W, SW_L = 2.0, 0.13     # XMS (nmos), nb_core to the tail gate
+SW_W, SW_L = 2.0, 0.13     # XMS (nmos), nb_core to the main tail gate tailg
 SWP_W = 2.0                # XMSP (pmos, n-well on nb_core)
-CLAMP_W = 1.0              # XMC (nmos), tail gate to vss
+CLAMP_W = 1.0              # XMC (nmos), tailg to vss
+CLAMPA_W = 1.0             # XMCA (nmos), nb_amp to vss
 # ------------------------------------------------------------------------------------------------
+DRAIN_H = 300              # op, on buses (Metal2) over the pair's fingers' edges
+TAIL_H = 600               # tail bars (Metal3) over the rows' middles
+TAIL_CLEAR = 3000          # from XRG2's lowest shape to the tail row's gate line (nb_amp)
+VSS_BELOW = 2000           # the vss plate (Metal2 + Metal3) reaches this far under the tail row
+MARGIN_LINE = 1000         # nb_amp (left) and tailg (right) run down on Metal3 this far beside the tail
 
 
 def um(v):
@@ -414,168 +428,201 @@ def finger_geometry(blk, cell):
     return strips, gates
 
 
-def gate_contact(blk, gx, y_cont, side):
+def gate_contact(blk, gx, y_cont, side, cell=None):
     """Poly from a finger (gx = (x1, x2)) out to a contact centred at y_cont, above ('up') or below
     ('down') the Activ: a 300 x 300 poly pad and the contact. Returns the contact's x; the caller
     lays the Metal1 over it."""
     xc = (gx[0] + gx[1]) // 2
-    blk.box(GATPOLY, xc - 150, y_cont - 150, xc + 150, y_cont + 150)
+    blk.box(GATPOLY, xc - 150, y_cont - 150, xc + 150, y_cont + 150, cell)
     if side == "up":
-        blk.box(GATPOLY, gx[0], y_cont - 300, gx[1], y_cont)
+        blk.box(GATPOLY, gx[0], y_cont - 300, gx[1], y_cont, cell)
     else:
-        blk.box(GATPOLY, gx[0], y_cont, gx[1], y_cont + 300)
-    blk.cont(xc, y_cont)
+        blk.box(GATPOLY, gx[0], y_cont, gx[1], y_cont + 300, cell)
+    blk.cont(xc, y_cont, cell)
     return xc
 
 
-def strip_via(blk, sx, y, x0=0, up=False):
+def strip_via(blk, sx, y, x0=0, up=False, cell=None):
     """Via1 on a Metal1 strip (widened to 210 x 290 around it); with up, on to Metal3 through a
-    Metal2 landing of 290 x 500 (M2.d) and Via2."""
+    Metal2 landing of 290 x 500 (M2.d) and Via2. Returns the via's x."""
     xc = x0 + (sx[0] + sx[1]) // 2
-    blk.box(M1, xc - 105, y - 145, xc + 105, y + 145)
-    blk.via(V1, xc, y)
+    blk.box(M1, xc - 105, y - 145, xc + 105, y + 145, cell)
+    blk.via(V1, xc, y, cell)
     if up:
-        blk.box(M2, xc - 145, y - 250, xc + 145, y + 250)
-        blk.via(V2, xc, y)
+        blk.box(M2, xc - 145, y - 250, xc + 145, y + 250, cell)
+        blk.via(V2, xc, y, cell)
     return xc
 
 
 def draw_core():
     blk = Block("core")
-    wp = round(PAIR_FINGER_W * 1000)
-    wt = round(TAIL_FINGER_W * 1000)
-    assert wp == wt, "the pair and the tail share one row: equal finger widths"
-    assert PAIR_FINGERS % 2 == 0, "each device's fingers in pairs about its shared drains"
-    assert TAIL_FINGERS % 2 == 0, "the tail's outer strips are sources (vss), like its dummies"
-    W = wp
-    # buses over the row: op (Metal2, low edge), on (Metal2, high edge), tail (Metal3, middle, each
-    # source through Via1, a Metal2 landing and Via2); over the tail device vss on the two edges
-    DRAIN_H = 300
+    assert PAIR_FINGERS % 2 == 0, "XM1 and XM2 alternate by drain: an even count lets a half turn swap them"
+    assert (BOOST_FINGERS + MAIN_FINGERS) % 2 == 0, "the tail row's outer strips are sources (vss), like its dummies"
+    W = round(PAIR_FINGER_W * 1000)
+    assert W == round(TAIL_FINGER_W * 1000), "the tail plate's bars sit at the same height in both rows"
     y_lo, y_mid, y_hi = 100 + DRAIN_H // 2, W // 2, W - 100 - DRAIN_H // 2
-    TAIL_H = 600
-    up_c, dn_c = W + 310, -310                      # gate contact centres above and below the row
-    # --- the pair: one PCell of 2 x PAIR_FINGERS + 2 x PAIR_DUMMIES fingers -----------------------
-    n_pair = 2 * PAIR_FINGERS + 2 * PAIR_DUMMIES
+    up_c, dn_c = W + 310, -310                      # gate contact centres above and below a row
+
+    # --- the pair: one PCell of 2 x PAIR_FINGERS + 2 x PAIR_DUMMIES fingers, at the origin ---------
+    d = PAIR_DUMMIES
+    n_pair = 2 * PAIR_FINGERS + 2 * d
     pair = blk.pcell("nmos", w=um(PAIR_FINGER_W * n_pair), l=um(PAIR_L), ng=n_pair)
     blk.place(pair, 0, 0)
     strips, gates = finger_geometry(blk, pair)
-    d = PAIR_DUMMIES
-    # drains alternate XM1 (A: op, gate g1) and XM2 (B: on, gate g2): A B A B ... so that a half turn
-    # about the row's centre swaps the two devices (equal wiring for op and on)
-    owner = {}                                        # finger index -> 'A' or 'B'
-    for u in range(PAIR_FINGERS):
-        dev = "A" if u % 2 == 0 else "B"
-        owner[d + 2 * u] = owner[d + 2 * u + 1] = dev
-        strip_via(blk, strips[d + 2 * u + 1], y_lo if dev == "A" else y_hi)
-    for s in range(n_pair + 1):                       # sources and the dummies' strips: tail
-        if s < d or s > n_pair - d or (s - d) % 2 == 0:
-            strip_via(blk, strips[s], y_mid, up=True)
-    a_x = [gate_contact(blk, gates[f], up_c, "up") for f in sorted(owner) if owner[f] == "A"]
-    b_x = [gate_contact(blk, gates[f], dn_c, "down") for f in sorted(owner) if owner[f] == "B"]
-    blk.box(M1, min(a_x) - 130, up_c - 130, max(a_x) + 130, up_c + 130)      # g1 bus
-    blk.box(M1, min(b_x) - 130, dn_c - 130, max(b_x) + 130, dn_c + 130)      # g2 bus
-    # dummies: gates contacted above, tied to the outer strip (tail)
-    for fs, outer in ((range(d), 0), (range(n_pair - d, n_pair), n_pair)):
-        xs = [gate_contact(blk, gates[f], up_c, "up") for f in fs]
-        sx = strips[outer]
-        blk.box(M1, min(xs + [sx[0]]) - 80, up_c - 130, max(xs + [sx[1]]) + 80, up_c + 130)
-        blk.box(M1, sx[0], W - 10, sx[1], up_c)
-    pair_x1 = strips[-1][1] + 70                      # the pair's Activ ends here
-    # --- the tail beside it: one PCell of TAIL_FINGERS + 2 x TAIL_DUMMIES fingers -----------------
-    n_tail = TAIL_FINGERS + 2 * TAIL_DUMMIES
-    tx = pair_x1 + 1000
-    tail = blk.pcell("nmos", w=um(TAIL_FINGER_W * n_tail), l=um(TAIL_L), ng=n_tail)
-    blk.place(tail, tx, 0)
-    tstrips, tgates = finger_geometry(blk, tail)
+    lp = strips[-1][1] + 70                         # the row's Activ: 0 .. lp
+    cx = lp // 2
+    assert lp % 2 == 0
+    # the half turn about the pair's centre: (x, y) -> (lp - x, W - y)
+    half_turn = db.Trans(2, False, lp, W)
+
+    # --- the tail row (geometry first: the ring and the op/on ports follow from its width) ----------
     td = TAIL_DUMMIES
-    for s in range(n_tail + 1):
-        if td < s < n_tail - td and (s - td) % 2 == 1:
-            strip_via(blk, tstrips[s], y_mid, tx, up=True)                 # drains: tail
-        else:
-            strip_via(blk, tstrips[s], y_lo, tx)                           # sources, dummies: vss
-            strip_via(blk, tstrips[s], y_hi, tx)
-    g_x = [gate_contact(blk, (tx + g[0], tx + g[1]), dn_c, "down") for g in tgates[td:n_tail - td]]
-    blk.box(M1, min(g_x) - 130, dn_c - 130, max(g_x) + 130, dn_c + 130)      # tail gate bus
-    for fs, outer in ((range(td), 0), (range(n_tail - td, n_tail), n_tail)):
-        xs = [gate_contact(blk, (tx + tgates[f][0], tx + tgates[f][1]), up_c, "up") for f in fs]
-        sx = (tx + tstrips[outer][0], tx + tstrips[outer][1])
-        blk.box(M1, min(xs + [sx[0]]) - 80, up_c - 130, max(xs + [sx[1]]) + 80, up_c + 130)
-        blk.box(M1, sx[0], W - 10, sx[1], up_c)
-    tail_x1 = tx + tstrips[-1][1] + 70
-    # Metal2 buses
-    x_left = -2100
-    blk.box(M2, x_left, y_lo - DRAIN_H // 2, pair_x1 + 200, y_lo + DRAIN_H // 2)      # op
-    blk.box(M2, x_left, y_hi - DRAIN_H // 2, pair_x1 + 200, y_hi + DRAIN_H // 2)      # on
-    blk.box(M3, -200, y_mid - TAIL_H // 2, tail_x1 - 300, y_mid + TAIL_H // 2)        # tail
-    blk.box(M2, tx - 200, y_lo - DRAIN_H // 2, tail_x1 + 1500, y_lo + DRAIN_H // 2)   # vss
-    blk.box(M2, tx - 200, y_hi - DRAIN_H // 2, tail_x1 + 1500, y_hi + DRAIN_H // 2)   # vss
-    blk.port(M2, "op", x_left, y_lo - DRAIN_H // 2, x_left + 600, y_lo + DRAIN_H // 2)
-    blk.port(M2, "on", x_left, y_hi - DRAIN_H // 2, x_left + 600, y_hi + DRAIN_H // 2)
-    # --- gate resistors: XRG1 (on to g1) above the pair, XRG2 (op to g2) below, a half turn apart ---
+    n_tail = BOOST_FINGERS + MAIN_FINGERS + 2 * td
+    tail = blk.pcell("nmos", w=um(TAIL_FINGER_W * n_tail), l=um(TAIL_L), ng=n_tail)
+    tstrips, tgates = finger_geometry(blk, tail)
+    lt = tstrips[-1][1] + 70
+    assert (lp - lt) % 2 == 0
+    tx = (lp - lt) // 2                             # centred under the pair
+    x_na, x_tg = tx - MARGIN_LINE, tx + lt + MARGIN_LINE    # nb_amp and tailg lines down the margins
+    rw_ = 500                                       # ring width
+    r_x1 = x_na - 800 - rw_
+    r_x2 = lp - r_x1                                # the ring is symmetric about the pair's centre in x
+    x_port = r_x1 - 1200                            # op's port (on's under the half turn)
+
+    # --- XM1's side: cell core_half ------------------------------------------------------------
+    half = blk.ly.create_cell("core_half")
+    a_x = []
+    for u in range(0, PAIR_FINGERS, 2):             # units u: fingers d+2u, d+2u+1 around a drain
+        strip_via(blk, strips[d + 2 * u + 1], y_lo, cell=half)                  # drain on op
+        for f in (d + 2 * u, d + 2 * u + 1):
+            a_x.append(gate_contact(blk, gates[f], up_c, "up", half))
+    blk.box(M1, min(a_x) - 130, up_c - 130, max(a_x) + 130, up_c + 130, half)   # g1 bus
+    # the left dummies: gates contacted above, tied to the outer strip (tail)
+    xs = [gate_contact(blk, gates[f], up_c, "up", half) for f in range(d)]
+    sx = strips[0]
+    blk.box(M1, min(xs + [sx[0]]) - 80, up_c - 130, max(xs) + 80, up_c + 130, half)
+    blk.box(M1, sx[0], W - 10, sx[1], up_c, half)
+    # op bus (Metal2) along the fingers' lower edge, from its port (left, outside the ring)
+    blk.box(M2, x_port, y_lo - DRAIN_H // 2, lp + 200, y_lo + DRAIN_H // 2, half)
+    # XRG1a/b (on to g1) above the g1 bus, side by side about the pair's centre line
     rg = blk.pcell("rppd", w=um(RG_W), l=um(RG_L))
-    rb = rg.bbox()                                    # terminals: Metal1 bars below and above the body
-    pair_xc = (strips[0][0] + strips[-1][1]) // 2
-    rw = round(RG_W * 1000)
-    rl = round(RG_L * 1000)
-    r1x, r1y = pair_xc - rw // 2, up_c + 130 + 600 - rb.bottom     # pSD 600 above the g1 bus
-    blk.place(rg, r1x, r1y)
-    blk.box(M1, r1x + 20, up_c, r1x + rw - 20, r1y - 130)                 # low terminal to g1
-    r2x, r2y = pair_xc + rw // 2, dn_c - 130 - 600 + rb.bottom     # half turn of XRG1
-    blk.place(rg, r2x, r2y, rot=2)
-    blk.box(M1, r2x - rw + 20, r2y + 130, r2x - 20, dn_c)                 # low terminal to g2
-    # their far terminals to on (XRG1) and op (XRG2): Via1, Metal2, Via2, Metal3 down to the bus
-    for xc, yt, yb in ((pair_xc, r1y + rl + 280, y_hi), (pair_xc, r2y - rl - 280, y_lo)):
-        blk.box(M2, xc - 555, yt - 145, xc + 555, yt + 145)
-        for dx in (-410, 0, 410):
-            blk.via(V1, xc + dx, yt)
-            blk.via(V2, xc + dx, yt)
-            blk.via(V2, xc + dx, yb)
-        blk.box(M3, xc - 555, min(yt, yb) - 145, xc + 555, max(yt, yb) + 145)
-    # --- power-down switches under the tail ---------------------------------------------------------
-    sw_top = dn_c - 130 - 1500                       # Activ tops of the switches
-    xs0 = tx + 2000
-    sw = [("XMS", "nmos", SW_W, xs0), ("XMC", "nmos", CLAMP_W, xs0 + 2500), ("XMSP", "pmos", SWP_W, xs0 + 6500)]
-    sw_geo = {}
+    rb = rg.bbox()                                  # terminals: Metal1 bars below and above the body
+    rw, rl = round(RG_W * 1000), round(RG_L * 1000)
+    gap = round(RG_GAP * 1000)
+    r_left = cx - (RG_UNITS * rw + (RG_UNITS - 1) * gap) // 2
+    r1y = up_c + 130 + 600 - rb.bottom              # pSD 600 above the g1 bus
+    yt = r1y + rl + 280                             # the far terminals' bar centre
+    for k in range(RG_UNITS):
+        rx = r_left + k * (rw + gap)
+        blk.place(rg, rx, r1y, half)
+        blk.box(M1, rx + 20, up_c, rx + rw - 20, r1y - 130, half)              # low terminal to g1
+        for j in range(5):
+            blk.via(V1, rx + 400 + j * ((rw - 800) // 40 * 10), yt, half)
+    blk.box(M2, r_left + 20, yt - 145, r_left + RG_UNITS * rw + (RG_UNITS - 1) * gap - 20, yt + 145, half)
+    # the far terminals to on: Metal3 strap over the gap, down to the on bus (drawn by the turned half)
+    for dx in (-410, 0, 410):
+        blk.via(V2, cx + dx, yt, half)
+        blk.via(V2, cx + dx, y_hi, half)
+    blk.box(M3, cx - 555, y_hi - 145, cx + 555, yt + 145, half)
+    blk.place(half, 0, 0)
+    blk.top.insert(db.CellInstArray(half.cell_index(), half_turn))
+    blk.port(M2, "op", x_port, y_lo - DRAIN_H // 2, x_port + 600, y_lo + DRAIN_H // 2)
+    blk.port(M2, "on", lp - x_port - 600, y_hi - DRAIN_H // 2, lp - x_port, y_hi + DRAIN_H // 2)
+    r_top = r1y + rb.top                            # XRG1's highest shape; XRG2's lowest is W - r_top
+
+    # --- the tail node: sources and dummies' strips up to a Metal3 bar, Via3 to the Metal4 plate ------
+    for s in range(n_pair + 1):
+        if s < d or s > n_pair - d or (s - d) % 2 == 0:
+            x = strip_via(blk, strips[s], y_mid, up=True)
+            blk.via(V3, x, y_mid)
+    blk.box(M3, 0, y_mid - TAIL_H // 2, lp, y_mid + TAIL_H // 2)
+
+    # --- the tail row: d d | XMB | XMT | d d, its gates contacted above, dummies' below ------------
+    t0 = (W - r_top) - TAIL_CLEAR - (W + 460)
+    t0 -= t0 % 10
+    blk.place(tail, tx, t0)
+    tup, tdn = t0 + up_c, t0 + dn_c
+    for s in range(n_tail + 1):
+        if s <= td or s >= n_tail - td or (s - td) % 2 == 0:
+            strip_via(blk, tstrips[s], t0 + y_lo, tx)                          # vss: to the plate
+        else:
+            x = strip_via(blk, tstrips[s], t0 + y_mid, tx, up=True)            # tail
+            blk.via(V3, x, t0 + y_mid)
+    blk.box(M3, tx, t0 + y_mid - TAIL_H // 2, tx + lt, t0 + y_mid + TAIL_H // 2)
+    g = [(tx + a, tx + b) for a, b in tgates]
+    b_x = [gate_contact(blk, g[f], tup, "up") for f in range(td, td + BOOST_FINGERS)]
+    m_x = [gate_contact(blk, g[f], tup, "up") for f in range(td + BOOST_FINGERS, n_tail - td)]
+    blk.box(M1, min(b_x) - 150, tup - 130, max(b_x) + 150, tup + 130)            # nb_amp gate bus
+    blk.box(M1, min(m_x) - 150, tup - 130, max(m_x) + 150, tup + 130)            # tailg gate bus
+    blk.box(M2, x_na - 150, tup - 150, max(b_x) + 130, tup + 150)                # nb_amp, to the left
+    blk.box(M2, min(m_x) - 130, tup - 150, x_tg + 150, tup + 150)                # tailg, to the right
+    for x in b_x[::4] + m_x[::2]:
+        blk.via(V1, x, tup)
+    for fs in (range(td), range(n_tail - td, n_tail)):                           # dummies: vss
+        xs = [gate_contact(blk, g[f], tdn, "down") for f in fs]
+        blk.box(M1, min(xs) - 150, tdn - 130, max(xs) + 150, tdn + 130)           # V1.c1: 55 at the ends
+        for x in xs:
+            blk.via(V1, x, tdn)
+    # the Metal4 tail plate: over both rows and the resistors, symmetric about the pair's centre in x
+    blk.box(M4, tx, t0 + y_mid - TAIL_H // 2 - 50, tx + lt, r_top + 1000)
+
+    # --- vss: Metal2 plate from the tail row's sources down under the row, out to the ring; Metal3 on it
+    vb = t0 - VSS_BELOW
+    blk.box(M2, r_x1 + 100, vb, r_x2 - 100, t0 + 400)
+    blk.box(M3, tx, vb, tx + lt, t0 + 400)
+    for x in range(tx + 300, tx + lt - 200, 800):
+        for y in range(vb + 250, t0 - 500, 600):
+            blk.via(V2, x, y)
+
+    # --- power-down switches under the vss plate: XMCA on the left, XMS, XMC, XMSP on the right ------
+    sw_top = vb - 1200                              # Activ tops of the switches
+    xs0 = tx + lt - 9600
+    sw = [("XMCA", "nmos", CLAMPA_W, tx + 1500), ("XMS", "nmos", SW_W, xs0),
+          ("XMC", "nmos", CLAMP_W, xs0 + 2500), ("XMSP", "pmos", SWP_W, xs0 + 6500)]
+    geo = {}
     for name, kind, w, x in sw:
         h = round(w * 1000)
         cell = blk.pcell(kind, w=um(w), l=um(SW_L), ng=1)
         blk.place(cell, x, sw_top - h)
         st, gt = finger_geometry(blk, cell)
-        sw_geo[name] = (x, sw_top - h, st, gt, h)
-    # tail gate: the tail's gate bus down on Metal2 to the three drains (right strips)
+        geo[name] = (x, sw_top - h, st, gt, h)
+    # drains: tailg (XMS, XMC, XMSP) on Metal2 to the tailg line; nb_amp (XMCA) to the nb_amp line
     y_tg = sw_top - 500
-    tg_x = [strip_via(blk, sw_geo[n][2][1], y_tg, sw_geo[n][0]) for n in ("XMS", "XMC", "XMSP")]
-    blk.box(M2, min(tg_x) - 145, y_tg - 145, max(tg_x) + 145, y_tg + 145)
-    gx = min(g_x) + 300
-    while any(abs(gx - t) < 500 for t in tg_x):
-        gx += 100
-    blk.via(V1, gx, dn_c)
-    blk.box(M2, gx - 145, y_tg - 145, gx + 145, dn_c + 145)
-    blk.box(M2, min(tg_x + [gx]) - 145, y_tg - 145, max(tg_x + [gx]) + 145, y_tg + 145)
-    # switch gates: contacts below each device, Metal2 down to the ports
-    port_y = None
-    gate_via = {}
-    for name in ("XMS", "XMC", "XMSP"):
-        x, yb, st, gt, h = sw_geo[name]
+    tg_x = [strip_via(blk, geo[n][2][1], y_tg, geo[n][0]) for n in ("XMS", "XMC", "XMSP")]
+    blk.box(M2, min(tg_x) - 145, y_tg - 145, x_tg + 150, y_tg + 145)
+    ca_x = strip_via(blk, geo["XMCA"][2][1], y_tg, geo["XMCA"][0])
+    blk.box(M2, x_na - 150, y_tg - 145, ca_x + 145, y_tg + 145)
+    for x in (x_na, x_tg):
+        blk.via(V2, x, tup)
+        blk.via(V2, x, y_tg)
+    blk.box(M3, x_tg - 150, y_tg - 150, x_tg + 150, tup + 150)                   # tailg, down
+    # sources of the clamps up to the vss plate
+    for n in ("XMCA", "XMC"):
+        x, yb, st, _, h = geo[n]
+        xc = x + (st[0][0] + st[0][1]) // 2
+        blk.box(M1, x + st[0][0], yb + h - 10, x + st[0][1], vb + 300)
+        blk.box(M1, xc - 105, vb + 5, xc + 105, vb + 300)
+        blk.via(V1, xc, vb + 150)
+    # gates: contacts below each device, Via1 to Metal2
+    gv = {}
+    for name in geo:
+        x, yb, st, gt, h = geo[name]
         gc = x + (gt[0][0] + gt[0][1]) // 2
         blk.box(GATPOLY, gc - 150, yb - 500, gc + 150, yb - 200)
         blk.box(GATPOLY, x + gt[0][0], yb - 200, x + gt[0][1], yb)
         blk.cont(gc, yb - 350)
         blk.box(M1, gc - 155, yb - 800, gc + 155, yb - 190)
         blk.via(V1, gc, yb - 650)
-        gate_via[name] = (gc, yb - 650)
-    y_low = min(v[1] for v in gate_via.values()) - 600       # core_enb joins XMC and XMSP here
+        gv[name] = (gc, yb - 650)
+    y_low = min(v[1] for v in gv.values()) - 600    # core_enb (Metal3) joins XMCA, XMC and XMSP here
     # nb_core: the sources of XMS and XMSP and XMSP's well tap, on Metal3
-    x_ms, yb_ms, st_ms, _, h_ms = sw_geo["XMS"]
-    x_mp, yb_mp, st_mp, _, h_mp = sw_geo["XMSP"]
+    x_ms, yb_ms, st_ms, _, _ = geo["XMS"]
+    x_mp, yb_mp, st_mp, _, _ = geo["XMSP"]
     y_nb = sw_top - 1500
     ntap_x = x_mp + st_mp[-1][1] + 70 + 900
-    ntap = blk.pcell("ntap1", w="1u", l=um(SWP_W))
-    blk.place(ntap, ntap_x, yb_mp)
+    blk.place(blk.pcell("ntap1", w="1u", l=um(SWP_W)), ntap_x, yb_mp)
     blk.box(NWELL, x_mp - 310, yb_mp - 310, ntap_x + 1000 + 240, sw_top + 310)
-    nb_x = []
-    for x, st in ((x_ms, st_ms), (x_mp, st_mp)):
-        nb_x.append(strip_via(blk, st[0], y_nb, x))
+    nb_x = [strip_via(blk, st, y_nb, x) for x, st in ((x_ms, st_ms[0]), (x_mp, st_mp[0]))]
     blk.box(M1, ntap_x + 100, y_nb - 145, ntap_x + 900, y_nb + 145)
     blk.via(V1, ntap_x + 500, y_nb)
     nb_x.append(ntap_x + 500)
@@ -583,37 +630,31 @@ def draw_core():
         blk.box(M2, xv - 220, y_nb - 165, xv + 220, y_nb + 165)
         blk.via(V2, xv, y_nb)
     blk.box(M3, min(nb_x) - 100, y_nb - 145, max(nb_x) + 100, y_nb + 145)
-    # XMC's source to vss: a ptap strip beside it, down to the ring on Metal1
-    x_mc, yb_mc, st_mc, _, h_mc = sw_geo["XMC"]
-    ptx = x_mc - 1000
     # the ring
-    rw_ = 500
-    r_x1 = -1100
-    r_x2 = tail_x1 + 1500
-    r_y2 = r1y + rb.top + 500 + rw_
-    r_y1 = min(r2y - rb.top, y_low - 300) - 500 - rw_
+    r_y2 = r_top + 2000 + rw_
+    r_y1 = y_low - 150 - 600 - rw_
     ptap_ring(blk, r_x1, r_y1, r_x2, r_y2, rw_)
-    loc = blk.pcell("ptap1", w="0.5u", l=um((sw_top - (r_y1 + rw_) - 600) / 1000))
-    blk.place(loc, ptx, r_y1 + rw_ + 600)
-    blk.box(M1, ptx + 100, r_y1 + 100, ptx + 400, sw_top)
-    blk.box(M1, ptx + 100, yb_mc + h_mc // 2 - 145, x_mc + st_mc[0][1], yb_mc + h_mc // 2 + 145)
-    # vss buses over the tail to the ring's right side
-    for y in (y_lo, y_hi):
+    for y in range(vb + 250, t0 + 300, 600):         # the vss plate onto the ring's sides
+        blk.via(V1, r_x1 + rw_ // 2, y)
         blk.via(V1, r_x2 - rw_ // 2, y)
-    # ports at the bottom edge (outside the ring), left end (op, on)
+    # ports at the bottom edge, outside the ring
     yp = r_y1 - 800
-    (g_ms, v_ms), (g_mc, v_mc), (g_mp, v_mp) = gate_via["XMS"], gate_via["XMC"], gate_via["XMSP"]
+    (g_ca, v_ca), (g_ms, v_ms), (g_mc, v_mc), (g_mp, v_mp) = (gv[n] for n in ("XMCA", "XMS", "XMC", "XMSP"))
     blk.box(M2, g_ms - 100, yp, g_ms + 100, v_ms + 145)
     blk.port(M2, "core_en", g_ms - 100, yp, g_ms + 100, yp + 400)
-    blk.box(M2, g_mc - 100, y_low - 100, g_mc + 100, v_mc + 145)
-    blk.box(M2, g_mp - 100, y_low - 100, g_mp + 100, v_mp + 145)
-    blk.box(M2, g_mc - 100, y_low - 100, g_mp + 100, y_low + 100)
-    blk.box(M2, g_mp - 100, yp, g_mp + 100, y_low + 100)
-    blk.port(M2, "core_enb", g_mp - 100, yp, g_mp + 100, yp + 400)
+    for gx_, vy in ((g_ca, v_ca), (g_mc, v_mc), (g_mp, v_mp)):
+        blk.box(M2, gx_ - 145, y_low - 145, gx_ + 145, vy + 145)
+        blk.via(V2, gx_, y_low)
+    blk.box(M3, g_ca - 145, y_low - 145, g_mp + 145, y_low + 145)
+    xe = (g_ca + g_ms) // 2
+    blk.box(M3, xe - 100, yp, xe + 100, y_low)
+    blk.port(M3, "core_enb", xe - 100, yp, xe + 100, yp + 400)
     xn = max(nb_x)
     blk.box(M3, xn - 100, yp, xn + 100, y_nb + 145)
     blk.port(M3, "nb_core", xn - 100, yp, xn + 100, yp + 400)
-    blk.port(M1, "vss", r_x1 + 100, r_y2 - 400, r_x1 + 2000, r_y2 - 100)
+    blk.box(M3, x_na - 150, yp, x_na + 150, tup + 150)                           # nb_amp, down
+    blk.port(M3, "nb_amp", x_na - 150, yp, x_na + 150, yp + 400)
+    blk.port(M3, "vss", tx, vb, tx + 2000, t0 - 200)
     blk.write()
     return blk
 

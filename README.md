@@ -18,7 +18,7 @@ acting through ngspice's d_cosim, a bench for every transistor row, and CI. No b
 
 ```
  vdd ── treg (LDO, 0.85 V) ── vreg ──┬── short end                                   open end
-                                     │  line: RLGC ladder, 2.8 mm, 56 x 50 um, Q = 8 @ 10 GHz
+                                     │  line: RLGC ladder, 2.5 mm, 50 x 50 um, Q = 8 @ 10 GHz
                                      └──[=========|=tap====================================]── op/on
                                                   │                                           │
                                  fbank: 63 unary units (cbank's unit)           core ── cbank (7 binary bits,

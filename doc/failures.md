@@ -361,3 +361,35 @@ the blocks' comments and the alcstep bench.
   after the first analysis); the square root of a negative sample (the meter's node at -1e-27 V at the
   operating point) made meas crash it; a meas 'when ... cross=last' that finds no crossing fails the
   bench in signoff. Fixes: the two runs written out, sqrt(abs()), settling from vector arithmetic.
+
+## the drawn core in the macro (core, cbank and fbank extracted in the models configuration)
+
+- line, section count: with the extracted core (its 72u pair with pre_layout=0 and its own wiring:
+  102 fF differential at 9.3 GHz against the schematic's 116 fF, blk_core at tt) and the extracted
+  banks, the 56-section line put the model's code range at 9.143-10.131 GHz at tt (table bench),
+  below the band. Fix: 50 sections (doc/frequency_plan.md, step 5); the planted tap fault's patch
+  moved with it (tap at node 41).
+- core, gate-resistor fault: the planted fault patched circuits/core.spice only, which the
+  configuration no longer simulates once the core's layout key is in. Fix: the patch narrows the
+  resistors in the schematic and in layout/draw_core.py, and the fault rebuilds the layout (make
+  layout) before the startup bench: loop gain 0.46 at fast against the row's 2.
+- push_lo bench, settling check: with the step at 26 ns the low code's frequency still crept by
+  0.22 MHz between the windows 18-22 and 22-26 ns at tt (9.728802 then 9.729031 GHz), so the bench
+  gave no figure. Fix: the step at 36 ns, the windows 28-32 / 32-36 and 52-56 / 56-60 ns.
+- wake bench at slow, ready: the run ended at 95 ns, and at slow ready came later (no figure).
+  With Revision 2's bias and treg, vreg reaches 99% of its value ~52 ns after bias_en at slow
+  (67.6 ns in a private deck of bias + treg with the reference source and a 2.4 mA load from
+  core_en; 61.0 at tt, 55.7 at fast), against ~30 ns in the first cut. Causes, from the same deck:
+  I_r reaches the vref line only ~7 ns after bias_en (the PMOS lines pr and pc of 80u/0.5u devices
+  are slewed by ~47-50 uA), vref's ~0.8 pF then charges for ~12 ns, and vreg ramps at ~30 mV/ns,
+  where two limits meet: CLS x R2 (0.6 pF x 9 kohm) feeds vreg's slope into fb, so the loop holds
+  dvreg/dt ~ V_R / (R2 CLS) ~ 37 mV/ns, and the pass device's drive (20 x M5's current under its
+  cascode) gives ~20 mA into 642 pF. Fix: the wake run lengthened to 115 ns; ready then came 90.17
+  ns after en at slow (row met, 100 ns). Tried in the same private deck to win margin (t99 at slow /
+  tt / fast against 67.6 / 61.0 / 55.7 ns), none kept: a kick capacitor from benb to pr (16u x
+  16u): 65.6 / 56.4 / 48.4, with vreg overshooting by ~50 mV once combined with the next; a kick
+  capacitor from enb to treg's tail line pt: 66.5 / 60.0 / 54.6; the pass device at 1000u: 64.5 /
+  57.1 / 50.9; CLS 14u x 14u with 50 decoupling units instead of 76: 56.8 / 51.2 / 46.8, but
+  treg's phase margin fell to 40.0 / 35.7 / 43.2 deg (signoff sim treg on a copy, against 45);
+  MC5 at 120u, M5 at 90u and CLS 14u x 14u: 59.4 / 50.5 / 46.5 with phase margins 50.3 / 51.6 /
+  52.2 deg, but vreg overshot its final value by 46-59 mV (14-17 mV before).

@@ -33,6 +33,26 @@ priced without a transient.
    0.4u/0.3u (a third more switched capacitance), and with the model's offset to the transistors
    taken into account the line went back to 56 sections (2.8 mm).
 
+5. Revision 2 (lean 72u pair at a lower tank DC, the amplitude loop, two gate-resistor units) and the
+   drawn core, cbank and fbank: with the models configuration simulating the three extracted
+   netlists, the 56-section line put the model's code range at 9.143-10.131 GHz at tt (`signoff sim
+   signoff/vastapline.toml table --corner tt`, its lowest and highest code). The model was then
+   evaluated on the same run's block runs, and on those of one table run at slow and at fast, with
+   only the line's section count changed (circuits/gen_line.py; the model reads the ladder, so each
+   count is priced without a transient):
+
+   | sections | tt | slow | fast |
+   |---|---|---|---|
+   | 48 | 10.113-11.279 | | |
+   | 49 | 9.979-11.121 | | |
+   | 50 | 9.850-10.967 | 9.908-11.040 | 9.772-10.871 |
+   | 51 | 9.724-10.817 | 9.781-10.889 | 9.647-10.723 |
+
+   (GHz, lowest and highest code, model.) 50 sections (2.5 mm) leave 92 MHz below 10.0 GHz at slow
+   and 271 MHz above 10.6 GHz at fast; 51 would leave 219 and 123. The first-cut model ran ~1% above
+   the transistors, which would take the margin at fast's high end (51) but widen the one at slow's
+   low end (50): 50 sections were taken.
+
 The tap stays at 9 sections (0.45 mm) from the short: a fine unit's step is then about 0.04 of the
 same unit's step at the open end (table bench: unit_step_tap_over_open), which keeps 63 fine steps
 at more than two coarse LSBs while each step stays far below 2 MHz.

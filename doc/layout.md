@@ -97,31 +97,38 @@ to its port at the bottom edge; a unit has its own line and nothing else on it. 
 
 ![core](layout_core.png)
 
-- Pair: one nmos PCell of 52 fingers (2 um, l = 0.13u): 2 dummy fingers, 48 fingers of XM1 and XM2,
-  2 dummy fingers. Each drain diffusion is shared by two fingers of one device; the drains alternate
-  XM1 (op) and XM2 (on), so a half turn about the row's centre swaps the two devices and their wiring.
-  Buses over the row: op (Metal2) along the fingers' lower edge, on (Metal2) along the upper edge, the
-  tail (Metal3, each source through a via stack) in the middle. XM1's gates are contacted above the
-  row (bus g1), XM2's below (g2), so each drain bus lies beside the gate bus that carries its own
-  signal (g1 follows on through XRG1). The dummies' gates, sources and drains are on the tail (LVS
-  drops them).
-- Gate resistors: XRG1 (on to g1) above the pair and XRG2 (op to g2) below it, a half turn apart
-  (rppd PCell, w = 4.65u, l = 0.5u: the schematic's size); each far terminal reaches its drain bus on
-  Metal3.
-- Tail: one nmos PCell of 40 fingers (2 um, l = 0.26u) beside the pair in the same row: 36 fingers of
-  XMT and 2 dummies on vss at each end; drains on the tail bus, sources on two vss Metal2 buses to the
-  ring, gates contacted below (tail gate bus).
-- Power-down switches under the tail: XMS (nmos 2u), XMC (nmos 1u, its source tied to the ring
-  through a ptap strip on Metal1) and XMSP (pmos 2u in its own n-well, tapped on nb_core); their
-  drains on one Metal2 line up to the tail gate bus.
-- Ports: op, on (Metal2, left), core_en, core_enb (Metal2), nb_core (Metal3) at the bottom edge, vss
-  (ring).
+- Pair: one nmos PCell of 76 fingers (2 um, l = 0.13u): 2 dummy fingers, 72 fingers of XM1 and XM2,
+  2 dummy fingers. Each drain diffusion is shared by two fingers of one device, and the drains
+  alternate XM1 (op) and XM2 (on). Everything that carries op, on, g1 or g2 is drawn once, for XM1's
+  side, in the cell core_half (XM1's drain vias and gate contacts, the g1 bus above the row, the op bus
+  (Metal2) along the fingers' lower edge, XRG1a/b and their strap to the on bus), and placed twice,
+  the second time turned by a half turn about the pair's centre: the turn maps every XM1 finger onto
+  an XM2 finger, so op and on, g1 and g2 get the same wiring by construction. The sources and the
+  dummies' strips go up through Via1, Via2 and Via3 to the tail: a Metal3 bar over the row's middle
+  and a Metal4 plate over both rows.
+- Gate resistors: two rppd units per gate (w = 4.65u, l = 0.5u each, the schematic's XRG1a/b and
+  XRG2a/b), side by side about the pair's centre line, XRG1a/b above the g1 bus and their half-turn
+  copies XRG2a/b below the g2 bus; each pair's far terminals reach the opposite drain bus through a
+  Metal3 strap over the gap between the units.
+- Tail: one nmos PCell of 72 fingers (2 um, l = 0.26u) under the pair, centred on it: 2 dummies on
+  vss, 60 fingers of the boost device XMB (gate nb_amp), 8 of the main mirror XMT (gate tailg),
+  2 dummies. Drains up to a Metal3 bar and Via3 to the tail plate; sources down to a vss plate
+  (Metal2 and Metal3) under the row that joins the ptap ring on both sides. Gates contacted above
+  the row: the nb_amp bus runs out to the left and down on Metal3 to its port, the tailg bus out to
+  the right and down to the switches.
+- Power-down switches under the vss plate: XMCA (nmos 1u, nb_amp to vss) on the left; XMS (nmos 2u),
+  XMC (nmos 1u) and XMSP (pmos 2u, in its own n-well tapped on nb_core) on the right, their drains on
+  one Metal2 line to tailg. core_enb (Metal3) joins the gates of XMCA, XMC and XMSP.
+- Ports: op (Metal2, left, outside the ring), on (Metal2, right), nb_amp, core_enb, core_en and
+  nb_core at the bottom edge, vss (the plate).
 - Every size is a named constant at the top of the script's core part (PAIR_FINGERS, PAIR_FINGER_W,
-  PAIR_L, RG_W, RG_L, TAIL_FINGERS, TAIL_FINGER_W, TAIL_L, SW_W, SWP_W, CLAMP_W, the dummies); the
-  rest follows from them and from the PCells. DRC was clean with three other sets (108u/0.13u pair of
-  3 um fingers with a 90u tail of 3 um fingers; 80u pair with a 96u/0.2u tail and 4u/6u/2u switches;
-  0.15u pair with one dummy each end and a 3u/0.8u rppd) (signoff run signoff/core.toml --only drc on
-  each, not kept); LVS of such a set needs the schematic's sizes to match.
+  PAIR_L, RG_UNITS, RG_W, RG_L, BOOST_FINGERS, MAIN_FINGERS, TAIL_FINGER_W, TAIL_L, SW_W, SWP_W,
+  CLAMP_W, CLAMPA_W, the dummies); the rest follows from them and from the PCells.
+- Magic's netlist credits one of the pair's shorted dummies with as = 25.7p, ps = 337u on the tail
+  node, about the area of the tail row's drains, which that row's fingers already carry (22.8p and
+  3.04p after merging). merge_fingers keeps the dummy, so the simulated tail node carries ~25 um2 of
+  junction that the layout does not have (a few tens of fF on the tail, an AC ground at the carrier;
+  it damps the 2f ripple there a little). Not corrected.
 
 ## Results
 
@@ -134,7 +141,7 @@ same files took 29, 155 and 17 s.
 |---|---|---|---|---|---|---|
 | cbank (`signoff run signoff/cbank.toml -j 2`) | no violation | match: 28 devices (merged) and 11 ports | 1093 um2 | 159.5 fF | cbank_carry_step met | 31 s |
 | fbank (`signoff run signoff/fbank.toml -j 2`) | no violation | match: 130 devices and 66 ports | 534 um2 | 79.6 fF | fbank_unit_step met (90 samples) | 133 s |
-| core (`signoff run signoff/core.toml -j 2`) | no violation | match: 8 devices (merged) and 6 ports | 750 um2 | 61.5 fF | core_loop_gain met | 16 s |
+| core (`signoff run signoff/core.toml`, this revision's core) | no violation | match: 12 devices (merged) and 7 ports | 1282 um2 | 124.7 fF | core_loop_gain met | 13 s |
 
 Each of the three runs ended SIGNOFF PASS (lock, drc, lvs, pex, spec; fbank also faults: the planted
 fault tests/faults/layout_fbank_open_line.patch, line f62 left open, was caught by lvs: "port f62
@@ -148,7 +155,7 @@ tail bus carries 2.4-3.0 mA).
 |---|---|---|---|---|
 | cbank_carry_step (blk_cbank.carry_step_lsb) | 0 to 2 LSB | 0.998 | 0.998 | 0.998 |
 | fbank_unit_step (blk_fbank.step_min_ff, worst of 30 samples) | >= 0.35 fF | 0.455 | 0.439 | 0.474 |
-| core_loop_gain (blk_core.loop_gain) | >= 2 | 2.225 | 2.218 | 2.200 |
+| core_loop_gain (blk_core.loop_gain) | >= 2 | 2.543 | 2.583 | 2.520 |
 
 ### Other figures of the same benches
 
@@ -174,17 +181,23 @@ without --schematic):
 | span_ff (63 steps) | 29.50 | 32.70 | 28.49 | 31.51 | 30.77 | 34.17 |
 | c_on_ff (every unit on) | 63.97 | 51.09 | 62.87 | 49.80 | 65.32 | 52.64 |
 
-core (blk_core; 450 ohm, 0.523 nH per side and 180 fF across, drains at 0.85 V), extracted from the
-sign-off run, schematic from `signoff sim signoff/core.toml blk_core --schematic --corner X`:
+core (blk_core; 450 ohm, 0.523 nH per side and 180 fF across, drains at 0.80 V, the tail at its
+start-up state: main mirror from a 200 uA NU diode, boost from a 150 uA 2-NU diode), extracted and
+schematic from `signoff sim signoff/core.toml blk_core --corner X` with and without --schematic
+(this revision's 72u core):
 
 | figure | tt extracted | tt schematic | slow extracted | slow schematic | fast extracted | fast schematic |
 |---|---|---|---|---|---|---|
-| loop_gain | 2.225 | 2.283 | 2.218 | 2.282 | 2.200 | 2.250 |
-| gneg_ms (-Re Y_core) | 4.945 | 5.074 | 4.929 | 5.071 | 4.889 | 5.001 |
-| core_cdiff_ff | 104.6 | 88.1 | 105.7 | 88.9 | 103.8 | 87.9 |
-| f0_ghz | 9.225 | 9.504 | 9.207 | 9.490 | 9.238 | 9.507 |
-| itail_ma | 2.747 | 2.747 | 2.432 | 2.432 | 2.994 | 2.994 |
-| loop_gain_350 (not judged) | 1.731 | 1.776 | 1.725 | 1.775 | 1.711 | 1.750 |
+| loop_gain | 2.543 | 2.447 | 2.583 | 2.479 | 2.520 | 2.428 |
+| gneg_ms (-Re Y_core) | 5.651 | 5.437 | 5.740 | 5.509 | 5.600 | 5.395 |
+| core_cdiff_ff | 101.8 | 115.4 | 102.8 | 116.5 | 101.9 | 116.0 |
+| f0_ghz | 9.270 | 9.054 | 9.254 | 9.038 | 9.268 | 9.046 |
+| itail_ma | 2.423 | 2.423 | 2.132 | 2.132 | 2.672 | 2.672 |
+| loop_gain_350 (not judged) | 1.978 | 1.903 | 2.009 | 1.928 | 1.960 | 1.888 |
+
+The extracted core has 14 fF less differential capacitance than its schematic: the schematic's
+devices carry the kit's pre-layout estimates (pre_layout=1), the extracted ones pre_layout=0 with
+the extraction's own wiring (124.7 fF in all, most of it on the tail and vss plates).
 
 ### What the layouts add at the open end and the tap
 
@@ -195,16 +208,13 @@ sign-off run, schematic from `signoff sim signoff/core.toml blk_core --schematic
   differential load per unit, against a unit step of 0.46 fF. The smaller switched part is the kit's
   model: extracted devices carry pre_layout=0, which shortens the overlap and charge lengths (lov,
   dlq in sg13g2_moslv_parm.lib) and leaves those capacitances to the extraction.
-- The extracted core has 16.5 fF more differential capacitance than its schematic at tt
-  (core_cdiff_ff, 104.6 against 88.1), and 2.5% less negative conductance.
+- The extracted core (this revision's 72u pair) has 13.6 fF less differential capacitance than its
+  schematic at tt (core_cdiff_ff, 101.8 against 115.4) and 4% more negative conductance.
 - The fine bank has 12.9 fF more with every unit on (c_on_ff) and 10% smaller steps (step_mean_ff).
-- The macro's top still carries its estimated wire loads (10 fF per side at op/on, 5 fF per side at
-  the tap), and signoff/vastapline.toml still simulates the schematics; the drawn cbank and core add
-  54.5 fF of differential capacitance at the open end at tt (38.0 + 16.5 above), about 50 fF more than
-  the estimate stood for (5 fF differential). At the frequency plan's sensitivity (19-27 MHz/fF at the
-  open end) that moves the band down by roughly 1.0-1.4 GHz, so the line is to be re-derived once the
-  models configuration takes the layouts (not done here; no macro bench was run on the layouts). The drawn banks'
-  steps keep their binary weights (msb_ratio 63.93-63.95) and their coarse-to-fine ratio.
-- Start-up: on the plan's 350 ohm (design review R4) the present core gives a loop gain of 1.71-1.73
-  (loop_gain_350 above, extracted); the row uses 450 ohm, the tank resistance that the macro's
-  startup bench implies at fast (loop_gain 2.24 there over this core's 5.0 mS on its schematic).
+- The models configuration (signoff/vastapline.toml) now simulates the three extracted netlists
+  (their layout keys), and the top's wire estimates at the open end and the tap keep only the stubs
+  that no block's extraction holds (6 fF and 2 fF per side). With them the 56-section line put the
+  model's band at 9.14-10.13 GHz at tt; the line was re-derived to 50 sections (doc/frequency_plan.md).
+- Start-up: on the plan's 350 ohm (design review R4) this core gives a loop gain of 1.96-2.01
+  (loop_gain_350 above, extracted); the row keeps the load of 450 ohm, the tank resistance that the
+  first cut's startup bench implied at fast, so that the row measures the core alone.
