@@ -401,3 +401,46 @@ cases by hand (no simulation). Its findings and what covers each:
      - minor
      - Left to the pn bench (signoff/pending: pn).
      - none yet.
+
+Status of V1-V10 and W1-W5 in the drawn-core revision
+-----------------------------------------------------
+
+From the CI run of commit d9f43f6 (README, Results) unless named otherwise; core, cbank and fbank
+extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 92
+
+   * - id
+     - status
+   * - V1, W4
+     - startup at tt / slow / fast (private runs of this revision): f2_over_3f1_min 1.107 / 1.109 /
+       1.106, z3_ratio_max 0.109 / 0.108 / 0.112 (budget 0.15: met). The model's fine span still
+       misses the transistors' (agree at tt, private run: 11.7% at coarse 16, 24% at coarse 112):
+       agree rows pending.
+   * - V2, V3
+     - push_lo 13.8 / 44.0 / 6.1 MHz/V, push_hi 19.9 / 23.0 / 2.4 MHz/V at tt / slow / fast, the code
+       lines from kit buffers on the stepped supply: the low code at slow misses 40 (pending,
+       pushing_low_code).
+   * - V4, W3
+     - the amplitude loop holds the tank at 940 / 1076 / 836 mVppd (wake, tank_swing_mvppd); alcstep
+       overshoot <= 6.5%; the model still runs 1.2-1.3% above the transistors (pending).
+   * - V5, W5
+     - wake inrush peak 25.2 / 27.6 / 23.6 mA (measured, not limited).
+   * - V6
+     - 215 CPU-minutes against 180 (pending, cpu_budget).
+   * - V7
+     - device_v_max 1.302 / 1.157 / 1.444 V: met at tt and slow; at fast the detector's mid node is
+       kicked 124 mV above vdd at det_en, and the rail-edge bumps of several nodes count (pending,
+       device_voltage).
+   * - V8
+     - det_idle_low_mismatch met (30 samples at tt, worst 0.0033 of the limit's 0.1); the firing
+       side is not run (pending, det_fires_mismatch).
+   * - V9
+     - wake f_mid corrected by 11.3-11.5 MHz (gear2_correction_mhz).
+   * - V10
+     - the drawn core: DRC clean, LVS matched (signoff/core.toml, SIGNOFF PASS).
+   * - W1, W2
+     - treg phase margin 52.9 / 49.5 / 55.4 deg, vreg 0.771 / 0.873 / 0.670 V, dropout 54 / 28 / 105
+       mV; at the crossings 50.3-55.0 deg (doc/crossings.md).

@@ -57,7 +57,21 @@ The tap stays at 9 sections (0.45 mm) from the short: a fine unit's step is then
 same unit's step at the open end (table bench: unit_step_tap_over_open), which keeps 63 fine steps
 at more than two coarse LSBs while each step stays far below 2 MHz.
 
-## Figures of this revision
+## Figures of the drawn-core revision (50 sections)
+
+From the CI run of commit d9f43f6 (table bench, model, core, cbank and fbank extracted), GHz:
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| model: lowest code (0, 0) | 9.850 | 9.908 | 9.772 |
+| model: mid code (64, 32) | 10.369 | 10.434 | 10.284 |
+| model: highest code (127, 63) | 10.967 | 11.040 | 10.871 |
+| transistors (wake): mid code | 10.238 | 10.304 | 10.154 |
+
+The agree bench of a private run at tt (same netlists) gave the transistors' ends 9.729 and
+10.822 GHz, 1.2-1.3% below the model at every one of its sixteen codes.
+
+## Figures of the first cut (56 sections, schematics)
 
 From `signoff run signoff/vastapline.toml` (schematic, 2.8 mm line, 0.4u/0.3u unit); GHz unless
 marked. "model" is the table bench (block runs and the ladder), "transistors" the wake bench's
