@@ -35,8 +35,7 @@ CODES = [(0, 0), (0, 63), (LOW_C, 0), (LOW_C, 63), (32, 32), (48, 10), (64, 32),
 START_NS = 20.0     # start-up and the loop's settling before the first code's window
 HOLD_NS = 6.0       # each code's time: the loop re-settles, then the window
 MEASURE_NS = 2.5    # the fit window: the last 2.5 ns of each hold
-STEP_PS = 1.9462    # pinned step (trapezoidal), not a divisor of the code edges (doc/failures.md, wake);
-                    # twice the wake bench's for CPU time: its error (~0.13% at 10 GHz) is corrected
+STEP_PS = 0.9731    # pinned step (trapezoidal); not a divisor of the code edges (doc/failures.md, wake)
 SPAN_LIMIT = 0.10   # fine span check
 
 

@@ -94,8 +94,8 @@ layout fault fbank_open_line is caught by LVS, and the core's narrow gate resist
 netlisted) by startup_margin. Crossing runs outside CI: doc/crossings.md.
 
 CPU time of each bench in that run (ngspice's analysis time, per corner): wake 687-690 s; push_lo
-659-844 s; push_hi 661-1627 s; alcstep 555-574 s; agree stopped at its 30-minute limit (its block
-runs and then its transient; the transient's step has since been doubled to 1.9462 ps, see below);
+659-844 s; push_hi 661-1627 s; alcstep 555-574 s; agree stopped at its 30-minute limit at every corner (a private run at tt alone took 15.6 CPU-minutes
+for its transient);
 table 43 s (and as much for each of its 30 mismatch samples at tt); detidle 19-26 s; pd 9 s; startup
 5-6 s; treg 6-8 s. The whole run took 215 CPU-minutes, above the architecture's 180, of which ~90 are
 agree's three time-outs.
