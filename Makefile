@@ -31,11 +31,12 @@ layout:
 	done
 
 # finesweep: outside CI. Every fine code at coarse 127 and at coarse 112 on transistors, at tt and
-# slow, four runs side by side (sweeps/finesweep.toml); each run's log in build/finesweep/.
+# slow, four runs side by side (sweeps/finesweep.toml), each in a folder of its own; each run's log
+# in build/finesweep/.
 finesweep: cosim layout
 	mkdir -p build/finesweep
 	for c in tt slow; do for b in fine127 fine112; do \
-	  signoff sim sweeps/finesweep.toml $$b --corner $$c > build/finesweep/$$b.$$c.log 2>&1 & \
+	  signoff sim sweeps/finesweep.toml $$b --corner $$c --out build/finesweep/$$b.$$c > build/finesweep/$$b.$$c.log 2>&1 & \
 	done; done; wait
 	grep -h "^fine1" build/finesweep/*.log
 

@@ -16,9 +16,10 @@ Figures:
   tran_f_hi_ghz      transistor frequency at the highest code (every capacitor off)
   fine_span_err_pct  largest |span_tran - span_model| / span_model of the fine span f(C,63) - f(C,0)
                      at the low and the high coarse code (design review R11)
-Where the transistors' fine span has the other sign than the model's, or differs from it by more
-than 10%, at either coarse code, the fine bank is not doing in the macro what the model says (a dead
-or reversed bank): the bench then prints no figures and exits non-zero.
+A dead or reversed fine bank in the macro shows as a fine_span_err_pct of 100% or more (a span of
+zero or of the other sign), which the fine_span_agreement row (at most 5%) fails; the bench itself
+prints its figures whatever they are. (It stopped with no figures where the spans differed by more
+than 10%, and so gave no figures at all while the model's span was 11-24% off.)
 """
 import os
 import sys
@@ -26,7 +27,7 @@ from pathlib import Path
 
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model import bench, meas, tran  # noqa: E402
+from model import bench, tran  # noqa: E402
 from model.dco import Blocks  # noqa: E402
 
 LOW_C, HIGH_C = 16, 112
@@ -35,8 +36,8 @@ CODES = [(0, 0), (0, 63), (LOW_C, 0), (LOW_C, 63), (32, 32), (48, 10), (64, 32),
 START_NS = 20.0     # start-up and the loop's settling before the first code's window
 HOLD_NS = 6.0       # each code's time: the loop re-settles, then the window
 MEASURE_NS = 2.5    # the fit window: the last 2.5 ns of each hold
-STEP_PS = 0.9731    # pinned step (trapezoidal); not a divisor of the code edges (doc/failures.md, wake)
-SPAN_LIMIT = 0.10   # fine span check
+STEP_PS = 1.9462    # pinned step (trapezoidal), as push_lo and push_hi: not a divisor of the code edges; the
+                    # trapezoidal error (~0.14% at 10.5 GHz) is corrected (model/meas.py)
 
 
 def main():
@@ -53,8 +54,7 @@ def main():
     f_tran = {code: got[code][0] for code in CODES}
     amp_tran = {code: got[code][1] for code in CODES}
     errors = {code: abs(f_tran[code] - table[code]) / table[code] * 100 for code in CODES}
-    # the per-code record first, as comment lines (not figures), so that a failed span check
-    # below still leaves the run's frequencies in the log
+    # the per-code record, as comment lines (not figures)
     for code in CODES:
         print(f"# code {code}: tran {f_tran[code] / 1e9:.5f} GHz, model {table[code] / 1e9:.5f} GHz, "
               f"error {errors[code]:.3f} %, model amplitude {amp[code]:.3f} V, model boost {cur[code] * 1e6:.0f} uA, "
@@ -64,12 +64,7 @@ def main():
         span_t = f_tran[(c, 63)] - f_tran[(c, 0)]
         span_m = table[c, 63] - table[c, 0]
         print(f"# fine span at coarse {c}: transistors {span_t / 1e6:.3f} MHz, model {span_m / 1e6:.3f} MHz")
-        rel = (span_t - span_m) / span_m
-        if span_t * span_m <= 0 or abs(rel) > SPAN_LIMIT:
-            raise meas.MeasureError(
-                f"fine span at coarse {c}: transistors {span_t / 1e6:.3f} MHz, model {span_m / 1e6:.3f} MHz: "
-                "the fine bank does not act in the macro as the model says")
-        span_err.append(abs(rel) * 100)
+        span_err.append(abs((span_t - span_m) / span_m) * 100)
     print(f"err_max_pct = {max(errors.values()):.4f}")
     print(f"tran_f_lo_ghz = {f_tran[(0, 0)] / 1e9:.5f}")
     print(f"tran_f_hi_ghz = {f_tran[(127, 63)] / 1e9:.5f}")

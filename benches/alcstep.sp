@@ -1,7 +1,7 @@
 vastapline alcstep: the amplitude loop's answer to a supply step, at the lowest and the highest code
 * The macro with bias_en, core_en and buf_en high through 200 ohm from the start (the run starts from
 * the enabled operating point, where the amplitude loop, circuits/alc.spice, sits at full boost with
-* no swing); det_en stays low. The oscillation starts from the seed, the loop takes the boost down
+* no swing); det_en stays low. The oscillation starts from a current kick, the loop takes the boost down
 * as the swing passes its target, and the swing settles by ~20 ns. At 22 ns the macro's supply
 * steps by {vstep} (50 mV, inward from the corner's supply, as in push_lo and push_hi) with a
 * 200 ps edge through 0.5 ohm + 0.5 nH. The step moves the boost current at once (the loop's V-to-I
@@ -125,8 +125,9 @@ Rf62 fvs f62 200
 Xdut vdd 0 iref bias_en core_en buf_en det_en c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31 f32 f33 f34 f35 f36 f37 f38 f39 f40 f41 f42 f43 f44 f45 f46 f47 f48 f49 f50 f51 f52 f53 f54 f55 f56 f57 f58 f59 f60 f61 f62 outp outn det vastapline
 Vld vld 0 {vdd}
 Xload outp outn vld 0 divload
-* start-up seed: white current across the tank, 10 ps samples (signoff's seed), 20 uA as in push
-Inoise xdut.op xdut.on dc 0 trrandom(2 10p 0 20u 0)
+* start-up kick: one differential current pulse across the tank, ~40 fC as in push (a trrandom seed
+* set a breakpoint every 10 ps for the whole run, each cutting the next step)
+Ikick xdut.op xdut.on PWL(0 0 0.5n 0 0.52n 1m 0.54n 1m 0.56n 0)
 * meter
 Bsq msq 0 V = (v(xdut.op) - v(xdut.on)) * (v(xdut.op) - v(xdut.on))
 Rm1 msq m1 1k

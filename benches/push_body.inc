@@ -4,7 +4,7 @@
 * 36 ns with a 200 ps edge, through 0.5 ohm + 0.5 nH. bias_en, core_en and buf_en are high through
 * 200 ohm from the start, so the run starts from the enabled operating point with vreg settled (from
 * power-down vreg takes ~40-52 ns to settle: the wake bench covers that); det_en stays low. The
-* oscillation starts from the seed.
+* oscillation starts from a current kick across the tank.
 * Code lines: each of the 70 bank lines is driven by a kit buffer (sg13g2_buf_1) on the stepped
 * supply, as the code logic's registers drive them in the product: a high line follows the step
 * (design review V3). The buffers' inputs are logic levels through 200 ohm.
@@ -115,12 +115,12 @@ Xbf62 f62 fvi vdd 0 sg13g2_buf_1
 Xdut vdd 0 iref bias_en core_en buf_en det_en c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31 f32 f33 f34 f35 f36 f37 f38 f39 f40 f41 f42 f43 f44 f45 f46 f47 f48 f49 f50 f51 f52 f53 f54 f55 f56 f57 f58 f59 f60 f61 f62 outp outn det vastapline
 Vld vld 0 {vdd}
 Xload outp outn vld 0 divload
-* start-up seed: white current across the tank, 10 ps samples of a unit Gaussian (signoff's seed)
-* times 5 uA (of the order of the core's own noise as the wake bench sizes it), switched off after
-* 3 ns by a gate that multiplies it: the windows then see the circuit alone, not the seed's jitter
-Vnz nz 0 dc 0 trrandom(2 10p 0 1 0)
-Vng ng 0 PWL(0 1 3n 1 3.1n 0)
-Bnoise xdut.op xdut.on I = 5u * v(nz) * v(ng)
+* start-up kick: one differential current pulse across the tank (1 mA for ~40 ps at 0.5 ns, ~40 fC,
+* some tens of mV on the tank), after which the windows see the circuit alone. A white-noise seed
+* (trrandom, 10 ps samples) set a breakpoint every 10 ps for the whole run, and each breakpoint cut
+* the next step: 6467 time points in the first 8 ns against 4133 with this pulse (push_lo, slow,
+* private run of this deck cut at 8 ns). Start-up noise is the wake bench's subject, not this one's.
+Ikick xdut.op xdut.on PWL(0 0 0.5n 0 0.52n 1m 0.54n 1m 0.56n 0)
 .control
 set num_threads=1
 tran 1.9462p 80n 0 1.9462p

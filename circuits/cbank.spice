@@ -34,20 +34,24 @@ XN5 s5 on s5 vss sg13_lv_nmos w=12.8u l=0.3u ng=32 ad=2.43p pd=25u as=2.58p ps=2
 XP6 s6 op s6 vss sg13_lv_nmos w=25.6u l=0.3u ng=64 ad=4.86p pd=49.9u as=5.02p ps=51.5u
 XN6 s6 on s6 vss sg13_lv_nmos w=25.6u l=0.3u ng=64 ad=4.86p pd=49.9u as=5.02p ps=51.5u
 * Drivers on vreg. The node carries only the common-mode (even-harmonic) current of its capacitors,
-* so the inverters are sized for settling in well under one 10 ns reference cycle, not for Q:
-* bits 0-2 at 0.3u/0.6u, bits 3-4 at 1u/2u, bits 5-6 at 2u/4u (NMOS/PMOS).
-XDN0 s0 c0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p pd=1.28u as=0.102p ps=1.28u
-XDP0 s0 c0 vreg vreg sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p pd=1.88u as=0.204p ps=1.88u
-XDN1 s1 c1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p pd=1.28u as=0.102p ps=1.28u
-XDP1 s1 c1 vreg vreg sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p pd=1.88u as=0.204p ps=1.88u
-XDN2 s2 c2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p pd=1.28u as=0.102p ps=1.28u
-XDP2 s2 c2 vreg vreg sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p pd=1.88u as=0.204p ps=1.88u
-XDN3 s3 c3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p pd=2.68u as=0.34p ps=2.68u
-XDP3 s3 c3 vreg vreg sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p pd=4.68u as=0.68p ps=4.68u
-XDN4 s4 c4 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p pd=2.68u as=0.34p ps=2.68u
-XDP4 s4 c4 vreg vreg sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p pd=4.68u as=0.68p ps=4.68u
-XDN5 s5 c5 vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p pd=2.76u as=0.68p ps=5.36u
-XDP5 s5 c5 vreg vreg sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p pd=4.76u as=1.36p ps=9.36u
-XDN6 s6 c6 vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p pd=2.76u as=0.68p ps=5.36u
-XDP6 s6 c6 vreg vreg sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p pd=4.76u as=1.36p ps=9.36u
+* yet the on bits' capacitance depends on the NMOS's on-resistance there, and that on the code line's
+* high level, the supply: with NMOS at 0.3u (bits 0-2), 1u (3-4) and 2u (5-6) the code lines alone
+* pushed the lowest code by +68 MHz/V at slow (push_lo with every other block's supply held; +43
+* MHz/V with the NMOS four times wider, the other part coming from the fine bank's kit-buffer lines).
+* NMOS 1.2u (ng 2), 4u (ng 4), 8u (ng 8); PMOS (off bits' node at vreg, where nothing depends on
+* vdd) at 0.6u, 2u, 4u, with the NMOS's finger count.
+XDN0 s0 c0 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=2 ad=0.204p pd=1.88u as=0.408p ps=3.76u
+XDP0 s0 c0 vreg vreg sg13_lv_pmos w=0.6u l=0.13u ng=2 ad=0.102p pd=1.28u as=0.204p ps=2.56u
+XDN1 s1 c1 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=2 ad=0.204p pd=1.88u as=0.408p ps=3.76u
+XDP1 s1 c1 vreg vreg sg13_lv_pmos w=0.6u l=0.13u ng=2 ad=0.102p pd=1.28u as=0.204p ps=2.56u
+XDN2 s2 c2 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=2 ad=0.204p pd=1.88u as=0.408p ps=3.76u
+XDP2 s2 c2 vreg vreg sg13_lv_pmos w=0.6u l=0.13u ng=2 ad=0.102p pd=1.28u as=0.204p ps=2.56u
+XDN3 s3 c3 vss vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.68p pd=5.36u as=1.02p ps=8.04u
+XDP3 s3 c3 vreg vreg sg13_lv_pmos w=2u l=0.13u ng=4 ad=0.34p pd=3.36u as=0.51p ps=5.04u
+XDN4 s4 c4 vss vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.68p pd=5.36u as=1.02p ps=8.04u
+XDP4 s4 c4 vreg vreg sg13_lv_pmos w=2u l=0.13u ng=4 ad=0.34p pd=3.36u as=0.51p ps=5.04u
+XDN5 s5 c5 vss vss sg13_lv_nmos w=8u l=0.13u ng=8 ad=1.36p pd=10.7u as=1.7p ps=13.4u
+XDP5 s5 c5 vreg vreg sg13_lv_pmos w=4u l=0.13u ng=8 ad=0.68p pd=6.72u as=0.85p ps=8.4u
+XDN6 s6 c6 vss vss sg13_lv_nmos w=8u l=0.13u ng=8 ad=1.36p pd=10.7u as=1.7p ps=13.4u
+XDP6 s6 c6 vreg vreg sg13_lv_pmos w=4u l=0.13u ng=8 ad=0.68p pd=6.72u as=0.85p ps=8.4u
 .ends cbank

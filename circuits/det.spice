@@ -13,7 +13,7 @@
 * Comparator: PMOS pair (its inputs sit at 0.2-0.6 V over the corners) with an NMOS mirror load,
 * a matched NMOS second stage, then a kit inverter: det is a full-swing level on vdd.
 * Disabled (det_en low): every branch's drain switch is open, the PMOS bias line is pulled to vdd,
-* the followers' drains are cut from vdd, the hold node and the reference node are clamped to
+* the followers' drain lines are cut from vdd, the hold node and the reference node are clamped to
 * vss, and the second stage's output is held high, so det is low and no DC path is left.
 *
 * Ports: inp inn (buffer outputs), det (output), nb_det (gate of the bias block's ND diodes:
@@ -26,6 +26,7 @@
 *   firing threshold, envelope rising at 4 mV ppd per ns: 340 / 354 / 364 mV ppd (at 12 mV ppd
 *   per ns: 367 / 381 / 389); release, falling at 4 mV ppd per ns: 280 / 300 / 320 mV ppd
 *   buffer's final swing at a 1.2 V ppd tank: 745 / 724 / 663 mV ppd (threshold 46-49% of slow's)
+*   (measured before the drain lines below had their RC, which delays det_en to det by a few ns)
 *   delay, swing crossing the threshold to det at vdd/2: 1.4 / 1.4 / 1.6 ns for a step to the full
 *   swing, 2.2 / 2.4 / 2.8 ns for a step to ~1.2x the threshold; det_en to det with the swing
 *   already there: 2.4 / 2.5 / 2.8 ns
@@ -56,9 +57,26 @@ xs3 s3 nb_det vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4
 xpd pb pb vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 as=1.5p ad=1.2p ps=12u pd=9.6u
 xpc pb det_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
-* ---- follower drain switches (PMOS, gate enb): one per pair, matched ----
-xdh fdh enb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xdr fdr enb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* ---- follower drain lines: rppd from vdd, a PMOS switch (gate enb), a cap: one per pair, matched ----
+* At det_en h and r0 rise from their clamps at vss with their drain lines. Straight from the
+* switches they rose ~0.9 V in ~0.1 ns, and the reference followers' gate capacitance (~27 fF) kicked
+* mid, fed through 2 x 10 kohm, 0.39 V up, to 1.444 V at fast (wake, fast). rdh/rdr (4 kohm) and
+* cdh/cdr (~250 fF) make the drain lines rise over a few ns; they drop 0.05 V at the 12.5 uA sink
+* current, and the caps supply the rectifier's peak currents. While they rise the comparator sees
+* h and r0 ramping with only part of its offset (the sinks short of headroom), so o2 stays clamped
+* high for ~8 ns after det_en (xk4 on den, det_en through an RC): with 8 kohm and o2 released at
+* det_en, det rose to 0.107 V with a dead core in one of 30 mismatch samples (detidle, tt). (Leaving h
+* and r0 unclamped instead, floating a threshold below their gates and falling at det_en at their
+* sinks' rates, made det fire with a dead core in 15 of 30 mismatch samples: the small sinks'
+* mismatch opened h - r0 by up to 70 mV during the fall; detidle, fast.)
+* The resistors sit on the supply side of the switches: between a switch and its drain line they
+* left the switch's drain a high-impedance node, which enb's edge pulled 80 mV below vss (wake, fast).
+xrdh vdd fdhs vss rppd w=0.5u l=7.6u
+xrdr vdd fdrs vss rppd w=0.5u l=7.6u
+xdh fdh enb fdhs vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xdr fdr enb fdrs vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xcdh fdh vss cap_cmim w=13u l=13u
+xcdr fdr vss cap_cmim w=13u l=13u
 
 * ---- rectifier: max follower pair, 8u/0.13u each, weak inversion ----
 xf1 fdh inp h vss sg13_lv_nmos w=8u l=0.13u ng=4 as=1.5p ad=1.2p ps=12u pd=9.6u
@@ -88,7 +106,9 @@ xhy hs1 det hs vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.9p ad=0.9p ps=6.9u pd=6.9
 * ---- clamps while disabled ----
 xk1 h enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xk2 r0 enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xk3 co enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* co's clamp 0.3u wide (as the coarse bank's smallest drivers): at 1u its charge at enb's edge
+* pushed co 62 mV below vss (wake, fast)
+xk3 co enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * ---- comparator: PMOS pair 8u/0.5u (matching: ~2 mV sigma), tail 100 uA, NMOS mirror 2u/0.5u ----
 * Light output node (a 1 um2 second-stage gate) for speed: with a 4u/1u mirror and second stage
@@ -103,8 +123,12 @@ xc4 co d1 vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 * depend on an inverter's threshold (which moves with vdd). Output o2 is high while no swing.
 xc5 o2 co vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xc6 o2 pb vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 as=1.5p ad=1.2p ps=12u pd=9.6u
-* o2 held high while disabled (its load is off then)
-xk4 o2 det_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* o2 held high while disabled (its load is off then) and for ~8 ns after det_en: xk4's gate den is
+* det_en through rppd ~45 kohm into ~200 fF (tau ~9 ns; the PMOS lets go near 0.6 vdd). The slow
+* gate edge also leaves no charge kick on o2 (at det_en's own edge it pushed o2 47 mV over vdd).
+xrk det_en den vss rppd w=0.5u l=85u
+xck den vss cap_cmim w=11.5u l=11.5u
+xk4 o2 den vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * ---- output: kit inverter, full swing on vdd ----
 xi2 det o2 vdd vss sg13g2_inv_1

@@ -190,11 +190,16 @@ def inverter(blk, x, wn, wp, ng, out_top):
     blk.box(M1, x - 460, DRV_YM - 160, x - 160, DRV_YM + 160)       # 0.096 um2 (M1.d)
     blk.via(V1, x - 310, DRV_YM)
     blk.box(M2, x - 410, DRV_BOTTOM, x - 210, DRV_YM + 145)          # input line
-    # output: drain strip(s) x 580..740 joined from NMOS to PMOS, then Via1, Via2 and Metal3 up
-    blk.box(M1, x + 580, wn_f, x + 740, DRV_YP)
-    blk.box(M1, x + 555, DRV_YM - 145, x + 765, DRV_YM + 145)
-    blk.via(V1, x + 660, DRV_YM)
+    # output: each drain strip (x 580..740, then every 1020) joined from NMOS to PMOS on Metal1, up
+    # to a Metal2 bar through Via1, then Via2 and Metal3 up from the first
+    for i in range(1, ng + 1, 2):
+        dx = x + 510 * (i - 1)
+        blk.box(M1, dx + 580, wn_f, dx + 740, DRV_YP)
+        blk.box(M1, dx + 555, DRV_YM - 145, dx + 765, DRV_YM + 145)
+        blk.via(V1, dx + 660, DRV_YM)
     blk.box(M2, x + 555, DRV_YM - 345, x + 765, DRV_YM + 345)       # 0.145 um2 (M2.d)
+    if ng > 2:
+        blk.box(M2, x + 555, DRV_YM - 145, x + 765 + 510 * (ng - 2), DRV_YM + 145)
     blk.via(V2, x + 660, DRV_YM)
     blk.box(M3, x + 560, DRV_YM - 145, x + 760, out_top)
     # sources to the rails
@@ -224,8 +229,8 @@ CB_CENTRE = {"L": [3, 3, 2, 1, 0, 2, 3, 3], "R": [3, 3, 2, None, 1, 2, 3, 3]}
 # Metal3 bit lines in a column: x offset in the unit frame -> bit (1-bit columns: over the middle strip)
 CB_CENTRE_LINES = {"L": {150: 0, 560: 1, 970: 2, 1380: 3}, "R": {150: 3, 560: 2, 970: 1}}
 # Drivers (the schematic's sizes): bit -> (nmos w, pmos w, ng)
-CB_DRIVER = {0: ("0.3u", "0.6u", 1), 1: ("0.3u", "0.6u", 1), 2: ("0.3u", "0.6u", 1),
-             3: ("1u", "2u", 1), 4: ("1u", "2u", 1), 5: ("2u", "4u", 2), 6: ("2u", "4u", 2)}
+CB_DRIVER = {0: ("1.2u", "0.6u", 2), 1: ("1.2u", "0.6u", 2), 2: ("1.2u", "0.6u", 2),
+             3: ("4u", "2u", 4), 4: ("4u", "2u", 4), 5: ("8u", "4u", 8), 6: ("8u", "4u", 8)}
 STRAP_PITCH = 600
 MID_GAP = 1840                       # rows 4 and 5: their lone buses (on, op) 620 apart; a vss shield
                                      # between them gave 1.6 fF more differential load (extraction, tt)
@@ -307,11 +312,13 @@ def draw_cbank():
         strap_x[b].append(x)
     # drivers under the straps, spread along the array, clear of the bit lines' x
     out_x = []
+    x_free = x0 + 1000                                     # left edge of the next driver's room
     for b in range(7):
-        x = x0 + 2500 + b * 4700
+        wn, wp, ng = CB_DRIVER[b]
+        x = x_free + 460
         while any(abs(x + 660 - lx) < 410 for lx in line_x):
             x += 100
-        wn, wp, ng = CB_DRIVER[b]
+        x_free = x + 230 + 510 * ng + 600
         xin, xout = inverter(blk, x, wn, wp, ng, strap_y[b] + 145)
         blk.via(V2, xout, strap_y[b])
         blk.port(M2, f"c{b}", xin - 100, DRV_BOTTOM, xin + 100, DRV_BOTTOM + 300)

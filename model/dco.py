@@ -60,6 +60,7 @@ F_DRIVE = 10.3e9                                 # frequency of the large-signal
 A_SENSE = np.linspace(0.2, 1.0, 9)              # V, differential peak: the loop sensor's run
 I_GRID = np.array([0.0, 30e-6, 60e-6, 100e-6, 150e-6, 210e-6, 280e-6])  # into the boost's diode
 LS_STATES = 8                                    # coarse bank: all off, then bit k alone on
+I_MACRO = 100e-6                                 # treg's own load: one core at this boost current
 DIODE = "sg13_lv_nmos w=8u l=0.26u ng=4 ad=1.52p pd=9.52u as=2.12p ps=14.12u"  # the loop's 2-NU diode
 
 
@@ -104,6 +105,11 @@ def _bias_lines(title, header, netlist, vdd):
         "Venb enb 0 0",
         "Xbias iref en nb_core nb_buf nb_det vref vdd 0 bias",
         "Xtreg vdd vreg vref en enb 0 treg",
+        "* treg carries what it carries in the macro: one core at a mid boost current (I_MACRO). The",
+        "* copies below are fed from vregc, a copy of vreg's voltage that supplies their current: with",
+        "* them on treg itself (seven cores) vreg sat 23 mV low at tt (0.746 V against 0.769 V).",
+        *_boost("m", I_MACRO), "Lmp vreg mp 1u", "Lmn vreg mn 1u", "Xcm mp mn nb_core nbam en enb 0 core",
+        "Evc vregc 0 vreg 0 1",
     ]
 
 
@@ -114,8 +120,8 @@ def _boost(tag, current):
 
 
 def _port(tag):
-    """A copy's DC feed from vreg, 1 uH per side."""
-    return [f"L{tag}p vreg {tag}p {L_FEED}", f"L{tag}n vreg {tag}n {L_FEED}"]
+    """A copy's DC feed from vregc (vreg's voltage), 1 uH per side."""
+    return [f"L{tag}p vregc {tag}p {L_FEED}", f"L{tag}n vregc {tag}n {L_FEED}"]
 
 
 def _ac_lines(ports, out):
@@ -154,9 +160,9 @@ def bank_deck(header, netlist, vdd, top_text, vreg):
     value that the load run's treg gave (the banks draw no DC current from it)."""
     _, c_tap = wire_caps(top_text)
     lines = [f"vastapline block runs for the frequency model: banks", f".include {header}", f".include {netlist}",
-             f"Vreg vreg 0 {vreg:.6f}"]
+             f"Vreg vregc 0 {vreg:.6f}"]
     lines += ["* coarse bank", *_port("cb"),
-              "Xcb cbp cbn " + " ".join(f"c{k}" for k in range(7)) + " vreg 0 cbank",
+              "Xcb cbp cbn " + " ".join(f"c{k}" for k in range(7)) + " vregc 0 cbank",
               *[f"Vc{k} c{k} 0 0" for k in range(7)], "Icb cbn cbp dc 0 ac 1",
               "* fine bank and the tap's wiring", *_port("tq"),
               "Xfb tqp tqn " + " ".join(f"f{j}" for j in range(N_FINE - 1)) + " 0 fbank",
@@ -191,10 +197,10 @@ def _read_ac(path, n_ports):
 
 
 def _drive(tag, amplitude):
-    """A copy's two nodes driven by vreg +- amplitude/2 sin(2 pi F_DRIVE t)."""
+    """A copy's two nodes driven by vregc (vreg's voltage) +- amplitude/2 sin(2 pi F_DRIVE t)."""
     half = amplitude / 2
-    return [f"V{tag}p {tag}p vreg SIN(0 {half} {F_DRIVE} 0 0 0)",
-            f"V{tag}n {tag}n vreg SIN(0 {half} {F_DRIVE} 0 0 180)"]
+    return [f"V{tag}p {tag}p vregc SIN(0 {half} {F_DRIVE} 0 0 0)",
+            f"V{tag}n {tag}n vregc SIN(0 {half} {F_DRIVE} 0 0 180)"]
 
 
 def sensor_deck(header, netlist, vdd):
@@ -228,7 +234,7 @@ def large_signal_deck(header, netlist, vdd, amplitude, top_text):
     names += ["i(Vup)", "i(Vun)", "i(Vsp)", "i(Vsn)"]
     for st in range(LS_STATES):
         lines += _drive(f"b{st}", amplitude)
-        lines.append(f"Xcb{st} b{st}p b{st}n " + " ".join(f"c{st}_{k}" for k in range(7)) + " vreg 0 cbank")
+        lines.append(f"Xcb{st} b{st}p b{st}n " + " ".join(f"c{st}_{k}" for k in range(7)) + " vregc 0 cbank")
         lines += [f"Vc{st}_{k} c{st}_{k} 0 {vdd * lv}" for k, lv in enumerate(coarse_state_lines(st))]
         names += [f"i(Vb{st}p)", f"i(Vb{st}n)"]
     stop = 10 / F_DRIVE            # the copies settle in ~3 periods; the last four are read

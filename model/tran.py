@@ -3,8 +3,10 @@
 Used by the agree bench (sixteen codes against the model) and by the fine sweep (all 64 fine codes
 at one coarse code). The macro (circuits/vastapline.spice, every block as transistors, the drawn
 ones extracted) runs enabled from its operating point (vreg settled, the amplitude loop at full
-boost); a white current across the tank, signoff's seeded samples, starts the oscillation and is
-switched off after SEED_NS, so that each code's window sees the circuit alone. The first code holds
+boost); one differential current pulse across the tank (KICK_MA for ~40 ps at 0.5 ns) starts the
+oscillation, and each code's window sees the circuit alone. (A white seed from trrandom set a
+breakpoint every 10 ps through the whole run, each of which cut the next step: ~1.6 times the time
+points; benches/push_body.inc.) The first code holds
 until start_ns, each next one hold_ns more; the code lines step with 50 ps edges through 200 ohm.
 The step is pinned at step_ps (trapezoidal, which keeps the oscillator's amplitude), and each code's
 frequency is a least-squares fit of the tank's rising crossings over the last measure_ns of its hold,
@@ -17,8 +19,7 @@ from model import meas
 from model.dco import ROOT, SimulationError, coarse_lines, fine_lines
 
 EDGE_PS = 50        # code-line edges
-SEED_NS = 3.0       # the start-up seed's length
-SEED_UA = 5.0       # its sigma: of the order of the core's own noise as the wake bench sizes it
+KICK_MA = 1.0       # the start-up kick: ~40 fC, some tens of mV on the tank
 
 
 def segment_end(i, start_ns, hold_ns):
@@ -59,11 +60,8 @@ def deck(title, header, netlist, vdd, codes, start_ns, hold_ns, step_ps, out):
     lines += [
         f"Xdut vdd 0 iref bias_en core_en buf_en det_en {cnames} {fnames} outp outn det vastapline",
         f"Vld vld 0 {vdd}", "Xload outp outn vld 0 divload",
-        "* start-up seed: white current across the tank, 10 ps samples of a unit Gaussian (signoff's",
-        f"* seed) times {SEED_UA} uA, switched off after {SEED_NS} ns by a gate that multiplies it",
-        "Vnz nz 0 dc 0 trrandom(2 10p 0 1 0)",
-        f"Vng ng 0 PWL(0 1 {SEED_NS}n 1 {SEED_NS + 0.1}n 0)",
-        f"Bnoise xdut.op xdut.on I = {SEED_UA}u * v(nz) * v(ng)",
+        "* start-up kick: one differential current pulse across the tank",
+        f"Ikick xdut.op xdut.on PWL(0 0 0.5n 0 0.52n {KICK_MA}m 0.54n {KICK_MA}m 0.56n 0)",
         ".control", "set num_threads=1",
         f"tran {step_ps}p {stop:.6e} 0 {step_ps}p",
         "let vtank = v(xdut.op) - v(xdut.on)",

@@ -393,3 +393,65 @@ the blocks' comments and the alcstep bench.
   treg's phase margin fell to 40.0 / 35.7 / 43.2 deg (signoff sim treg on a copy, against 45);
   MC5 at 120u, M5 at 90u and CLS 14u x 14u: 59.4 / 50.5 / 46.5 with phase margins 50.3 / 51.6 /
   52.2 deg, but vreg overshot its final value by 46-59 mV (14-17 mV before).
+
+## closing the corners on the drawn core (device voltage, pushing at slow, CPU time)
+
+- det, device voltage at fast (attempt 2 of the device-voltage row): the reference node mid rose
+  to 1.444 V at det_en (wake, fast: vdd 1.32 V, mid at 1.055 V before the edge). Cause: with the
+  followers' drains cut from vdd and h and r0 clamped to vss while disabled, at det_en r0 rose
+  ~0.9 V in ~0.1 ns through its follower pair, whose ~27 fF of gate capacitance kicked mid (fed
+  through 2 x 10 kohm) 0.39 V up. Tried: leaving h and r0 unclamped (the followers' drains on vdd,
+  the sinks' switches open): they floated a threshold below their gates, and at det_en fell at
+  their sinks' rates; the small sinks' mismatch opened h - r0 by up to 70 mV during the fall, and
+  det fired with a dead core in 15 of 30 mismatch samples (detidle, fast). Tying h and r0 together
+  while disabled (PMOS pass switch): 13 of 30 fired, the same fall. Fix: each follower pair's
+  drain line fed from vdd through rppd and its switch, with ~250 fF on the line, so the lines rise
+  over a few ns: mid then moved ~16 mV at tt; figure 1.412 V at fast, the worst pair now the
+  detector's co against o2 (co kicked 62 mV below vss and o2 47 mV above vdd by their clamps' charge
+  at det_en's edge).
+- det, device voltage at fast (attempt 3): the clamps of co and o2 at 0.3u: 1.401 V at fast, the
+  worst pair vdd against the switch's drain (the resistor sat between switch and line, leaving the
+  switch's drain a high-impedance node that enb's edge pulled 80 mV below vss). The resistors moved
+  to the supply side of the switches. With the line's RC, det rose to 0.107 V with a dead core in
+  one of 30 mismatch samples at tt (detidle): while the drain lines rose, the comparator saw h and
+  r0 ramping with only part of its offset. Fix: o2 held high for ~8 ns after det_en (its clamp's
+  gate is det_en through rppd into ~200 fF), the lines' resistors at 4 kohm; detidle's 30 samples
+  at tt, slow and fast then at most 0.0021 / 0.0023 / 0.0023 of vdd. Figure: 1.363 V at fast,
+  1.137 V at slow (wake, `signoff sim ... wake`, this revision), the worst pair the kit inverter's
+  output buf_enb against vss. The remaining bumps at fast are every rail-to-rail device's:
+  vdd at the fast corner is 1.32 V, the row's limit itself, so every off transistor of every kit
+  inverter and every driver already sits at the limit, and any edge's kick or the tank's ripple on
+  a bank's switch node beyond a rail adds to it (the cbank's c[k] against s[k] at 1.35 V: the
+  switch nodes carry ~30 mV of the tank's even harmonics; the kit inverter driving buf_enb 43 mV
+  over vdd at buf_en's edge). Three attempts are recorded; the row stays listed.
+- push_lo at slow (attempt 3 of the pushing rows): 42.9 MHz/V against 40. The terms were measured
+  apart on private copies of the push_lo deck at slow in which one group of blocks runs from a held
+  supply (a second source at the corner's voltage) while the rest steps: alc held 41.0 MHz/V;
+  bias, treg and the reference held 56.5; buffer, detector and the enable inverters held 58.4;
+  every block held but the code lines' kit buffers +68.2; the code lines' buffers held -20.0. The
+  code lines alone push the lowest code by +68 MHz/V: with every bit on, each bit's switch node is
+  held at vss by its driver's NMOS, whose on-resistance (set by the code line's level, the supply)
+  carries the bit's common-mode current and moves its capacitance. Fix: the coarse bank's driver
+  NMOS four times wider (1.2u, 4u, 8u), drawn with the PMOS at their old widths; with every other
+  block held the code lines then gave +43.0 MHz/V (the rest is the fine bank's lines, held low by
+  kit buffers), and push_lo at slow 21.1 MHz/V on a private copy of the extracted bank with the
+  wider NMOS.
+- benches, CPU time: push_lo took 686 s at slow for 80 ns, with 64119 time points at a pinned
+  1.9462 ps step (41100 at most). Cause: the start-up seed, a trrandom source of 10 ps samples, set
+  a breakpoint every 10 ps for the whole run (it is gated off after 3 ns, but its breakpoints stay),
+  and each breakpoint cut the next step. Fix: push, alcstep, agree and the fine sweep start from
+  one current pulse across the tank (1 mA for ~40 ps): 41137 time points, 370 s, and the same
+  figure (42.67 against 42.87 MHz/V). The wake bench keeps its seed sized from the core's noise.
+- model, treg's load: the model's block runs hung seven core copies, the buffer, the sensor and
+  the coarse bank's copies on treg itself, so vreg sat at 0.746 V at tt against 0.775 V with the
+  macro's one core. Fix: treg carries one core at a mid boost current, and the copies run from a
+  copy of vreg's voltage (model/dco.py). The model's frequencies moved by 0-10 MHz (0.1% or less):
+  not the cause of its 1.2-1.3% offset.
+- model, amplitude: the model's loop amplitude (0.42 V differential peak) is below the
+  transistors' waveform peak (0.46-0.48 V); run at 0.47 and 0.50 V instead, the model's
+  frequencies rose by 10-15 MHz (private run at tt): the wrong way for the offset, which the
+  amplitude does not explain either.
+- agree bench: it stopped with no figures where the transistors' and the model's fine spans
+  differed by more than 10%, and so printed nothing while the model's span was 11-24% off. Now it
+  prints its figures whatever they are; a dead or reversed fine bank gives a span error of 100% or
+  more, which fine_span_agreement (at most 5%) fails.

@@ -75,8 +75,9 @@ apart across the array and the extracted cbank had 61 fF from op to on (doc/fail
 - Bit lines: Metal3 over each column (one per 1-bit column, over the middle strip; four in each centre
   column), each across all ten buses (equal coupling to op and on), down to seven Metal2 straps under
   the array, each strap only as long as its bit's lines and driver.
-- Drivers: the seven inverters (the schematic's sizes, l = 0.13u; bits 5 and 6 with ng = 2) in a row
-  under the straps, NMOS on a ptap rail (vss), PMOS in one n-well on an ntap rail (vreg), each output
+- Drivers: the seven inverters (the schematic's sizes, l = 0.13u: NMOS 1.2u, 4u, 8u with 2, 4, 8
+  fingers, whose drains are joined on Metal2, and the PMOS with the same finger counts; widened
+  for pushing, doc/pushing_budget.md) in a row under the straps, left to right, NMOS on a ptap rail (vss), PMOS in one n-well on an ntap rail (vreg), each output
   up on Metal3 to its strap, each input down on Metal2 to its port.
 - Dummies: every terminal on the dummy's own Metal1, tied to the ring. LVS drops them (gate, source
   and drain on one net).
@@ -140,6 +141,7 @@ same files took 29, 155 and 17 s.
 | block (run) | DRC | LVS | area | wiring (pex) | row | CPU |
 |---|---|---|---|---|---|---|
 | cbank (`signoff run signoff/cbank.toml -j 2`) | no violation | match: 28 devices (merged) and 11 ports | 1093 um2 | 159.5 fF | cbank_carry_step met | 31 s |
+| cbank with the wider drivers (`signoff run signoff/cbank.toml -j 3`, this revision) | no violation | match | 1093 um2 | 167.6 fF | cbank_carry_step met: 0.9954-0.9958 LSB over the three corners | not timed |
 | fbank (`signoff run signoff/fbank.toml -j 2`) | no violation | match: 130 devices and 66 ports | 534 um2 | 79.6 fF | fbank_unit_step met (90 samples) | 133 s |
 | core (`signoff run signoff/core.toml`, this revision's core) | no violation | match: 12 devices (merged) and 7 ports | 1282 um2 | 124.7 fF | core_loop_gain met | 13 s |
 

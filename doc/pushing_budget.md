@@ -364,3 +364,35 @@ print op1.vpin io[1] coef
 .endc
 .end
 ```
+
+## Pushing at the lowest code at slow, term by term (drawn-core revision)
+
+push_lo at slow gave 42.87 MHz/V against 40 (`signoff sim signoff/vastapline.toml push_lo --corner
+slow`, core, cbank and fbank extracted, the coarse bank's first drivers). The terms were measured
+apart on private copies of that run's deck (the run folder's run.sp and cells.spice, ngspice run
+in the copy's folder, figures by benches/push_post.py there): in each copy one group of instances
+of the top runs from a second source held at the corner's supply (`.global vddh`, `Vhold vddh 0
+{vdd}`) while everything else steps by 50 mV at 36 ns. The copies after the first three start from
+the current kick that the benches now use (the same figure: 42.67 MHz/V against 42.87).
+
+| held at the corner's supply | push_lo at slow (MHz/V) | vreg before / after (V) | nb_core before / after (V) |
+|---|---|---|---|
+| nothing (the bench as run) | 42.87 | - | - |
+| nothing, current kick | 42.67 | 0.87665 / 0.87735 | 0.68370 / 0.68803 |
+| alc | 40.97 | 0.87664 / 0.87734 | 0.68371 / 0.68804 |
+| bias, treg and the bench reference | 56.53 | 0.87669 / 0.87672 | 0.68390 / 0.68390 |
+| buffer, detector and the three enable inverters | 58.38 | 0.87666 / 0.87736 | 0.68379 / 0.68811 |
+| every block (only the code lines' kit buffers step) | 68.17 | 0.87669 / 0.87671 | 0.68390 / 0.68390 |
+| the code lines' kit buffers (every block steps) | -20.03 | 0.87665 / 0.87733 | 0.68370 / 0.68804 |
+
+So at the lowest code the code lines alone give +68 MHz/V and everything else -20 MHz/V: vreg moves
+by 0.014 V/V (S_reg x dvreg/dvdd a few MHz/V), nb_core by 0.087 V/V, and the supply terms of the
+blocks partly cancel each other (holding bias, treg and the reference, or the buffer and the
+detector, raises the figure). The code-line term: with every bit on, each bit's switch node is held
+at vss by its driver's NMOS, whose on-resistance, set by the code line's high level (the supply),
+carries the bit's common-mode current and so moves its capacitance. With the driver NMOS four times
+wider (a private copy of the extracted bank with the NMOS widths scaled), the code lines alone gave
+43.0 MHz/V and push_lo 21.05 MHz/V. Drawn that way (circuits/cbank.spice, layout/draw_core.py),
+push_lo at slow gives 28.38 MHz/V and push_hi 20.95 MHz/V (`signoff sim ... --corner slow`,
+extracted). The rest of the code-line term comes from the fine bank's lines, held low by the kit
+buffers. tt and fast were not split this way.
