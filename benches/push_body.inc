@@ -23,6 +23,11 @@
 * after the step (design review R8), and the trapezoidal rule's known error is corrected in the
 * printed frequencies. Trapezoidal integration: it keeps the oscillator's amplitude (gear damps it
 * numerically).
+* KLU, ngspice's other direct solver, for this deck: at fast the default sparse solver spent 164 of
+* 207 s of a 5 ns run in factoring (20 ms a factorization against 0.3 ms at slow), and push_lo at
+* fast did not finish in 30 minutes; KLU took 1.2 of 32 s, with the same figures at slow (28.38
+* MHz/V either way). The other benches keep the sparse solver (.noise does not run with KLU).
+.options klu
 .include $ROOT/circuits/vastapline.spice
 .include $ROOT/benches/divload.inc
 .include $ROOT/benches/iref_src.inc
