@@ -32,7 +32,8 @@ vastapline alcstep: the amplitude loop's answer to a supply step, at the lowest 
 *   overshoot_pct, settle_ns      the larger of the two runs (overshoot_pct: project row alc_stability)
 *   out_min_mvppd                 the smaller output swing of the two code ends (project row
 *                                 output_code_ends)
-* Integration: trapezoidal with the step held at or below 1 ps: it keeps the oscillator's amplitude
+* Integration: trapezoidal with the step held at or below 1.9462 ps, as in push_lo and push_hi
+* (~50 points a cycle; 1 ps before, for twice the CPU time): it keeps the oscillator's amplitude
 * (gear-2 damps it numerically, and the loop would answer that damping with current).
 .include $ROOT/circuits/vastapline.spice
 .include $ROOT/benches/divload.inc
@@ -141,7 +142,7 @@ set num_threads=1
 * (segmentation fault after the first analysis). Each run's vectors sit in its own plot, so the
 * figures are kept in control variables.
 * ---- run 1, lowest code: coarse 0, fine 0 ----
-tran 1p 40n 0 1p
+tran 1.9462p 40n 0 1.9462p
 let vs = v(vrsup)[0]
 set vsup = $&vs
 let amp = sqrt(abs(v(m2)) / 2)
@@ -219,7 +220,7 @@ set om_lo = $&omv
 * ---- run 2, highest code: coarse 127, fine 63 ----
 alter Vcl dc = 0
 alter Vfl dc = $vsup
-tran 1p 40n 0 1p
+tran 1.9462p 40n 0 1.9462p
 let vs = v(vrsup)[0]
 set vsup = $&vs
 let amp = sqrt(abs(v(m2)) / 2)

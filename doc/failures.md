@@ -455,3 +455,18 @@ the blocks' comments and the alcstep bench.
   differed by more than 10%, and so printed nothing while the model's span was 11-24% off. Now it
   prints its figures whatever they are; a dead or reversed fine bank gives a span error of 100% or
   more, which fine_span_agreement (at most 5%) fails.
+- push benches at fast, solver: push_lo at fast did not finish in 30 minutes (push_hi at fast had
+  taken 1627 s in the drawn-core revision's CI run). Cause, from a 5 ns cut of the deck: ngspice's
+  default sparse solver spent 164 of 207 s factoring, 20 ms a factorization against 0.3 ms at slow
+  (the same time points, 3 iterations each); KLU spent 1.2 of 32 s. Fix: push_body.inc selects KLU
+  (`.options klu`); push_lo at slow gives 28.38 MHz/V with either solver. Tried for every bench
+  through the configurations' options and not kept: ngspice's .noise does not run with KLU (the
+  wake bench's noise run), and one run of the table bench's sensor deck under KLU kept running after
+  its analysis had ended (13 CPU-minutes, where a rerun of the same deck ended in 30 s).
+- alcstep, CPU time: at a 1 ps step its two 40 ns runs took ~7 CPU-minutes a corner (20.8 of the
+  whole run's 181). At 1.9462 ps, as the pushing benches: ~3 CPU-minutes, overshoot 1.62 / 7.13 /
+  8.23% (tt / slow / fast) against 1.55 / 7.04 / 8.16% at 1 ps, output at the code ends 560.6 /
+  649.0 / 481.7 against 560.8 / 650.5 / 481.8 mVppd (`signoff sim ... alcstep`).
+- device-voltage row, attempts: the row's out_of_reach key took the three attempts as text, where
+  signoff reads it as a list of record files ("there is no file attempt 1: ..."), and the item
+  ended in error. The key is gone; the attempts stand in this file and in signoff/pending.
