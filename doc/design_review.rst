@@ -405,7 +405,7 @@ cases by hand (no simulation). Its findings and what covers each:
 Status of V1-V10 and W1-W5 in the drawn-core revision
 -----------------------------------------------------
 
-From the CI run of commit d9f43f6 (README, Results) unless named otherwise; core, cbank and fbank
+From the CI run of commit 6fc1426 (README, Results) unless named otherwise; core, cbank and fbank
 extracted.
 
 .. list-table::
@@ -415,32 +415,37 @@ extracted.
    * - id
      - status
    * - V1, W4
-     - startup at tt / slow / fast (private runs of this revision): f2_over_3f1_min 1.107 / 1.109 /
-       1.106, z3_ratio_max 0.109 / 0.108 / 0.112 (budget 0.15: met). The model's fine span still
-       misses the transistors' (agree at tt, private run: 11.7% at coarse 16, 24% at coarse 112):
-       agree rows pending.
+     - startup: second mode's loop gain 0.094 / 0.082 / 0.081 at tt / slow / fast, |Z(3 f1)|/|Z(f1)|
+       0.096 at tt (z3 over z1, 14.7 / 153.9 ohm; budget 0.15: met). agree now prints its figures
+       at every corner: the model runs 1.25 / 1.12 / 1.30% above the transistors (against 0.3) and
+       its fine span misses theirs by 12.3 / 11.0 / 11.3% (against 5): pending, with the attempts in
+       doc/failures.md. The fine sweep (doc/finesweep.md): no reversed step at coarse 127 and 112,
+       tt and slow.
    * - V2, V3
-     - push_lo 13.8 / 44.0 / 6.1 MHz/V, push_hi 19.9 / 23.0 / 2.4 MHz/V at tt / slow / fast, the code
-       lines from kit buffers on the stepped supply: the low code at slow misses 40 (pending,
-       pushing_low_code).
+     - push_lo 3.2 / 28.4 / 2.1 MHz/V, push_hi 19.3 / 21.0 / 2.3 MHz/V at tt / slow / fast, the code
+       lines from kit buffers on the stepped supply: met (attempt 3: the coarse bank's driver NMOS
+       four times wider, after the terms at slow were measured apart, doc/pushing_budget.md).
    * - V4, W3
-     - the amplitude loop holds the tank at 940 / 1076 / 836 mVppd (wake, tank_swing_mvppd); alcstep
-       overshoot <= 6.5%; the model still runs 1.2-1.3% above the transistors (pending).
+     - the amplitude loop holds the tank at 909 / 1030 / 817 mVppd (wake, tank_swing_mvppd); alcstep
+       overshoot 1.6 / 7.1 / 8.2%; the model's offset is listed under V1.
    * - V5, W5
-     - wake inrush peak 25.2 / 27.6 / 23.6 mA (measured, not limited).
+     - wake inrush peak 25.0 / 27.5 / 23.0 mA, charge 0.41 / 0.52 / 0.31 nC (measured, not limited).
    * - V6
-     - 215 CPU-minutes against 180 (pending, cpu_budget).
+     - 155 CPU-minutes for the whole .ci/run against 180 (the benches start from a current kick, not a
+       10 ps white seed; push_lo and push_hi on KLU; agree and alcstep at a 1.9462 ps step): met.
    * - V7
-     - device_v_max 1.302 / 1.157 / 1.444 V: met at tt and slow; at fast the detector's mid node is
-       kicked 124 mV above vdd at det_en, and the rail-edge bumps of several nodes count (pending,
+     - device_v_max 1.250 / 1.137 / 1.363 V: met at tt and slow; at fast, after three attempts (the
+       detector's kick of its mid node at det_en taken from 0.39 V to ~16 mV), every rail-to-rail
+       device sits at vdd = 1.32 V, the limit itself, and edge kicks beyond a rail count (pending,
        device_voltage).
    * - V8
-     - det_idle_low_mismatch met (30 samples at tt, worst 0.0033 of the limit's 0.1); the firing
-       side is not run (pending, det_fires_mismatch).
+     - det_idle_low_mismatch met (30 samples at tt, worst 0.0022 of vdd against 0.1; 30 samples at
+       slow and fast in private runs, worst 0.0023); the firing side is not run (pending,
+       det_fires_mismatch).
    * - V9
-     - wake f_mid corrected by 11.3-11.5 MHz (gear2_correction_mhz).
+     - wake f_mid corrected by 11.4-11.8 MHz over the corners (gear2_correction_mhz).
    * - V10
      - the drawn core: DRC clean, LVS matched (signoff/core.toml, SIGNOFF PASS).
    * - W1, W2
-     - treg phase margin 52.9 / 49.5 / 55.4 deg, vreg 0.771 / 0.873 / 0.670 V, dropout 54 / 28 / 105
+     - treg phase margin 53.0 / 49.5 / 55.4 deg, vreg 0.771 / 0.873 / 0.670 V, dropout 54 / 28 / 105
        mV; at the crossings 50.3-55.0 deg (doc/crossings.md).

@@ -12,8 +12,9 @@ Target: 10.0-10.6 GHz at every corner with fine steps of at most 2 MHz, supply p
 40 MHz/V, wake-up to ready within 100 ns, at most 16 mW, power-down current at most 5 uA.
 
 This revision closes the corners of Architecture Revision 2 on the schematic (tank DC from a
-current-mode reference and a replica level shift, an amplitude loop on the core's boost tail) and
-draws the core, the coarse bank and the fine bank: their layouts (layout/draw_core.py, kit PCells)
+current-mode reference and a replica level shift, an amplitude loop on the core's boost tail; the
+coarse bank's drivers widened for pushing at slow, the detector's enable reworked for the device
+voltage at fast) and draws the core, the coarse bank and the fine bank: their layouts (layout/draw_core.py, kit PCells)
 are DRC-clean and LVS-matched, and the sign-off simulates their extracted netlists. The line, treg,
 bias, amplitude loop, buffer and detector are schematics with estimated wire loads.
 
@@ -51,54 +52,61 @@ bias, amplitude loop, buffer and detector are schematics with estimated wire loa
 
 ## Results
 
-All figures below come from the CI run of commit d9f43f6 (`.ci/run` on a clean clone with an empty
+All figures below come from the CI run of commit 6fc1426 (the commits after it change only the
+documents and the open list's wording; `.ci/run` on a clean clone with an empty
 HOME, 8 cores here: `signoff run signoff/vastapline.toml -j 8` and the three drawn blocks'
-configurations; 41.8 minutes, 215 CPU-minutes), unless a row names another run. "extracted" marks
-rows whose benches simulate the extracted core, cbank and fbank (Magic's netlists, fingers merged)
-with the other blocks on their schematics; "model" the frequency model (model/dco.py) on block runs
-of the same netlists at the same corner. Limits are the specification's; signoff/pending lists every
-row that is not met and every part that is not built, with its reason. The verdict is SIGNOFF OPEN,
-not PASS; the drawn blocks' configurations end SIGNOFF PASS.
+configurations; 22.5 minutes, 155 CPU-minutes), unless a row names another run. "extracted"
+marks rows whose benches simulate the extracted core, cbank and fbank (Magic's netlists, fingers
+merged) with the other blocks on their schematics; "model" the frequency model (model/dco.py) on
+block runs of the same netlists at the same corner. Limits are the specification's; signoff/pending
+lists every row that is not met and every part that is not built, with its reason. The verdict is
+SIGNOFF OPEN, not PASS; the drawn blocks' configurations end SIGNOFF PASS.
 
 | row (figure) | limit | tt | slow | fast | from | status |
 |---|---|---|---|---|---|---|
-| function_centre (wake.f_mid_ghz) | 10.2-10.4 GHz, tt | 10.238 | 10.304 | 10.154 | extracted, sequencer in d_cosim | met |
-| function_output (wake.out_swing_mvppd) | >= 400 mV | 599 | 650 | 511 | extracted | met |
-| output_code_ends (alcstep.out_min_mvppd) | >= 400 mV | - | - | 492 (worst) | extracted | met |
+| function_centre (wake.f_mid_ghz) | 10.2-10.4 GHz, tt | 10.269 | 10.337 | 10.179 | extracted, sequencer in d_cosim | met |
+| function_output (wake.out_swing_mvppd) | >= 400 mV | 585 | 636 | 501 | extracted | met |
+| output_code_ends (alcstep.out_min_mvppd) | >= 400 mV | 560.6 | 649.0 | 481.7 | extracted | met |
+| coverage_low_end (agree.tran_f_lo_ghz) | <= 10.0 GHz | 9.760 | 9.825 | 9.674 | extracted | met |
+| coverage_high_end (agree.tran_f_hi_ghz) | >= 10.6 GHz | 10.831 | 10.916 | 10.735 | extracted | met |
 | wake_to_ready (wake.ready_ns) | <= 100 ns | 80.1 | 90.2 | 70.1 | extracted | met |
-| ready_after_swing (wake.ready_margin_ns) | >= 0 ns | 8.8 | 8.1 | 9.7 | extracted | met |
-| power_typical (wake.power_mw) | <= 16 mW, tt | 6.14 | 4.82 | 7.52 | extracted | met |
-| powerdown_current (pd.i_pd_ua) | <= 5 uA | - | - | 0.86 (worst) | extracted | met |
-| startup_margin (startup.loop_gain) | >= 2 | - | 3.64 (best) | 2.43 (worst) | extracted | met |
-| startup_second_mode (startup.mode2_loop_gain) | <= 1 | 0.094 (worst) | | | extracted | met |
-| regulator_stability (treg.phase_margin_deg) | >= 45 deg | 52.9 | 49.5 | 55.4 | extracted | met |
-| alc_stability (alcstep overshoot) | <= 20% | | | 6.5 (worst) | extracted | met |
-| coverage_gap (table.gap_mhz) | <= 2 MHz | 0.20 (worst) | | | model | met |
-| fine_step_max, fine_step_min (table) | <= 2, >= 0.01 MHz | 0.335-0.492 over the corners | | | model | met |
-| fine_step_max_mismatch, fine_step_min_mismatch (30 samples, tt) | as above | worst 0.508 and 0.323 MHz | - | - | model | met |
-| pushing_low_code (push_lo.pushing_mhz_per_v) | <= 40 MHz/V | 13.8 | 44.0 | 6.1 | extracted | not met at slow (pending) |
-| pushing_high_code (push_hi.pushing_mhz_per_v) | <= 40 MHz/V | 19.9 | 23.0 | 2.4 | extracted | met |
-| coverage_low_end, coverage_high_end, model_agreement, fine_span_agreement (agree) | see limits | no figures | no figures | no figures | model against extracted | pending: agree timed out at 30 minutes in this run; in a private run of the same bench at tt the model's fine span missed the transistors' by 11.7% at coarse 16 and the model ran 1.2-1.3% high |
+| ready_after_swing (wake.ready_margin_ns) | >= 0 ns | 9.3 | 8.3 | 10.5 | extracted | met |
+| power_typical (wake.power_mw) | <= 16 mW, tt | 6.03 | 4.69 | 7.43 | extracted | met |
+| powerdown_current (pd.i_pd_ua) | <= 5 uA | - | - | 0.87 (worst) | extracted | met |
+| startup_margin (startup.loop_gain) | >= 2 | 2.98 | 3.64 | 2.43 | extracted | met |
+| startup_second_mode (startup.mode2_loop_gain) | <= 1 | 0.094 | 0.082 | 0.081 | extracted | met |
+| regulator_stability (treg.phase_margin_deg) | >= 45 deg | 53.0 | 49.5 | 55.4 | extracted | met |
+| alc_stability (alcstep.overshoot_pct) | <= 20% | 1.6 | 7.1 | 8.2 | extracted | met |
+| coverage_gap (table.gap_mhz) | <= 2 MHz | 0.21 (worst) | | | model | met |
+| fine_step_max, fine_step_min (table) | <= 2, >= 0.01 MHz | 0.336-0.500 over the corners | | | model | met |
+| fine_step_max_mismatch, fine_step_min_mismatch (30 samples, tt) | as above | worst 0.511 and 0.325 MHz | - | - | model | met |
+| pushing_low_code (push_lo.pushing_mhz_per_v) | <= 40 MHz/V | 3.2 | 28.4 | 2.1 | extracted | met |
+| pushing_high_code (push_hi.pushing_mhz_per_v) | <= 40 MHz/V | 19.3 | 21.0 | 2.3 | extracted | met |
+| model_agreement (agree.err_max_pct) | <= 0.3% | 1.25 | 1.12 | 1.30 | model against extracted | not met (pending) |
+| fine_span_agreement (agree.fine_span_err_pct) | <= 5% | 12.3 | 11.0 | 11.3 | model against extracted | not met (pending) |
 | core_gate_settling (wake.tailg_settle_ns) | <= 5 ns | 1.3 | 2.0 | 1.2 | extracted | met |
 | buf_gate_settling (wake.buf_tg_settle_ns) | <= 5 ns | 1.9 | 3.0 | 1.7 | extracted | met |
-| device_voltage (wake.device_v_max, project row) | <= 1.32 V | 1.302 | 1.157 | 1.444 | extracted | not met at fast (pending) |
-| det_idle_low (detidle.det_max_frac), and 30 samples at tt | <= 0.1 | 0.0026-0.0050 over the corners; samples <= 0.0033 | | | extracted | met |
+| device_voltage (wake.device_v_max, project row) | <= 1.32 V | 1.250 | 1.137 | 1.363 | extracted | not met at fast (pending, three attempts) |
+| det_idle_low (detidle.det_max_frac), and 30 samples at tt | <= 0.1 | 0.0020-0.0022 over the corners; samples <= 0.0022 | | | extracted | met |
 | seq_cosim_timeline, logic_bench, logic_reset | | met | | | RTL + transistors | met |
 | flow rows (route; setup/hold slack slow, fast) | 0; >= 0 ns | 0; 1.71/0.27, 1.88/0.10 ns | - | - | stock OpenROAD flow | met |
-| fine_step_typical (stretch) | <= 0.5 MHz, tt | 0.488 | - | - | model | met |
+| fine_step_typical (stretch) | <= 0.5 MHz, tt | 0.493 | - | - | model | met |
 | phase_noise_1mhz (stretch) | <= -100 dBc/Hz | not built | - | - | - | pending |
 
 The drawn blocks (signoff/core.toml, cbank.toml, fbank.toml in the same CI run): zero DRC errors, LVS
 match, and their rows on their extracted netlists at every corner (doc/layout.md); the planted
 layout fault fbank_open_line is caught by LVS, and the core's narrow gate resistors (drawn and
-netlisted) by startup_margin. Crossing runs outside CI: doc/crossings.md.
+netlisted) by startup_margin. Crossing runs outside CI: doc/crossings.md. The fine sweep outside CI
+(every fine code at coarse 127 and 112, tt and slow, on transistors): no reversed step, steps
+0.37-0.62 MHz (doc/finesweep.md). Pushing at the lowest code at slow, term by term:
+doc/pushing_budget.md.
 
-CPU time of each bench in that run (ngspice's analysis time, per corner): wake 687-690 s; push_lo
-659-844 s; push_hi 661-1627 s; alcstep 555-574 s; agree stopped at its 30-minute limit at every corner (a private run at tt alone took 15.6 CPU-minutes
-for its transient);
-table 43 s (and as much for each of its 30 mismatch samples at tt); detidle 19-26 s; pd 9 s; startup
-5-6 s; treg 6-8 s. The whole run took 215 CPU-minutes, above the architecture's 180, of which ~90 are
-agree's three time-outs.
+CPU time of each bench in that run (ngspice's analysis time, summed over corners and samples, the
+faults not included, in CPU-minutes): wake 37.7, agree 24.4, table 22.3 (3 corners and 30
+samples at tt), push_lo 18.1, push_hi 17.9, detidle 10.3 (3 corners and 30 samples at tt), alcstep
+9.2, pd 0.5, treg 0.3, startup 0.3; 141 in all. The whole `.ci/run` (pip, the layouts and their extraction, the tests, the drawn
+blocks' and the macro's sign-off with its faults) took 155 CPU-minutes (user + system, GNU time),
+against the architecture's 180.
 
 ## Set-up
 

@@ -435,7 +435,8 @@ the blocks' comments and the alcstep bench.
   NMOS four times wider (1.2u, 4u, 8u), drawn with the PMOS at their old widths; with every other
   block held the code lines then gave +43.0 MHz/V (the rest is the fine bank's lines, held low by
   kit buffers), and push_lo at slow 21.1 MHz/V on a private copy of the extracted bank with the
-  wider NMOS.
+  wider NMOS. Drawn and extracted: push_lo 3.2 / 28.4 / 2.1 MHz/V and push_hi 19.3 / 21.0 / 2.3
+  MHz/V at tt / slow / fast (CI run of commit 6fc1426): met.
 - benches, CPU time: push_lo took 686 s at slow for 80 ns, with 64119 time points at a pinned
   1.9462 ps step (41100 at most). Cause: the start-up seed, a trrandom source of 10 ps samples, set
   a breakpoint every 10 ps for the whole run (it is gated off after 3 ns, but its breakpoints stay),
