@@ -4,7 +4,7 @@ Each block's shortest bench, run once outside CI at the specification's crossing
 corners added to the sign-off configurations in sweeps/crossings.toml (the macro) and
 sweeps/crossings_{core,cbank,fbank}.toml (the drawn blocks, on their extracted netlists):
 
-These runs were made on the drawn-core revision (commit d9f43f6), before the coarse bank's drivers
+These runs were made on the drawn-core revision (landed as commit d9f43f6), before the coarse bank's drivers
 were widened and the detector's enable was reworked (doc/failures.md, closing the corners on the
 drawn core); they have not been run again on those changes.
 
