@@ -125,7 +125,9 @@ xc5 o2 co vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xc6 o2 pb vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 as=1.5p ad=1.2p ps=12u pd=9.6u
 * o2 held high while disabled (its load is off then) and for ~8 ns after det_en: xk4's gate den is
 * det_en through rppd ~45 kohm into ~200 fF (tau ~9 ns; the PMOS lets go near 0.6 vdd). The slow
-* gate edge also leaves no charge kick on o2 (at det_en's own edge it pushed o2 47 mV over vdd).
+* gate edge also keeps det_en's own edge off o2 (with xk4's gate on det_en, o2 rose 47 mV over vdd
+* at that edge; wake, fast). At power-down den falls as slowly, so o2 is held high again only some
+* ns after det_en falls; det_en falls with the other enables, when ready is dropped anyway.
 xrk det_en den vss rppd w=0.5u l=85u
 xck den vss cap_cmim w=11.5u l=11.5u
 xk4 o2 den vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u

@@ -107,7 +107,7 @@ def _bias_lines(title, header, netlist, vdd):
         "Xtreg vdd vreg vref en enb 0 treg",
         "* treg carries what it carries in the macro: one core at a mid boost current (I_MACRO). The",
         "* copies below are fed from vregc, a copy of vreg's voltage that supplies their current: with",
-        "* them on treg itself (seven cores) vreg sat 23 mV low at tt (0.746 V against 0.769 V).",
+        "* them on treg itself (seven cores) vreg sat 29 mV low at tt (0.746 V against 0.775 V).",
         *_boost("m", I_MACRO), "Lmp vreg mp 1u", "Lmn vreg mn 1u", "Xcm mp mn nb_core nbam en enb 0 core",
         "Evc vregc 0 vreg 0 1",
     ]
