@@ -435,7 +435,7 @@ extracted.
        10 ps white seed; push_lo and push_hi on KLU; agree and alcstep at a 1.9462 ps step): met.
    * - V7
      - device_v_max 1.250 / 1.137 / 1.363 V: met at tt and slow; at fast, after three attempts (the
-       detector's kick of its mid node at det_en taken from 0.39 V to ~16 mV), every rail-to-rail
+       detector's kick of its mid node at det_en taken from 0.39 V to ~16 mV with the lines' first 8 kohm, not measured again at 4 kohm), every rail-to-rail
        device sits at vdd = 1.32 V, the limit itself, and edge kicks beyond a rail count (pending,
        device_voltage).
    * - V8

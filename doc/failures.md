@@ -406,9 +406,9 @@ the blocks' comments and the alcstep bench.
   det fired with a dead core in 15 of 30 mismatch samples (detidle, fast). Tying h and r0 together
   while disabled (PMOS pass switch): 13 of 30 fired, the same fall. Fix: each follower pair's
   drain line fed from vdd through rppd and its switch, with ~250 fF on the line, so the lines rise
-  over a few ns: mid then moved ~16 mV at tt; figure 1.412 V at fast, the worst pair now the
-  detector's co against o2 (co kicked 62 mV below vss and o2 47 mV above vdd by their clamps' charge
-  at det_en's edge).
+  over a few ns: mid then moved ~16 mV (detidle at tt, one mismatch sample, 8 kohm lines); figure
+  1.412 V at fast, the worst pair now the detector's co against o2 (co 62 mV below vss and o2 47 mV
+  above vdd at det_en's edge, where their clamps switch).
 - det, device voltage at fast (attempt 3): the clamps of co and o2 at 0.3u: 1.401 V at fast, the
   worst pair vdd against the switch's drain (the resistor sat between switch and line, leaving the
   switch's drain a high-impedance node that enb's edge pulled 80 mV below vss). The resistors moved
@@ -464,8 +464,9 @@ the blocks' comments and the alcstep bench.
   through the configurations' options and not kept: ngspice's .noise does not run with KLU (the
   wake bench's noise run), and one run of the table bench's sensor deck under KLU kept running after
   its analysis had ended (13 CPU-minutes, where a rerun of the same deck ended in 30 s).
-- alcstep, CPU time: at a 1 ps step its two 40 ns runs took ~7 CPU-minutes a corner (20.8 of the
-  whole run's 181). At 1.9462 ps, as the pushing benches: ~3 CPU-minutes, overshoot 1.62 / 7.13 /
+- alcstep, CPU time: at a 1 ps step its two 40 ns runs took 20.8 minutes of ngspice analysis time
+  over the three corners in the CI run of commit c731039, whose whole .ci/run took 181 CPU-minutes.
+  At 1.9462 ps, as the pushing benches: 9.2 minutes (CI run of commit 6fc1426), overshoot 1.62 / 7.13 /
   8.23% (tt / slow / fast) against 1.55 / 7.04 / 8.16% at 1 ps, output at the code ends 560.6 /
   649.0 / 481.7 against 560.8 / 650.5 / 481.8 mVppd (`signoff sim ... alcstep`).
 - device-voltage row, attempts: the row's out_of_reach key took the three attempts as text, where
