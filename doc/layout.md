@@ -77,7 +77,8 @@ apart across the array and the extracted cbank had 61 fF from op to on (doc/fail
   the array, each strap only as long as its bit's lines and driver.
 - Drivers: the seven inverters (the schematic's sizes, l = 0.13u: NMOS 1.2u, 4u, 8u with 2, 4, 8
   fingers, whose drains are joined on Metal2, and the PMOS with the same finger counts; widened
-  for pushing, doc/pushing_budget.md) in a row under the straps, left to right, NMOS on a ptap rail (vss), PMOS in one n-well on an ntap rail (vreg), each output
+  for pushing, doc/pushing_budget.md) in a row under the straps, NMOS on a ptap rail (vss), PMOS
+  in one n-well on an ntap rail (vreg), each output
   up on Metal3 to its strap, each input down on Metal2 to its port.
 - Dummies: every terminal on the dummy's own Metal1, tied to the ring. LVS drops them (gate, source
   and drain on one net).

@@ -394,5 +394,5 @@ carries the bit's common-mode current and so moves its capacitance. With the dri
 wider (a private copy of the extracted bank with the NMOS widths scaled), the code lines alone gave
 43.0 MHz/V and push_lo 21.05 MHz/V. Drawn that way (circuits/cbank.spice, layout/draw_core.py),
 push_lo at slow gives 28.38 MHz/V and push_hi 20.95 MHz/V (`signoff sim ... --corner slow`,
-extracted). The rest of the code-line term comes from the fine bank's lines, held low by the kit
+extracted; the same in the CI run of commit 6fc1426). The rest of the code-line term comes from the fine bank's lines, held low by the kit
 buffers. tt and fast were not split this way.
