@@ -52,8 +52,8 @@ bias, amplitude loop, buffer and detector are schematics with estimated wire loa
 
 ## Results
 
-All figures below come from the CI run of commit 6fc1426 (the commits after it change only the
-documents and the open list's wording; `.ci/run` on a clean clone with an empty
+All figures below come from the CI run of commit 6fc1426 (the commits after it change only comments,
+the documents and the open list's wording; `.ci/run` on a clean clone with an empty
 HOME, 8 cores here: `signoff run signoff/vastapline.toml -j 8` and the three drawn blocks'
 configurations; 22.5 minutes, 155 CPU-minutes), unless a row names another run. "extracted"
 marks rows whose benches simulate the extracted core, cbank and fbank (Magic's netlists, fingers
