@@ -432,7 +432,8 @@ extracted.
      - wake inrush peak 25.0 / 27.5 / 23.0 mA, charge 0.41 / 0.52 / 0.31 nC (measured, not limited).
    * - V6
      - 155 CPU-minutes for the whole .ci/run against 180 (the benches start from a current kick, not a
-       10 ps white seed; push_lo and push_hi on KLU; agree and alcstep at a 1.9462 ps step): met.
+       10 ps white seed; push_lo and push_hi on KLU; agree and alcstep at a 1.9462 ps step); a second
+       run of the same decks (commit 4479b3b) took 183: not held in every run (pending, cpu_budget).
    * - V7
      - device_v_max 1.250 / 1.137 / 1.363 V: met at tt and slow; at fast, after three attempts (the
        detector's kick of its mid node at det_en taken from 0.39 V to ~16 mV with the lines' first 8 kohm, not measured again at 4 kohm), every rail-to-rail

@@ -106,7 +106,11 @@ faults not included, in CPU-minutes): wake 37.7, agree 24.4, table 22.3 (3 corne
 samples at tt), push_lo 18.1, push_hi 17.9, detidle 10.3 (3 corners and 30 samples at tt), alcstep
 9.2, pd 0.5, treg 0.3, startup 0.3; 141 in all. The whole `.ci/run` (pip, the layouts and their extraction, the tests, the drawn
 blocks' and the macro's sign-off with its faults) took 155 CPU-minutes (user + system, GNU time),
-against the architecture's 180.
+against the architecture's 180. A second CI run, of commit 4479b3b (the same decks and netlists;
+only comments changed), took 183 CPU-minutes and 26.2 minutes: every bench's analysis time was
+15-30% longer (wake 43.9, agree 26.8, table 25.4, push_lo 23.8, push_hi 23.2, detidle 12.8,
+alcstep 10.4; 168 in all), so CPU seconds on this machine vary run to run by more than the budget's
+margin; signoff/pending lists the budget as not held.
 
 ## Set-up
 
