@@ -57,7 +57,7 @@ F_HARM = F_AC[F_AC >= 24.0e9]                    # and at the 3rd to 7th harmoni
 HARMONICS = (3, 5, 7)
 L_FEED = 1e-6                                    # DC feed of each copy from vreg, per side
 F_DRIVE = 10.3e9                                 # frequency of the large-signal block runs
-A_SENSE = np.linspace(0.2, 1.0, 9)              # V, differential peak: the loop sensor's run
+A_SENSE = np.linspace(0.2, 0.8, 7)              # V, differential peak: the loop sensor's run (A_loop ~0.42 at tt)
 I_GRID = np.array([0.0, 30e-6, 60e-6, 100e-6, 150e-6, 210e-6, 280e-6])  # into the boost's diode
 LS_STATES = 8                                    # coarse bank: all off, then bit k alone on
 I_MACRO = 100e-6                                 # treg's own load: one core at this boost current
@@ -211,8 +211,10 @@ def sensor_deck(header, netlist, vdd):
     for m, amplitude in enumerate(A_SENSE):
         lines += _drive(f"s{m}", amplitude) + [f"Xal{m} s{m}p s{m}n nbadummy{m} nb_det en enb vdd 0 alc"]
         names += [f"v(xal{m}.hs)", f"v(xal{m}.r0)"]
-    stop = 40 / F_DRIVE
-    lines += [".control", "set num_threads=1", f"tran 1p {stop:.6e} 0 1p",
+    stop = 40 / F_DRIVE            # its output settles to ~0.1 mV in ~30 periods
+    # 2 ps, ~48 points a period: the rectifier's mean, the figure, moved by under 0.5 mV of A_loop
+    # against a 1 ps run (table bench, tt), at 40% less CPU time with 0.2-0.8 V for 0.2-1.0 V
+    lines += [".control", "set num_threads=1", f"tran 2p {stop:.6e} 0 2p",
               "linearize", "wrdata sense.dat " + " ".join(names), "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n", len(names)
 
@@ -238,7 +240,9 @@ def large_signal_deck(header, netlist, vdd, amplitude, top_text):
         lines += [f"Vc{st}_{k} c{st}_{k} 0 {vdd * lv}" for k, lv in enumerate(coarse_state_lines(st))]
         names += [f"i(Vb{st}p)", f"i(Vb{st}n)"]
     stop = 10 / F_DRIVE            # the copies settle in ~3 periods; the last four are read
-    lines += [".control", "set num_threads=1", f"tran 0.5p {stop:.6e} 0 0.5p",
+    # 1 ps, ~97 points a period (14 at the 7th harmonic): the table moved by at most 0.1 MHz against
+    # 0.5 ps (table bench, tt)
+    lines += [".control", "set num_threads=1", f"tran 1p {stop:.6e} 0 1p",
               "linearize", "wrdata ls.dat " + " ".join(names), "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n", len(names)
 
