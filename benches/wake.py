@@ -7,8 +7,8 @@ $SIGNOFF_NETLIST and $SIGNOFF_DIR). It
      each, noiseless, so that the density is the core's own), its boost line from a copy of the
      amplitude loop sensing those drains (with no swing the loop sits at full boost, the core's
      current at start-up, which is what the seed stands for), and sizes the start-up seed from it:
-     white noise held for ts (9.7 ps) has a one-sided density of 2 sigma^2 ts, so
-     sigma = i_n / sqrt(2 ts);
+     white noise held for ts (48.7 ps) has a one-sided density of 2 sigma^2 ts sinc^2(f ts), so
+     sigma = i_n / (sqrt(2 ts) sinc(f0 ts)) gives the core's density at the carrier f0 (10.3 GHz);
   2. runs benches/wake.sp with that seed, the corner's header, the blocks' netlists and the
      sequencer compiled for d_cosim (make cosim), in one transient (d_cosim runs only in a deck's
      first analysis, which is why the noise run is a deck of its own);
@@ -16,9 +16,9 @@ $SIGNOFF_NETLIST and $SIGNOFF_DIR). It
      terminals of any MOS device of the core, the amplitude loop, the banks, the buffer and the
      detector, which the deck
      computes over the whole run (model/devices.py lists the pairs from the netlists simulated).
-The frequency is read from a gear-2 run (step at most 1 ps), which reads an oscillation low by
-(w h)^2 / 3 per step; f_mid_ghz is corrected by that known error over the window's own time points
-(model/meas.py, gear2_corrected_frequency), and the correction is printed.
+The frequency is read from a trapezoidal run (step at most 1.9462 ps), which reads an oscillation
+low by (w h)^2 / 12; f_mid_ghz is corrected by that known error over the window's own time points
+(model/meas.py, trap_corrected_frequency), and the correction is printed.
 Any run or waveform that cannot give its figure stops the script with a non-zero exit and no figure.
 """
 import os
@@ -44,7 +44,8 @@ AVG_NS = 1.0           # moving average for the gate lines: removes the oscillat
 
 ROOT = Path(__file__).resolve().parents[1]
 VVP = ROOT / "build" / "cosim" / "vastapline_seq.vvp"
-TS = 9.7e-12           # the seed's sample time (trrandom in benches/wake.sp)
+TS = 48.7e-12          # the seed's sample time (trrandom in benches/wake.sp)
+F_SEED = 10.3e9        # the carrier at which the seed's density is the core's
 
 
 def ngspice(folder, name):
@@ -131,7 +132,7 @@ def simulate(run):
     i_n = float(found[1])
     if not i_n > 0:
         raise meas.MeasureError(f"core noise {i_n} is not positive")
-    sigma = i_n / (2 * TS) ** 0.5
+    sigma = i_n / ((2 * TS) ** 0.5 * np.sinc(F_SEED * TS))      # np.sinc(x) = sin(pi x) / (pi x)
     if not VVP.exists():
         raise meas.MeasureError(f"{VVP} is missing: run make cosim first")
     link = run / "seq.vvp"           # d_cosim takes a short path
@@ -170,7 +171,7 @@ def main():
     t_ready = meas.event_time(t, w["ready"], vdd / 2, "rise", after=t_en)
     tw, vw = meas.window(t, w["vdiff"], t_set, t_end)
     f_read = meas.frequency_lsq(tw, vw, 0.0, 20)
-    f = meas.gear2_corrected_frequency(tw, f_read)
+    f = meas.trap_corrected_frequency(tw, f_read)
     swing = meas.peak_to_peak(t, w["vdiff"], t_set, t_end)
 
     te, ppk = meas.envelope(t, w["vdiff"])
@@ -185,7 +186,7 @@ def main():
 
     print(f"f_mid_ghz = {f / 1e9:.5f}")
     print(f"f_mid_read_ghz = {f_read / 1e9:.5f}")
-    print(f"gear2_correction_mhz = {(f - f_read) / 1e6:.3f}")
+    print(f"trap_correction_mhz = {(f - f_read) / 1e6:.3f}")
     print(f"step_max_ps = {np.diff(tw).max() * 1e12:.3f}")
     print(f"out_swing_mvppd = {swing * 1e3:.1f}")
     print(f"tank_swing_mvppd = {meas.peak_to_peak(t, w['vtank'], t_set, t_end) * 1e3:.1f}")

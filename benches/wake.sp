@@ -17,12 +17,14 @@ vastapline wake: the whole macro woken from power-down by its sequencer, at the 
 *                    control block below prints each pair's)
 * Start-up is seeded by a trrandom current across the tank, sized from the core's .noise; the seed is
 * signoff's.
-* Integration: gear (second order) with the step held at or below 0.9731 ps: with a 1 ps limit the
-* steps fell on whole picoseconds and met the clock's breakpoints (5, 15 ... ns) 1e-24 s short of
-* them, and the run stopped there with "timestep too small" (doc/failures.md, benches). Trapezoidal runs stopped with
-* "timestep too small" at the sequencer's first clock edges (d_cosim's events). Gear-2 reads the
-* frequency low by (w h)^2/3 per step (0.14%, 14 MHz at 10.3 GHz and 1 ps); benches/wake.py corrects
-* f_mid_ghz by that known error over the window's own time points and prints the correction.
+* Integration: trapezoidal, the step pinned at 1.9462 ps (as agree and alcstep): it keeps the
+* oscillator's amplitude, and reads the frequency low by (w h)^2/12 (0.035% at 1 ps; ~0.09%, ~9 MHz,
+* at 10.3 GHz and 1.9462 ps), which benches/wake.py corrects over the window's own time points and
+* prints. The first cut's trapezoidal runs stopped with "timestep too small" at the sequencer's
+* first clock edges (d_cosim's events), and gear-2 at a 0.9731 ps step took its place; with the
+* sequencer's outputs through kit buffers and 100 ps bridge edges this deck runs trapezoidal at
+* tt, slow and fast, in ~half the CPU time at the same figures (private run at tt: every figure
+* within 0.01 ns, 0.1 mV and 1 MHz of the gear-2 run's, doc/failures.md).
 .include $ROOT/circuits/vastapline.spice
 .include $ROOT/benches/seq_cosim.inc
 .include $ROOT/benches/divload.inc
@@ -122,19 +124,20 @@ Xdut vdd 0 iref bias_en core_en buf_en det_en c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f
 Vld vld 0 {vdd}
 Xload outp outn vld 0 divload
 
-* start-up seed: white current across the tank, 9.7 ps samples of a unit Gaussian (signoff's seed;
-* 9.7 ps, so that no sample edge falls on a clock or pulse edge: a coincidence at 2 ns stopped a run
-* with "timestep too small")
+* start-up seed: white current across the tank, 48.7 ps samples of a unit Gaussian (signoff's seed),
 * scaled by the transconductance gnoise, which benches/wake.py sets from the core's .noise in a run
-* of its own before this one (d_cosim runs only in a deck's first analysis, so no .noise here)
+* of its own before this one (d_cosim runs only in a deck's first analysis, so no .noise here), with
+* the samples' hold (sinc^2 at the carrier) made up so that the seed's density at 10.3 GHz is the
+* core's. 48.7 ps: each sample is a breakpoint that cuts the next step, and at 9.7 ps these added
+* ~40% time points to the run; no multiple of 48.7 ps below the run's end falls on a clock or pulse
+* edge (at 2 ns one such coincidence stopped a run with "timestep too small").
 .param gnoise=1e-6
-Vnz nz 0 dc 0 trrandom(2 9.7p 0 1 0)
+Vnz nz 0 dc 0 trrandom(2 48.7p 0 1 0)
 Gnoise xdut.op xdut.on nz 0 {gnoise}
 
-.options method=gear
 .control
 set num_threads=1
-tran 1p 115n 0 0.9731p
+tran 1.9462p 115n 0 1.9462p
 let vdiff = v(outp) - v(outn)
 let vtank = v(xdut.op) - v(xdut.on)
 wrdata wake.dat vdiff vtank v(en) v(ready) v(bias_en) v(core_en) v(buf_en) v(det_en) v(xdut.xcore.tailg) v(xdut.xbuf.tg) v(xdut.nb_det) i(Vdd) i(Viref) v(det)
