@@ -32,9 +32,11 @@ vastapline alcstep: the amplitude loop's answer to a supply step, at the lowest 
 *   overshoot_pct, settle_ns      the larger of the two runs (overshoot_pct: project row alc_stability)
 *   out_min_mvppd                 the smaller output swing of the two code ends (project row
 *                                 output_code_ends)
-* Integration: trapezoidal with the step held at or below 1.9462 ps, as in push_lo and push_hi
-* (~50 points a cycle; 1 ps before, for twice the CPU time): it keeps the oscillator's amplitude
-* (gear-2 damps it numerically, and the loop would answer that damping with current).
+* Integration: trapezoidal with the step held at or below 2.9193 ps, as in push_lo and push_hi
+* (~33 points a cycle; at 1.9462 ps the overshoot was 1.62% and the smaller swing 560.6 mV at tt,
+* at 2.9193 ps 1.74% and 560.5 mV in 150 against 209 s of analysis, private run): it keeps the
+* oscillator's amplitude (gear-2 damps it numerically, and the loop would answer that damping with
+* current).
 .include $ROOT/circuits/vastapline.spice
 .include $ROOT/benches/divload.inc
 .include $ROOT/benches/iref_src.inc
@@ -142,7 +144,7 @@ set num_threads=1
 * (segmentation fault after the first analysis). Each run's vectors sit in its own plot, so the
 * figures are kept in control variables.
 * ---- run 1, lowest code: coarse 0, fine 0 ----
-tran 1.9462p 40n 0 1.9462p
+tran 2.9193p 40n 0 2.9193p
 let vs = v(vrsup)[0]
 set vsup = $&vs
 let amp = sqrt(abs(v(m2)) / 2)
@@ -220,7 +222,7 @@ set om_lo = $&omv
 * ---- run 2, highest code: coarse 127, fine 63 ----
 alter Vcl dc = 0
 alter Vfl dc = $vsup
-tran 1.9462p 40n 0 1.9462p
+tran 2.9193p 40n 0 2.9193p
 let vs = v(vrsup)[0]
 set vsup = $&vs
 let amp = sqrt(abs(v(m2)) / 2)

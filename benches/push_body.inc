@@ -17,8 +17,8 @@
 * between 52-56 and 56-60 ns at tt. With the step at 26 ns the
 * frequency still crept by 0.22 MHz between 18-22 and 22-26 ns at the low code (tt; 2 ns windows:
 * 9.72878, 9.72884, 9.72896, 9.72910 GHz from 18 to 26 ns), so the start-up gets 36 ns.
-* The step is pinned at 2.9193 ps (no divisor of the deck's breakpoints; 1.5 times agree's and
-* alcstep's step, for CPU time: the trapezoidal rule's error then is ~0.27% of the frequency,
+* The step is pinned at 2.9193 ps (no divisor of the deck's breakpoints; 1.5 times agree's and the
+* wake bench's step, for CPU time: the trapezoidal rule's error then is ~0.27% of the frequency,
 * the same before and after the step, and corrected; push_lo at slow gave 27.05 MHz/V at 2.9193 ps
 * against 28.38 at 1.9462, a 0.07 MHz difference in the 1.4 MHz step, inside the windows' 0.2 MHz
 * settling bound, at 252 against 476 s of analysis), so the integrator's phase error is the same before and
