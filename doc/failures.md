@@ -472,3 +472,18 @@ the blocks' comments and the alcstep bench.
 - device-voltage row, attempts: the row's out_of_reach key took the three attempts as text, where
   signoff reads it as a list of record files ("there is no file attempt 1: ..."), and the item
   ended in error. The key is gone; the attempts stand in this file and in signoff/pending.
+- CPU time, second pass (design review V6, the budget of 180 CPU-minutes): the CI run of commit
+  4479b3b took 183 CPU-minutes, of which wake 43.9 (gear-2 at 0.9731 ps, 154000 time points a
+  corner), agree 26.8 (at tt the default sparse solver spent 440 of 852 s factoring, its pivot
+  order, against 15 s at slow and fast), table 25.4 (~50 s a sample, 43 of them in the sensor's and
+  the large-signal block runs), push_lo 23.8 and push_hi 23.2. Fixes, each checked on a private copy
+  against that run's figures (`signoff sim ... BENCH --corner C`): wake trapezoidal at a pinned
+  1.9462 ps (the first cut's trapezoidal runs stopped at d_cosim's first events, which no longer
+  happens with the kit buffers and 100 ps bridge edges; tt, slow and fast run) and its seed at
+  48.7 ps samples, its hold made up at the carrier: 368-385 s a corner against 861-898, every row's
+  figure the same within 0.8 MHz, 0.2 mV and 0.15 ns; agree's and the fine sweep's transients on KLU:
+  the same figures at tt in 305 s; the sensor's block run at 2 ps over 0.2-0.8 V and the
+  large-signal runs at 1 ps: 30 s a table sample against 50, the table within 0.1 MHz; push and
+  alcstep at a 2.9193 ps step: push_lo at slow 27.05 MHz/V in 252 s of analysis against 28.38 in
+  476 (a 0.07 MHz difference in the 1.4 MHz step, inside the windows' 0.2 MHz settling bound),
+  alcstep at tt 1.74% overshoot against 1.62 in 150 s against 209.
