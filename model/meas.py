@@ -181,6 +181,37 @@ def fine_steps(table):
     return float(steps.min()), float(steps.max())
 
 
+def phasor(t, y, f, periods):
+    """Complex amplitude at f of y over exactly the last `periods` periods of 1/f (y = Re(Y e^{j 2 pi f t})),
+    by the trapezoidal rule on the samples as they are (a non-uniform step is fine), the window's
+    start interpolated."""
+    t, y = _check(t, y)
+    if not (np.isfinite(f) and f > 0) or int(periods) != periods or periods < 1:
+        raise MeasureError(f"phasor: frequency {f} and periods {periods} must be positive, periods whole")
+    t1 = t[-1]
+    t0 = t1 - periods / f
+    if t[0] > t0:
+        raise MeasureError(f"phasor: the record is shorter than {periods} periods of {f:g} Hz")
+    keep = t > t0
+    tw = np.concatenate(([t0], t[keep]))
+    yw = np.concatenate(([np.interp(t0, t, y)], y[keep]))
+    z = yw * np.exp(-2j * np.pi * f * tw)
+    return complex(2 * np.sum(0.5 * (z[1:] + z[:-1]) * np.diff(tw)) / (t1 - t0))
+
+
+def common_mode_ratio(t, vp, vn, f, periods):
+    """|CM| / |DM| at f of a differential pair of node voltages: the common mode (vp + vn) / 2 over
+    the differential vp - vn, each the amplitude of its component at f over the last `periods`
+    periods. 0 for a balanced pair; a load on one side only turns part of the differential swing
+    into common mode at the same frequency."""
+    t, vp = _check(t, vp, "vp")
+    _, vn = _check(t, vn, "vn")
+    dm = abs(phasor(t, vp - vn, f, periods))
+    if not dm > 0:
+        raise MeasureError("common_mode_ratio: no differential component at f")
+    return abs(phasor(t, (vp + vn) / 2, f, periods)) / dm
+
+
 def read_wrdata(path, names):
     """Reads an ngspice `wrdata` file: columns t, v1, t, v2, ... for the given vector names."""
     try:

@@ -285,3 +285,41 @@ def test_trap_correction_known_answer():
     assert meas.gear2_corrected_frequency(t, f_read) != pytest.approx(f, rel=5e-4)
     with pytest.raises(MeasureError):
         meas.trap_corrected_frequency(t[::-1], f_read)
+
+
+def test_phasor_known_answer():
+    t = np.sort(np.concatenate((np.linspace(0, 2e-9, 4001), [1.23456e-10, 7.70031e-10])))   # a non-uniform step
+    f = 10.3e9
+    y = 0.4 * np.cos(2 * np.pi * f * t + 0.3) + 0.1 * np.cos(2 * np.pi * 3 * f * t) + 0.05
+    z = meas.phasor(t, y, f, 10)
+    assert abs(z) == pytest.approx(0.4, rel=2e-3)
+    assert np.angle(z) == pytest.approx(0.3, abs=2e-3)
+    assert abs(meas.phasor(t, y, 3 * f, 30)) == pytest.approx(0.1, rel=5e-3)
+    with pytest.raises(MeasureError):
+        meas.phasor(t, y, f, 100)          # longer than the record
+    with pytest.raises(MeasureError):
+        meas.phasor(t, y, -f, 10)
+    with pytest.raises(MeasureError):
+        meas.phasor(t, y, f, 2.5)
+
+
+def test_common_mode_ratio_known_answer():
+    t = np.linspace(0, 2e-9, 8001)
+    f = 10.3e9
+    s = np.sin(2 * np.pi * f * t)
+    # vp = 1.0 s, vn = -0.8 s: CM 0.1 s, DM 1.8 s
+    assert meas.common_mode_ratio(t, 0.8 + 1.0 * s, 0.8 - 0.8 * s, f, 10) == pytest.approx(0.1 / 1.8, rel=2e-3)
+    # the sides swapped: the same ratio; a balanced pair: none
+    assert meas.common_mode_ratio(t, 0.8 - 0.8 * s, 0.8 + 1.0 * s, f, 10) == pytest.approx(0.1 / 1.8, rel=2e-3)
+    assert meas.common_mode_ratio(t, 0.8 + s, 0.8 - s, f, 10) < 1e-6
+    # a common mode at 2f only (the core's even harmonics) is not counted at f
+    cm2 = 0.3 * np.cos(2 * np.pi * 2 * f * t)
+    assert meas.common_mode_ratio(t, s + cm2, -s + cm2, f, 10) < 1e-3
+    with pytest.raises(MeasureError):
+        meas.common_mode_ratio(t, 0.8 + s, 0.8 + s, f, 10)      # no differential swing
+    with pytest.raises(MeasureError):
+        meas.common_mode_ratio(t, s, -s[:-1], f, 10)
+    bad = s.copy()
+    bad[100] = np.nan
+    with pytest.raises(MeasureError):
+        meas.common_mode_ratio(t, bad, -s, f, 10)
