@@ -472,3 +472,16 @@ the blocks' comments and the alcstep bench.
 - device-voltage row, attempts: the row's out_of_reach key took the three attempts as text, where
   signoff reads it as a list of record files ("there is no file attempt 1: ..."), and the item
   ended in error. The key is gone; the attempts stand in this file and in signoff/pending.
+
+## pn (phase-noise estimate bench)
+
+- Swing not settled at fast: with a 16 ns transient of the macro at the mid code the bench stopped
+  with no figures at fast ("0.3939 then 0.3990 V over successive 2 ns windows"). Cause: after the
+  kick the swing overshoots to ~0.84 V, the amplitude loop pulls it under its final value (0.386 V
+  at 13.5 ns) and it recovers at ~1.4% a nanosecond, reaching ~0.407 V from 18.5 ns. Fix: a 20 ns
+  transient; the last two 2 ns windows then agree within 1% at every corner (tt settles from ~11 ns).
+- CPU time at tt: the 20 ns transient took 136 s of analysis at tt against 48 s at slow and fast (the
+  same 10296 time points and ~33000 iterations). Cause: ngspice's sparse solver spent 76 s factoring
+  at tt (2.3 ms a factorization against 0.08 ms at slow), as in push_lo at fast. Fix: the bench adds
+  `.options klu` to model/tran.py's deck for this run (52 s, the same swing and frequency to 1e-9);
+  the .noise run keeps the sparse solver, which it needs.
