@@ -16,6 +16,11 @@ Figures:
   tran_f_hi_ghz      transistor frequency at the highest code (every capacitor off)
   fine_span_err_pct  largest |span_tran - span_model| / span_model of the fine span f(C,63) - f(C,0)
                      at the low and the high coarse code (design review R11)
+  tap_cm_ratio       largest common-mode over differential amplitude at the carrier at the fine-bank
+                     tap over the sixteen codes (model/tran.py, tap_balance): the tank's balance. A
+                     fine bank on one side of the line (its two terminals on one tap line) keeps most
+                     of its fine span (21.9 / 28.5 MHz at coarse 16 / 112 against 21.0 / 26.0, private
+                     agree run at tt) but gives 0.009-0.023 here, against 0.0001-0.0002 balanced
 A dead or reversed fine bank in the macro shows as a fine_span_err_pct of 100% or more (a span of
 zero or of the other sign), which the fine_span_agreement row (at most 5%) fails; the bench itself
 prints its figures whatever they are. (It stopped with no figures where the spans differed by more
@@ -48,7 +53,8 @@ def main():
                              float(env["SIGNOFF_TEMP"]))
     table, amp, cur = blocks.table(with_amplitude=True)
     text = tran.deck("vastapline agree: the whole macro through sixteen codes", env["SIGNOFF_HEADER"],
-                     env["SIGNOFF_NETLIST"], vdd, CODES, START_NS, HOLD_NS, STEP_PS, "agree.dat")
+                     env["SIGNOFF_NETLIST"], vdd, CODES, START_NS, HOLD_NS, STEP_PS, "agree.dat",
+                     tap_out="agree_tap.dat")
     tran.run(folder, "agree", text)
     got = tran.frequencies(folder / "agree.dat", CODES, START_NS, HOLD_NS, MEASURE_NS)
     f_tran = {code: got[code][0] for code in CODES}
@@ -69,6 +75,10 @@ def main():
     print(f"tran_f_lo_ghz = {f_tran[(0, 0)] / 1e9:.5f}")
     print(f"tran_f_hi_ghz = {f_tran[(127, 63)] / 1e9:.5f}")
     print(f"fine_span_err_pct = {max(span_err):.3f}")
+    balance = tran.tap_balance(folder / "agree.dat", folder / "agree_tap.dat", CODES, START_NS, HOLD_NS, MEASURE_NS)
+    worst = max(balance, key=balance.get)
+    print(f"# tap common mode: largest at code {worst}, smallest {min(balance.values()):.5f}")
+    print(f"tap_cm_ratio = {balance[worst]:.5f}")
 
 
 if __name__ == "__main__":

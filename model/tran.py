@@ -37,8 +37,9 @@ def _pwl(levels, vdd, start_ns, hold_ns):
     return "PWL(" + " ".join(pts) + ")"
 
 
-def deck(title, header, netlist, vdd, codes, start_ns, hold_ns, step_ps, out):
-    """The transient deck through `codes` [(coarse, fine), ...], writing the tank's voltage to out."""
+def deck(title, header, netlist, vdd, codes, start_ns, hold_ns, step_ps, out, tap_out=None):
+    """The transient deck through `codes` [(coarse, fine), ...], writing the tank's voltage to out
+    (and, with tap_out, the fine-bank tap's two node voltages to tap_out)."""
     c_levels = [coarse_lines(c) for c, _ in codes]
     f_levels = [fine_lines(f) for _, f in codes]
     stop = segment_end(len(codes) - 1, start_ns, hold_ns)
@@ -69,7 +70,9 @@ def deck(title, header, netlist, vdd, codes, start_ns, hold_ns, step_ps, out):
         ".control", "set num_threads=1",
         f"tran {step_ps}p {stop:.6e} 0 {step_ps}p",
         "let vtank = v(xdut.op) - v(xdut.on)",
-        f"wrdata {out} vtank", "rusage all", ".endc", ".end",
+        f"wrdata {out} vtank",
+        *([f"wrdata {tap_out} v(xdut.tp) v(xdut.tn)"] if tap_out else []),
+        "rusage all", ".endc", ".end",
     ]
     return "\n".join(lines) + "\n"
 
@@ -94,4 +97,22 @@ def frequencies(path, codes, start_ns, hold_ns, measure_ns):
         tw, vw = meas.window(t, w["vtank"], t1 - measure_ns * 1e-9, t1)
         f = meas.trap_corrected_frequency(tw, meas.frequency_lsq(tw, vw, 0.0, 20))
         out[code] = (f, float(vw.max() - vw.min()) / 2)
+    return out
+
+
+def tap_balance(path, tap_path, codes, start_ns, hold_ns, measure_ns):
+    """{code: common-mode over differential amplitude at the carrier at the fine-bank tap} over each
+    code's last measure_ns (model/meas.py, common_mode_ratio, over the window's whole periods at the
+    frequency fitted to the tank's crossings). A balanced tank gives ~0; a bank loading one side of
+    the line turns part of the tap's differential swing into common mode."""
+    t, w = meas.read_wrdata(path, ["vtank"])
+    tt, tap = meas.read_wrdata(tap_path, ["tp", "tn"])
+    out = {}
+    for i, code in enumerate(codes):
+        t1 = segment_end(i, start_ns, hold_ns)
+        tw, vw = meas.window(t, w["vtank"], t1 - measure_ns * 1e-9, t1)
+        f = meas.frequency_lsq(tw, vw, 0.0, 20)
+        tq, vp = meas.window(tt, tap["tp"], t1 - measure_ns * 1e-9, t1)
+        _, vn = meas.window(tt, tap["tn"], t1 - measure_ns * 1e-9, t1)
+        out[code] = meas.common_mode_ratio(tq, vp, vn, f, int(measure_ns * 1e-9 * f * 0.9))
     return out
