@@ -6,9 +6,18 @@ as Cg/2 across. For a section:
 
     Z_k = (Rp_k + Rn_k) (1 + tc1 (T - 27)) + jw (Lp_k + Ln_k)
     Y_k = G_k + jw (C_k + CGP_k CGN_k / (CGP_k + CGN_k))
-    ABCD_k = [[1, Z_k], [0, 1]] @ [[1, 0], [Y_k, 1]]       (from node k-1 to node k)
+    (V_k, I_k) = ABCD_k (V_{k-1}, I_{k-1}),   ABCD_k = [[1, 0], [Y_k, 1]] @ [[1, Z_k], [0, 1]]
 
-Node 0 is the short end (vs); V = 0 there in the differential mode.
+with I_k the current that node k sends down the line towards the short: the series Z_k carries
+I_{k-1} up from node k-1 (V_k = V_{k-1} + Z_k I_{k-1}), then node k adds its own shunt
+(I_k = I_{k-1} + Y_k V_k). Node 0 is the short end (vs); V = 0 there in the differential mode, so a
+shunt there would carry nothing, and the open end (node n) carries section n's full shunt.
+(The first model multiplied the two matrices the other way round, which put each section's shunt at
+its lower node: the open end lost one section's C' and G' (4.8 fF) and every shunt sat 50 um nearer
+the short. The model's frequencies then ran 0.7-1.3% above the transistors'; an AC run of the line
+alone with 150 fF at its open end gave 11.0014 GHz against the model's 11.1130, 11.0014 after the
+fix; tests/test_ladder.py. The product of the sections' matrices also ran in the wrong order, which
+the line's equal sections hid.)
 """
 import re
 
@@ -76,17 +85,18 @@ class Line:
         z = self.z_r[k - 1] + 1j * w * self.z_l[k - 1]
         y = self.y_g[k - 1] + 1j * w * self.y_c[k - 1]
         m = np.empty((w.size, 2, 2), dtype=complex)
-        m[:, 0, 0] = 1 + z * y
+        m[:, 0, 0] = 1
         m[:, 0, 1] = z
         m[:, 1, 0] = y
-        m[:, 1, 1] = 1
+        m[:, 1, 1] = 1 + z * y
         return m
 
     def chain(self, k0, k1, w):
-        """ABCD of sections k0+1 .. k1 (node k0 to node k1)."""
+        """ABCD of sections k0+1 .. k1 (node k0 to node k1): (V_k1, I_k1) = chain (V_k0, I_k0), each
+        later section's matrix on the left."""
         m = np.broadcast_to(np.eye(2, dtype=complex), (w.size, 2, 2)).copy()
         for k in range(k0 + 1, k1 + 1):
-            m = m @ self.section(k, w)
+            m = self.section(k, w) @ m
         return m
 
     def parts(self, f):

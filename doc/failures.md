@@ -500,3 +500,15 @@ the blocks' comments and the alcstep bench.
   at tt (2.3 ms a factorization against 0.08 ms at slow), as in push_lo at fast. Fix: the bench adds
   `.options klu` to model/tran.py's deck for this run (52 s, the same swing and frequency to 1e-9);
   the .noise run keeps the sparse solver, which it needs.
+- model, its 0.7-1.3% offset (model_agreement) and its 6-12% fine-span error (fine_span_agreement):
+  found by AC runs of the blocks assembled as in the macro (line, banks, core at a fixed boost, load)
+  against the model's sum of the same blocks' admittances: the assembly resonated 0.73-0.92% below
+  the model at coarse 0 / 64 / 127 even in small signal, and the line alone with 150 fF at its open
+  end 1.0% below (11.0014 against 11.1130 GHz, private runs at tt). Cause: model/ladder.py
+  multiplied each section's series and shunt matrices in the wrong order, which put every section's
+  shunt at its lower node: the open end lost one section's C' (4.8 fF) and G', and the tap's
+  surroundings moved by half a section; the product of the sections also ran in the wrong order,
+  which the line's equal sections hid. Fix: the section matrix and the chain's order as the
+  netlist's sections are wired, with tests on unequal two- and three-section ladders worked by hand
+  (tests/test_ladder.py): the line alone then matches ngspice to 5e-9, and the assembled blocks
+  within 0.014% (with the core) and 0.000% (banks, load).
