@@ -42,7 +42,9 @@ Coarse line c[k] = NOT bit k of C (high = bit's capacitors on); fine line f[j] =
 """
 import re
 import subprocess
+from dataclasses import dataclass
 from pathlib import Path
+from typing import Optional
 
 import numpy as np
 from scipy.interpolate import CubicSpline
@@ -68,6 +70,38 @@ class SimulationError(RuntimeError):
     """A block run failed or gave no usable result."""
 
 
+@dataclass(frozen=True)
+class Supplies:
+    """Where the block runs' supplies and the copies' DC sit. The default is the model as the table
+    and agree benches run it; the pushing terms (model/pushing.py) move one thing at a time.
+
+    vdd_step   every supply of the runs (treg, bias, the bench's reference, buffer, divider load, the
+               loop's sensor, the enables), V; the code lines stay at their levels
+    line_step  the code lines' high level, V (the banks' runs), the supplies held
+    vreg_step  vregc = vreg + vreg_step: the copies' DC (core, buffer, sensor, banks), V
+    vreg_hold  vregc held at this value (V) instead of following treg's vreg
+    """
+    vdd_step: float = 0.0
+    line_step: float = 0.0
+    vreg_step: float = 0.0
+    vreg_hold: Optional[float] = None
+
+    def vregc_lines(self):
+        """The deck lines that make vregc, the copies' DC feed."""
+        if self.vreg_hold is not None:
+            return [f"Vvc vregc 0 {self.vreg_hold:.9f}"]
+        if self.vreg_step:
+            return ["Evc vregc vsh vreg 0 1", f"Vsh vsh 0 {self.vreg_step:.6f}"]
+        return ["Evc vregc 0 vreg 0 1"]
+
+    def bank_vreg(self, vreg_op):
+        """The banks' DC (their run has no treg): vreg_op from the load run, moved or held."""
+        return self.vreg_hold if self.vreg_hold is not None else vreg_op + self.vreg_step
+
+
+NOMINAL = Supplies()
+
+
 def wire_caps(top_text):
     """Wiring estimates of the analog top: (open end, tap), each per side in farads; 0 where the
     top carries none (a drawn block's extraction holds its wiring)."""
@@ -90,7 +124,7 @@ def coarse_state_lines(state):
     return [0] * 7 if state == 0 else [1 if k == state - 1 else 0 for k in range(7)]
 
 
-def _bias_lines(title, header, netlist, vdd):
+def _bias_lines(title, header, netlist, vdd, supplies=NOMINAL):
     """Opening of a block-run deck: models, blocks, the bench's reference, bias and vreg from treg."""
     return [
         title,
@@ -109,7 +143,7 @@ def _bias_lines(title, header, netlist, vdd):
         "* copies below are fed from vregc, a copy of vreg's voltage that supplies their current: with",
         "* them on treg itself (seven cores) vreg sat 29 mV low at tt (0.746 V against 0.775 V).",
         *_boost("m", I_MACRO), "Lmp vreg mp 1u", "Lmn vreg mn 1u", "Xcm mp mn nb_core nbam en enb 0 core",
-        "Evc vregc 0 vreg 0 1",
+        *supplies.vregc_lines(),
     ]
 
 
@@ -134,12 +168,13 @@ def _ac_lines(ports, out):
     return lines + [f"wrdata {out} " + " ".join(names)]
 
 
-def load_deck(header, netlist, vdd, top_text):
+def load_deck(header, netlist, vdd, top_text, supplies=NOMINAL):
     """AC block run of the fixed open-end load (port ld: buffer loaded by the divider, the loop's
     sensor, wiring) and of a core copy for each boost current (ports k0..), on the real bias and
     vreg from treg; its operating point also gives vreg for the banks' run."""
     c_open, _ = wire_caps(top_text)
-    lines = _bias_lines("vastapline block runs for the frequency model: load and core", header, netlist, vdd)
+    lines = _bias_lines("vastapline block runs for the frequency model: load and core", header, netlist, vdd,
+                        supplies)
     lines += ["* fixed open-end load: buffer (loaded by the divider), the loop's sensor, wiring", *_port("ld"),
               "Xbuf ldp ldn outp outn nb_buf en enb vdd 0 buf",
               f"Vld vld 0 {vdd}", "Xload outp outn vld 0 divload",
@@ -203,10 +238,10 @@ def _drive(tag, amplitude):
             f"V{tag}n {tag}n vregc SIN(0 {half} {F_DRIVE} 0 0 180)"]
 
 
-def sensor_deck(header, netlist, vdd):
+def sensor_deck(header, netlist, vdd, supplies=NOMINAL):
     """A transient of the loop's sensor (the alc block) driven at each amplitude of A_SENSE: its
     output v(hs) - v(r0), which the loop's integrator holds at zero."""
-    lines = _bias_lines("vastapline block run of the amplitude loop's sensor", header, netlist, vdd)
+    lines = _bias_lines("vastapline block run of the amplitude loop's sensor", header, netlist, vdd, supplies)
     names = []
     for m, amplitude in enumerate(A_SENSE):
         lines += _drive(f"s{m}", amplitude) + [f"Xal{m} s{m}p s{m}n nbadummy{m} nb_det en enb vdd 0 alc"]
@@ -219,12 +254,15 @@ def sensor_deck(header, netlist, vdd):
     return "\n".join(lines) + "\n", len(names)
 
 
-def large_signal_deck(header, netlist, vdd, amplitude, top_text):
+def large_signal_deck(header, netlist, vdd, amplitude, top_text, supplies=NOMINAL, lines_high=None):
     """A transient of the core at every boost current, the buffer (loaded by the divider, with the
     open end's wiring as in the load's AC run), the loop's sensor and the coarse bank in its eight
-    states, each copy driven at its two nodes by vreg +- amplitude/2 sin(2 pi F_DRIVE t)."""
+    states, each copy driven at its two nodes by vreg +- amplitude/2 sin(2 pi F_DRIVE t). The coarse
+    bank's lines sit at 0 or lines_high (default vdd)."""
     c_open, _ = wire_caps(top_text)
-    lines = _bias_lines("vastapline large-signal block runs for the frequency model", header, netlist, vdd)
+    high = vdd if lines_high is None else lines_high
+    lines = _bias_lines("vastapline large-signal block runs for the frequency model", header, netlist, vdd,
+                        supplies)
     names = []
     for k, cur in enumerate(I_GRID):
         lines += _drive(f"k{k}", amplitude) + _boost(k, cur) + [f"Xc{k} k{k}p k{k}n nb_core nba{k} en enb 0 core"]
@@ -237,7 +275,7 @@ def large_signal_deck(header, netlist, vdd, amplitude, top_text):
     for st in range(LS_STATES):
         lines += _drive(f"b{st}", amplitude)
         lines.append(f"Xcb{st} b{st}p b{st}n " + " ".join(f"c{st}_{k}" for k in range(7)) + " vregc 0 cbank")
-        lines += [f"Vc{st}_{k} c{st}_{k} 0 {vdd * lv}" for k, lv in enumerate(coarse_state_lines(st))]
+        lines += [f"Vc{st}_{k} c{st}_{k} 0 {high * lv}" for k, lv in enumerate(coarse_state_lines(st))]
         names += [f"i(Vb{st}p)", f"i(Vb{st}n)"]
     stop = 10 / F_DRIVE            # the copies settle in ~3 periods; the last four are read
     # 1 ps, ~97 points a period (14 at the 7th harmonic): the table moved by at most 0.1 MHz against
@@ -290,11 +328,11 @@ def _read_columns(path, cols):
     return raw[:, 0], raw[:, 1::2]
 
 
-def run_sensor(folder, header, netlist, vdd):
+def run_sensor(folder, header, netlist, vdd, supplies=NOMINAL):
     """The loop's sensor output v(hs) - v(r0) over A_SENSE (mean over the last four periods)."""
     sub = Path(folder) / "sense"
     sub.mkdir(parents=True, exist_ok=True)
-    text, cols = sensor_deck(header, netlist, vdd)
+    text, cols = sensor_deck(header, netlist, vdd, supplies)
     (sub / "sense.sp").write_text(text)
     run_ngspice(sub, "sense")
     t, col = _read_columns(sub / "sense.dat", cols)
@@ -302,7 +340,7 @@ def run_sensor(folder, header, netlist, vdd):
     return np.array([np.mean(col[keep, 2 * m] - col[keep, 2 * m + 1]) for m in range(A_SENSE.size)])
 
 
-def run_large_signal(folder, header, netlist, vdd, amplitudes, top_text):
+def run_large_signal(folder, header, netlist, vdd, amplitudes, top_text, supplies=NOMINAL, lines_high=None):
     """Describing functions at each amplitude: core Y1 and I_n for every boost current, and the
     buffer's, the sensor's and the coarse states' Y1."""
     n_i, n_a = I_GRID.size, len(amplitudes)
@@ -313,7 +351,7 @@ def run_large_signal(folder, header, netlist, vdd, amplitudes, top_text):
     for a, amplitude in enumerate(amplitudes):
         sub = Path(folder) / f"ls_{a}"
         sub.mkdir(parents=True, exist_ok=True)
-        text, cols = large_signal_deck(header, netlist, vdd, amplitude, top_text)
+        text, cols = large_signal_deck(header, netlist, vdd, amplitude, top_text, supplies, lines_high)
         (sub / "ls.sp").write_text(text)
         run_ngspice(sub, "ls")
         t, col = _read_columns(sub / "ls.dat", cols)
@@ -350,17 +388,23 @@ class Blocks:
         self.ss, self.ls, self.a_loop, self.line = ss, ls, a_loop, line
 
     @classmethod
-    def simulate(cls, folder, header, netlist, vdd, temp_c):
+    def simulate(cls, folder, header, netlist, vdd, temp_c, supplies=NOMINAL, amplitude=None):
+        """The block runs at the corner's supply vdd. supplies moves one of them for the pushing
+        terms (default: none moved); amplitude, when given, holds the loop's amplitude there in
+        place of the sensor's run."""
         folder = Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
         top = (ROOT / "circuits" / "vastapline.spice").read_text()
-        text, ports = load_deck(header, netlist, vdd, top)
+        lines_high = vdd + supplies.line_step
+        vdd = vdd + supplies.vdd_step
+        text, ports = load_deck(header, netlist, vdd, top, supplies)
         (folder / "blocks_load.sp").write_text(text)
         found = re.search(r"(?m)^vreg_op = (\S+)", run_ngspice(folder, "blocks_load"))
         if not found or not 0.3 < float(found[1]) < vdd:
             raise SimulationError(f"the load run gave no usable vreg (see {folder / 'blocks_load.log'})")
         vreg = float(found[1])
-        (folder / "blocks_bank.sp").write_text(bank_deck(header, netlist, vdd, top, vreg))
+        # the banks' run has no supply: its vdd argument is the code lines' high level
+        (folder / "blocks_bank.sp").write_text(bank_deck(header, netlist, lines_high, top, supplies.bank_vreg(vreg)))
         run_ngspice(folder, "blocks_bank")
         y_load = _read_ac(folder / "blk_load.dat", len(ports))
         cb, tq = [], []
@@ -374,8 +418,11 @@ class Blocks:
         for band, sel in (("f", fund), ("h", harm)):
             ss[band] = {"load": y_load[0][sel], "core": np.array([y[sel] for y in y_load[1:]]),
                         "cb": np.array([y[sel] for y in cb]), "tap": np.array([y[sel] for y in tq])}
-        a_loop = loop_amplitude(run_sensor(folder, header, netlist, vdd))
-        ls = run_large_signal(folder, header, netlist, vdd, [a_loop], top)
+        if amplitude is None:
+            a_loop = loop_amplitude(run_sensor(folder, header, netlist, vdd, supplies))
+        else:
+            a_loop = float(amplitude)
+        ls = run_large_signal(folder, header, netlist, vdd, [a_loop], top, supplies, lines_high)
         blocks = cls(ss, ls, a_loop, Line(Path(netlist).read_text(), temp_c))
         blocks.vreg = vreg
         return blocks
