@@ -2,7 +2,7 @@
 # in signoff/ (vastapline.toml, and core, cbank and fbank for the drawn blocks).
 PYTHON ?= python3
 
-.PHONY: all cosim logic flow layout finesweep test tt clean
+.PHONY: all cosim logic flow layout finesweep table test tt clean
 all: cosim
 
 # Sequencer compiled for ngspice's d_cosim (Icarus), and its self-checking bench.
@@ -39,6 +39,38 @@ finesweep: cosim layout
 	  signoff sim sweeps/finesweep.toml $$b --corner $$c --out build/finesweep/$$b.$$c > build/finesweep/$$b.$$c.log 2>&1 & \
 	done; done; wait
 	grep -h "^fine1" build/finesweep/*.log
+
+# table: outside CI. The model's full code table at one corner (sweeps/table.toml, bench modeltable):
+# the 128 x 64 table, its fine-step list and DNL histogram and the model's pushing terms as CSV files
+# in build/table/$(CORNER)/, and its figures printed (make table CORNER=tt|slow|fast). With SAMPLES=N
+# (default 10; 0 for none) also N fixed-seed mismatch samples at that corner (bench modelsamples),
+# which sweeps/table_samples.py summarises into the same folder. The runs' own folders are under
+# TABLE_RUN (default build/table/$(CORNER)/run, emptied by signoff first); the corner's runs go one
+# at a time, the samples J (default 2) side by side.
+CORNER ?= tt
+SAMPLES ?= 10
+J ?= 2
+TABLE_RUN ?= build/table/$(CORNER)/run
+TABLE_OUT = build/table/$(CORNER)
+TABLE_FIGURES = gap_mhz fine_step_max_mhz fine_step_min_mhz dnl_max_abs pushing_lo_mhz_per_v pushing_hi_mhz_per_v cpu_s
+table:
+	@for c in core cbank fbank; do test -f build/extracted/merged/$$c.spice || \
+	  { echo "table: build/extracted/merged/$$c.spice is missing (make layout)" >&2; exit 1; }; done
+	mkdir -p $(TABLE_OUT)
+	rm -f $(TABLE_OUT)/*.csv $(TABLE_OUT)/*.log
+	signoff sim sweeps/table.toml modeltable --corner $(CORNER) --samples 0 -j 1 --out $(TABLE_RUN)/corner \
+	  > $(TABLE_OUT)/modeltable.log 2>&1 || { cat $(TABLE_OUT)/modeltable.log; exit 1; }
+	cp $(TABLE_RUN)/corner/spec/modeltable/$(CORNER)/*.csv $(TABLE_OUT)/
+	cp $(TABLE_RUN)/corner/spec/modeltable/$(CORNER)/command.log $(TABLE_OUT)/modeltable_figures.log
+	@for f in $(TABLE_FIGURES); do grep -E "^$$f = " $(TABLE_OUT)/modeltable_figures.log || \
+	  { echo "table: the run printed no $$f" >&2; exit 1; }; done
+	@if [ "$(SAMPLES)" -gt 0 ]; then \
+	  signoff sim sweeps/table.toml modelsamples --corner $(CORNER) --samples $(SAMPLES) -j $(J) --out $(TABLE_RUN)/samples \
+	    > $(TABLE_OUT)/modelsamples.log 2>&1 || { cat $(TABLE_OUT)/modelsamples.log; exit 1; }; \
+	  $(PYTHON) sweeps/table_samples.py $(TABLE_RUN)/samples/spec/modelsamples $(TABLE_OUT) $(SAMPLES) \
+	    > $(TABLE_OUT)/samples_figures.log || exit 1; \
+	  cat $(TABLE_OUT)/samples_figures.log; \
+	fi
 
 clean:
 	rm -rf build
