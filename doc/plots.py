@@ -179,8 +179,8 @@ def plot_wake(plt, data):
                                       gridspec_kw={"height_ratios": [3, 2]})
     top.plot(te * 1e9, ppk * 1e3, lw=0.8, color="tab:blue")
     final = float(np.median(ppk[te >= te[-1] - 5e-9]))          # the wake bench's settled swing: its last 5 ns
-    top.axhline(0.9 * final, color="0.3", ls="--", lw=0.8)
-    top.text(te[0] * 1e9, 0.9 * final + 15, f"90% of the settled {final * 1e3:.0f} mV", fontsize=7)
+    top.axhline(0.9 * final * 1e3, color="0.3", ls="--", lw=0.8)
+    top.text(te[0] * 1e9, 0.9 * final * 1e3 + 15, f"90% of the settled {final * 1e3:.0f} mV", fontsize=7)
     top.set_ylabel("output swing (mV ppd)")
     top.set_title("Wake-up at tt: the macro with its sequencer (d_cosim), extracted core and banks", fontsize=10)
     top.grid(alpha=0.3)

@@ -472,3 +472,26 @@ the blocks' comments and the alcstep bench.
 - device-voltage row, attempts: the row's out_of_reach key took the three attempts as text, where
   signoff reads it as a list of record files ("there is no file attempt 1: ..."), and the item
   ended in error. The key is gone; the attempts stand in this file and in signoff/pending.
+
+## model: make table, DNL and unit mismatch, pushing terms, the datasheet's plots
+
+- Pushing at the lowest code: the model's pushing (model/pushing.py, make table) reads -14.7 /
+  -18.7 / -8.8 MHz/V at tt / slow / fast where push_lo on the extracted transistors reads +3.2 /
+  +28.4 / +2.1 (at the highest code the two agree within 8 MHz/V). Cause: the block runs drive
+  every copy symmetrically about a fixed vregc, so the open end carries no common-mode ripple and
+  no common-mode current flows through the coarse bank's driver NMOS, whose on-resistance follows
+  the code line's level; doc/pushing_budget.md measured that term alone at +43 MHz/V at slow, the
+  model's S_lines gives -0.16. No fix yet: the term is listed as left out (doc/model.md); a
+  common-mode drive at 2f in the large-signal runs is the next step, the same one that
+  model_agreement waits for.
+- DNL histogram: bins 0.01 wide over -0.5..0.5 put all 8064 fine steps of the nominal table at tt
+  into two bins (its DNL lies within +-0.01). Fix: bins 0.002 wide over -0.2..0.2 with one bin below
+  and one above, so no step goes uncounted (the samples' DNL reaches +-0.035).
+- Plots: the wake plot drew its 90%-of-settled-swing line in volts on a millivolt axis (at 0.5 mV);
+  fixed. The full-colour PNGs came out at 35-77 kB against the ~80 kB aim; saved with a 64-colour
+  palette they are 11-21 kB.
+- Running the table bench: `signoff sim signoff/vastapline.toml table --corner tt` also ran the
+  table bench's 30 mismatch samples, on every core (13.4 CPU-minutes in 2.6 minutes). Cause: the
+  locked rows fine_step_max_mismatch and fine_step_min_mismatch carry samples = 30, and sim runs
+  them unless told --samples 0, with -j all cores by default. Fix: make table runs the corner with
+  --samples 0 -j 1 and the samples through a bench of their own (modelsamples) with -j $(J).
