@@ -81,3 +81,25 @@ def test_terms_total_reads_like_the_equation():
     assert rows["pushing"][2] == pytest.approx(list(want[0] / 1e6))
     assert rows["s_direct"][2] == pytest.approx([4.0, 2.0])
     assert rows["k"][2] == [1.5, 1.5]
+
+
+def test_supply_deck_steps_each_supply_alone():
+    deck = pushing.supply_deck("h.spice", "n.spice", 1.2)
+    lines = deck.splitlines()
+    for src in ("Vdt", "Vdb", "Vrs"):                       # each supply swept once, +-25 mV about 1.2 V
+        assert [ln for ln in lines if ln.startswith(f"dc {src} ")] == [f"dc {src} 1.175000 1.225000 0.025000"]
+    assert "Xtreg vddt vreg vref en enb 0 treg" in lines     # treg, the bias block and the reference apart
+    assert "Xbias iref en nb_core nb_buf nb_det vref vddb 0 bias" in lines
+    assert "Xref iref vrsup iref_src" in lines
+    assert "Xcm mp mn nbch nbam en enb 0 core" in lines      # the core's gate line held, not nb_core
+    assert "Ikr 0 xtreg.vr dc 0" in lines
+
+
+def test_default_supplies_leave_the_model_runs_as_they_were():
+    from model import dco
+    assert dco.Supplies().vregc_lines() == ["Evc vregc 0 vreg 0 1"]
+    assert dco.Supplies().bank_vreg(0.775) == 0.775
+    assert dco.Supplies(vreg_step=-0.01).vregc_lines() == ["Evc vregc vsh vreg 0 1", "Vsh vsh 0 -0.010000"]
+    held = dco.Supplies(vdd_step=0.025, vreg_hold=0.7731)
+    assert held.vregc_lines() == ["Vvc vregc 0 0.773100000"]
+    assert held.bank_vreg(0.9) == 0.7731                     # held, whatever the load run's treg gave
