@@ -17,7 +17,8 @@ which folder):
     plot_wake.png    the output's differential swing (peak-to-peak of each cycle) with the enables and
                      ready against time at tt (wake/tt/wake.dat)
 Every input is read and every curve computed before any file is written: a missing or garbled input
-stops the script with a message and writes no PNG.
+stops the script with a message and writes no PNG. Needs matplotlib (`python3 -m pip install
+matplotlib`), which nothing else in the project uses.
 """
 import importlib.util
 import subprocess

@@ -156,4 +156,6 @@ commit 4479b3b:
 
     python3 doc/plots.py /tmp/x/build/signoff/vastapline/spec
 
-Each PNG names that folder and commit in its corner and in its PNG description.
+Each PNG names that folder and commit in its corner and in its PNG description. The script needs
+matplotlib (installed with pip; CI neither installs nor runs it); its readers and its windowed
+frequency (model/records.py) have their tests in tests/test_records.py.
