@@ -497,9 +497,11 @@ the blocks' comments and the alcstep bench.
   transient; the last two 2 ns windows then agree within 1% at every corner (tt settles from ~11 ns).
 - CPU time at tt: the 20 ns transient took 136 s of analysis at tt against 48 s at slow and fast (the
   same 10296 time points and ~33000 iterations). Cause: ngspice's sparse solver spent 76 s factoring
-  at tt (2.3 ms a factorization against 0.08 ms at slow), as in push_lo at fast. Fix: the bench adds
-  `.options klu` to model/tran.py's deck for this run (52 s, the same swing and frequency to 1e-9);
-  the .noise run keeps the sparse solver, which it needs.
+  at tt (2.3 ms a factorization against 0.08 ms at slow), as in push_lo at fast. Fix: KLU for this run
+  (52 s, the same swing and frequency to 1e-9; model/tran.py's deck now selects KLU for every
+  transient it writes); the .noise run keeps the sparse solver, which it needs.
+## model: make table, DNL and unit mismatch, pushing terms, the datasheet's plots
+
 - model, its 0.7-1.3% offset (model_agreement) and its 6-12% fine-span error (fine_span_agreement):
   found by AC runs of the blocks assembled as in the macro (line, banks, core at a fixed boost, load)
   against the model's sum of the same blocks' admittances: the assembly resonated 0.73-0.92% below
@@ -512,9 +514,6 @@ the blocks' comments and the alcstep bench.
   netlist's sections are wired, with tests on unequal two- and three-section ladders worked by hand
   (tests/test_ladder.py): the line alone then matches ngspice to 5e-9, and the assembled blocks
   within 0.014% (with the core) and 0.000% (banks, load).
-
-## model: make table, DNL and unit mismatch, pushing terms, the datasheet's plots
-
 - Pushing at the lowest code: the model's pushing (model/pushing.py, make table) reads -14.7 /
   -18.7 / -8.8 MHz/V at tt / slow / fast where push_lo on the extracted transistors reads +3.2 /
   +28.4 / +2.1 (at the highest code the two agree within 8 MHz/V). Cause: the block runs drive
