@@ -500,6 +500,7 @@ the blocks' comments and the alcstep bench.
   at tt (2.3 ms a factorization against 0.08 ms at slow), as in push_lo at fast. Fix: KLU for this run
   (52 s, the same swing and frequency to 1e-9; model/tran.py's deck now selects KLU for every
   transient it writes); the .noise run keeps the sparse solver, which it needs.
+
 ## model: make table, DNL and unit mismatch, pushing terms, the datasheet's plots
 
 - model, its 0.7-1.3% offset (model_agreement) and its 6-12% fine-span error (fine_span_agreement):
