@@ -32,8 +32,27 @@ checked against a transient of an LC tank with a tanh conductance, where the sum
 
     Im Y(f) = B_h(f) = sum_{n = 3, 5, 7} n |I_n|^2 Im Z(n f) / A^2.
 
-The oscillation at a code: at A = A_loop, the boost current I at which Re Y vanishes at that
-resonance (the loop's integrator leaves no static error). Where no I of I_GRID reaches it, the loop
+The open end's common mode at 2f: the copies are symmetric, so their even harmonics flow in the
+common mode. A block run that drives a copy from ideal sources pins that mode at zero, while in the
+macro the core's tail pulls the open end's common mode at 2f (some 25-65 mV over the codes at tt on
+the extracted transistors), and that ripple moves every nonlinear copy's fundamental (the coarse
+bank's and the core's capacitances, the sensor's output). The model takes it in three steps:
+
+    V_cm(2f) = -(I_core + I_load + I_coarse) / (Y_cm,line(2f; Y_cm,tap(F)) + Y_cm,load + Y_cm,core + Y_cm,coarse)
+
+where each I is the copy's common-mode current at 2f in its large-signal run (every copy at zero
+common mode) and each Y_cm the copy's common-mode admittance from an AC run (both nodes driven
+together, 18-24 GHz), Y_cm,line the line's common mode (model/ladder.py: both strips in parallel,
+their caps to ground in shunt, the short end on vreg's decoupling as its ground) with the fine
+bank's common-mode admittance at the tap (its two end codes, the units adding in between). The
+copies then run again with the common mode V_ref of the mid code on both nodes; each copy's change
+of Y1 over V_ref is its term per volt, dY1 = (Y1(V_ref) - Y1(0)) / V_ref x V_cm (first order in the
+common mode at a fixed carrier phase), and the sensor's output moves by dS / V_ref x V_cm, which the
+loop answers with an amplitude A = A_loop - Re(dS / V_ref x V_cm) / (dS/dA). The describing
+functions are taken at that amplitude between the runs at A_loop and at A_STEP x A_loop.
+
+The oscillation at a code: at the loop's amplitude, the boost current I at which Re Y vanishes at
+that resonance (the loop's integrator leaves no static error). Where no I of I_GRID reaches it, the loop
 would sit at its end stop: the model then stops with an error, since the design means the loop to
 hold every code at every corner.
 
@@ -57,12 +76,15 @@ F_AC = np.linspace(8.0e9, 92.0e9, 337)          # one AC sweep, 0.25 GHz apart
 F_FUND = F_AC[F_AC <= 14.0e9]                    # its points at the carrier
 F_HARM = F_AC[F_AC >= 24.0e9]                    # and at the 3rd to 7th harmonics
 HARMONICS = (3, 5, 7)
+F_CM = np.linspace(18.0e9, 24.0e9, 25)          # the common mode's band: twice the carrier
 L_FEED = 1e-6                                    # DC feed of each copy from vreg, per side
 F_DRIVE = 10.3e9                                 # frequency of the large-signal block runs
 A_SENSE = np.linspace(0.2, 0.8, 7)              # V, differential peak: the loop sensor's run (A_loop ~0.42 at tt)
 I_GRID = np.array([0.0, 30e-6, 60e-6, 100e-6, 150e-6, 210e-6, 280e-6])  # into the boost's diode
 LS_STATES = 8                                    # coarse bank: all off, then bit k alone on
 I_MACRO = 100e-6                                 # treg's own load: one core at this boost current
+CM_REF_BOOST = 30e-6                             # the boost current of the common mode's reference run
+A_STEP = 1.12                                    # the second large-signal amplitude, over A_loop
 DIODE = "sg13_lv_nmos w=8u l=0.26u ng=4 ad=1.52p pd=9.52u as=2.12p ps=14.12u"  # the loop's 2-NU diode
 
 
@@ -168,6 +190,27 @@ def _ac_lines(ports, out):
     return lines + [f"wrdata {out} " + " ".join(names)]
 
 
+def _cm_sources(p):
+    """A port's two common-mode sources (1 A into each node, off until the common-mode run)."""
+    return [f"I{p}c 0 {p}p dc 0 ac 0", f"I{p}e 0 {p}n dc 0 ac 0"]
+
+
+def _cm_ac_lines(ports, out):
+    """One AC sweep over F_CM with every port's differential source off and its common-mode
+    sources on, the common-mode admittance of each port (total current 2 A over the nodes' mean
+    voltage) into file `out`, and the sources back as they were."""
+    lines = [f"alter I{p} acmag = 0" for p in ports]
+    lines += [f"alter I{p}{s} acmag = 1" for p in ports for s in "ce"]
+    lines += [f"ac lin {F_CM.size} {F_CM[0]} {F_CM[-1]}"]
+    names = []
+    for p in ports:
+        lines += [f"let y = 4/(v({p}p)+v({p}n))", f"let {p}_r = real(y)", f"let {p}_i = imag(y)"]
+        names += [f"{p}_r", f"{p}_i"]
+    lines += [f"wrdata {out} " + " ".join(names)]
+    lines += [f"alter I{p}{s} acmag = 0" for p in ports for s in "ce"]
+    return lines + [f"alter I{p} acmag = 1" for p in ports]
+
+
 def load_deck(header, netlist, vdd, top_text, supplies=NOMINAL):
     """AC block run of the fixed open-end load (port ld: buffer loaded by the divider, the loop's
     sensor, wiring) and of a core copy for each boost current (ports k0..), on the real bias and
@@ -179,13 +222,15 @@ def load_deck(header, netlist, vdd, top_text, supplies=NOMINAL):
               "Xbuf ldp ldn outp outn nb_buf en enb vdd 0 buf",
               f"Vld vld 0 {vdd}", "Xload outp outn vld 0 divload",
               "Xal ldp ldn nbadummy nb_det en enb vdd 0 alc",
-              f"Cwldp ldp 0 {c_open}", f"Cwldn ldn 0 {c_open}", "Ild ldn ldp dc 0 ac 1"]
+              f"Cwldp ldp 0 {c_open}", f"Cwldn ldn 0 {c_open}", "Ild ldn ldp dc 0 ac 1", *_cm_sources("ld")]
     for k, cur in enumerate(I_GRID):
         lines += [f"* core copy {k}: boost current {cur}", *_port(f"k{k}"), *_boost(k, cur),
-                  f"Xc{k} k{k}p k{k}n nb_core nba{k} en enb 0 core", f"Ik{k} k{k}n k{k}p dc 0 ac 1"]
+                  f"Xc{k} k{k}p k{k}n nb_core nba{k} en enb 0 core", f"Ik{k} k{k}n k{k}p dc 0 ac 1",
+                  *_cm_sources(f"k{k}")]
     ports = ["ld"] + [f"k{k}" for k in range(I_GRID.size)]
     lines += [".control", "set num_threads=1", "op", 'echo "vreg_op = $&v(vreg)"',
-              *_ac_lines(ports, "blk_load.dat"), "rusage all", ".endc", ".end"]
+              *_ac_lines(ports, "blk_load.dat"), *_cm_ac_lines(ports, "blk_load_cm.dat"),
+              "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n", ports
 
 
@@ -198,11 +243,11 @@ def bank_deck(header, netlist, vdd, top_text, vreg):
              f"Vreg vregc 0 {vreg:.6f}"]
     lines += ["* coarse bank", *_port("cb"),
               "Xcb cbp cbn " + " ".join(f"c{k}" for k in range(7)) + " vregc 0 cbank",
-              *[f"Vc{k} c{k} 0 0" for k in range(7)], "Icb cbn cbp dc 0 ac 1",
+              *[f"Vc{k} c{k} 0 0" for k in range(7)], "Icb cbn cbp dc 0 ac 1", *_cm_sources("cb"),
               "* fine bank and the tap's wiring", *_port("tq"),
               "Xfb tqp tqn " + " ".join(f"f{j}" for j in range(N_FINE - 1)) + " 0 fbank",
               *[f"Vf{j} f{j} 0 0" for j in range(N_FINE - 1)],
-              f"Cwtqp tqp 0 {c_tap}", f"Cwtqn tqn 0 {c_tap}", "Itq tqn tqp dc 0 ac 1",
+              f"Cwtqp tqp 0 {c_tap}", f"Cwtqn tqn 0 {c_tap}", "Itq tqn tqp dc 0 ac 1", *_cm_sources("tq"),
               ".control", "set num_threads=1"]
     state_c, state_f = [0] * 7, [0] * (N_FINE - 1)
     for it in range(N_FINE):
@@ -216,6 +261,9 @@ def bank_deck(header, netlist, vdd, top_text, vreg):
                 lines.append(f"alter Vf{j} dc = {vdd * lv}")
                 state_f[j] = lv
         lines += _ac_lines(["cb", "tq"] if it < LS_STATES else ["tq"], f"blk_bank_{it}.dat")
+        # the common mode: the coarse states, and the fine bank at its two ends (its units add)
+        if it < LS_STATES or it == N_FINE - 1:
+            lines += _cm_ac_lines(["cb", "tq"] if it < LS_STATES else ["tq"], f"blk_bank_cm_{it}.dat")
     lines += ["rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -231,11 +279,29 @@ def _read_ac(path, n_ports):
     return [raw[:, 4 * p + 1] + 1j * raw[:, 4 * p + 3] - feed for p in range(n_ports)]
 
 
-def _drive(tag, amplitude):
-    """A copy's two nodes driven by vregc (vreg's voltage) +- amplitude/2 sin(2 pi F_DRIVE t)."""
+def _read_ac_cm(path, n_ports):
+    """The common-mode admittances of n_ports ports over F_CM, less the two 1 uH feeds in parallel."""
+    raw = np.loadtxt(path, ndmin=2)
+    if raw.shape != (F_CM.size, 4 * n_ports) or not np.all(np.isfinite(raw)):
+        raise SimulationError(f"{path}: {raw.shape}, expected {(F_CM.size, 4 * n_ports)} finite values")
+    if not np.allclose(raw[:, 0], F_CM, rtol=1e-9):
+        raise SimulationError(f"{path}: frequencies differ from the common mode's grid")
+    feed = 2 / (1j * 2 * np.pi * F_CM * L_FEED)
+    return [raw[:, 4 * p + 1] + 1j * raw[:, 4 * p + 3] - feed for p in range(n_ports)]
+
+
+def _drive(tag, amplitude, cm=0j):
+    """A copy's two nodes driven by vregc (vreg's voltage) +- amplitude/2 sin(2 pi F_DRIVE t), and,
+    with a phasor cm, both of them by a common mode Re(cm e^{j 4 pi F_DRIVE t}) as well."""
     half = amplitude / 2
-    return [f"V{tag}p {tag}p vregc SIN(0 {half} {F_DRIVE} 0 0 0)",
-            f"V{tag}n {tag}n vregc SIN(0 {half} {F_DRIVE} 0 0 180)"]
+    ref = "vregc"
+    out = []
+    if cm:
+        # |cm| cos(2wt + arg cm) = |cm| sin(2wt + arg cm + 90 deg)
+        out = [f"V{tag}c {tag}c vregc SIN(0 {abs(cm):.6e} {2 * F_DRIVE} 0 0 {np.degrees(np.angle(cm)) + 90:.4f})"]
+        ref = f"{tag}c"
+    return out + [f"V{tag}p {tag}p {ref} SIN(0 {half} {F_DRIVE} 0 0 0)",
+                  f"V{tag}n {tag}n {ref} SIN(0 {half} {F_DRIVE} 0 0 180)"]
 
 
 def sensor_deck(header, netlist, vdd, supplies=NOMINAL):
@@ -254,26 +320,60 @@ def sensor_deck(header, netlist, vdd, supplies=NOMINAL):
     return "\n".join(lines) + "\n", len(names)
 
 
-def large_signal_deck(header, netlist, vdd, amplitude, top_text, supplies=NOMINAL, lines_high=None):
+def sensor_cm_deck(header, netlist, vdd, amplitude, cm, supplies=NOMINAL):
+    """Two copies of the loop's sensor driven at `amplitude`, the second also with the common mode
+    cm at 2f (as the large-signal runs drive it): the change of the sensor's output with the open
+    end's common mode."""
+    lines = _bias_lines("vastapline block run of the loop's sensor with the open end's common mode", header,
+                        netlist, vdd, supplies)
+    lines += _drive("s0", amplitude) + ["Xal0 s0p s0n nbadummy0 nb_det en enb vdd 0 alc"]
+    lines += _drive("s1", amplitude, cm) + ["Xal1 s1p s1n nbadummy1 nb_det en enb vdd 0 alc"]
+    names = ["v(xal0.hs)", "v(xal0.r0)", "v(xal1.hs)", "v(xal1.r0)"]
+    stop = 40 / F_DRIVE
+    lines += [".control", "set num_threads=1", f"tran 2p {stop:.6e} 0 2p",
+              "linearize", "wrdata sense_cm.dat " + " ".join(names), "rusage all", ".endc", ".end"]
+    return "\n".join(lines) + "\n", len(names)
+
+
+def run_sensor_cm(folder, header, netlist, vdd, amplitude, cm, supplies=NOMINAL):
+    """The sensor's output with the common mode cm less its output without it, at `amplitude`."""
+    sub = Path(folder) / "sense_cm"
+    sub.mkdir(parents=True, exist_ok=True)
+    text, cols = sensor_cm_deck(header, netlist, vdd, amplitude, cm, supplies)
+    (sub / "sense_cm.sp").write_text(text)
+    run_ngspice(sub, "sense_cm")
+    t, col = _read_columns(sub / "sense_cm.dat", cols)
+    keep = t >= t[-1] - 4 / F_DRIVE
+    return float(np.mean(col[keep, 2] - col[keep, 3]) - np.mean(col[keep, 0] - col[keep, 1]))
+
+
+def sensor_slope(sense, a_loop):
+    """d(sensor output)/dA at A_loop, over the grid interval that holds it."""
+    k = int(np.clip(np.searchsorted(A_SENSE, a_loop) - 1, 0, A_SENSE.size - 2))
+    return float((sense[k + 1] - sense[k]) / (A_SENSE[k + 1] - A_SENSE[k]))
+
+
+def large_signal_deck(header, netlist, vdd, amplitude, top_text, supplies=NOMINAL, lines_high=None, cm=0j):
     """A transient of the core at every boost current, the buffer (loaded by the divider, with the
     open end's wiring as in the load's AC run), the loop's sensor and the coarse bank in its eight
     states, each copy driven at its two nodes by vreg +- amplitude/2 sin(2 pi F_DRIVE t). The coarse
-    bank's lines sit at 0 or lines_high (default vdd)."""
+    bank's lines sit at 0 or lines_high (default vdd). With a phasor cm, every copy's two nodes also
+    carry that common mode at twice F_DRIVE."""
     c_open, _ = wire_caps(top_text)
     high = vdd if lines_high is None else lines_high
     lines = _bias_lines("vastapline large-signal block runs for the frequency model", header, netlist, vdd,
                         supplies)
     names = []
     for k, cur in enumerate(I_GRID):
-        lines += _drive(f"k{k}", amplitude) + _boost(k, cur) + [f"Xc{k} k{k}p k{k}n nb_core nba{k} en enb 0 core"]
+        lines += _drive(f"k{k}", amplitude, cm) + _boost(k, cur) + [f"Xc{k} k{k}p k{k}n nb_core nba{k} en enb 0 core"]
         names += [f"i(Vk{k}p)", f"i(Vk{k}n)"]
-    lines += _drive("u", amplitude) + ["Xbuf up un outp outn nb_buf en enb vdd 0 buf", f"Vld vld 0 {vdd}",
+    lines += _drive("u", amplitude, cm) + ["Xbuf up un outp outn nb_buf en enb vdd 0 buf", f"Vld vld 0 {vdd}",
                                        "Xload outp outn vld 0 divload", f"Cwup up 0 {c_open}",
                                        f"Cwun un 0 {c_open}"]
-    lines += _drive("s", amplitude) + ["Xal sp sn nbadummy nb_det en enb vdd 0 alc"]
+    lines += _drive("s", amplitude, cm) + ["Xal sp sn nbadummy nb_det en enb vdd 0 alc"]
     names += ["i(Vup)", "i(Vun)", "i(Vsp)", "i(Vsn)"]
     for st in range(LS_STATES):
-        lines += _drive(f"b{st}", amplitude)
+        lines += _drive(f"b{st}", amplitude, cm)
         lines.append(f"Xcb{st} b{st}p b{st}n " + " ".join(f"c{st}_{k}" for k in range(7)) + " vregc 0 cbank")
         lines += [f"Vc{st}_{k} c{st}_{k} 0 {high * lv}" for k, lv in enumerate(coarse_state_lines(st))]
         names += [f"i(Vb{st}p)", f"i(Vb{st}n)"]
@@ -311,6 +411,11 @@ def copy_currents(t, i_p, i_n, amplitude):
     return y1, np.array([harmonic_phasor(t, i_d, n) for n in HARMONICS])
 
 
+def copy_cm_current(t, i_p, i_n):
+    """The common-mode current that a driven copy draws at twice F_DRIVE (total of both nodes)."""
+    return harmonic_phasor(t, -(np.asarray(i_p) + np.asarray(i_n)), 2)
+
+
 def run_ngspice(folder, name):
     log = Path(folder) / f"{name}.log"
     with open(log, "w") as fh:
@@ -340,29 +445,38 @@ def run_sensor(folder, header, netlist, vdd, supplies=NOMINAL):
     return np.array([np.mean(col[keep, 2 * m] - col[keep, 2 * m + 1]) for m in range(A_SENSE.size)])
 
 
-def run_large_signal(folder, header, netlist, vdd, amplitudes, top_text, supplies=NOMINAL, lines_high=None):
+def run_large_signal(folder, header, netlist, vdd, amplitudes, top_text, supplies=NOMINAL, lines_high=None,
+                     cm=0j, tag="ls"):
     """Describing functions at each amplitude: core Y1 and I_n for every boost current, and the
-    buffer's, the sensor's and the coarse states' Y1."""
+    buffer's, the sensor's and the coarse states' Y1; and each copy's common-mode current at 2f.
+    With a phasor cm, the copies carry that common mode (large_signal_deck)."""
     n_i, n_a = I_GRID.size, len(amplitudes)
     core_y = np.zeros((n_a, n_i), complex)
     core_h = np.zeros((n_a, n_i, len(HARMONICS)), complex)
     buf_y, sens_y = np.zeros(n_a, complex), np.zeros(n_a, complex)
     cb_y = np.zeros((n_a, LS_STATES), complex)
+    core_c, cb_c = np.zeros((n_a, n_i), complex), np.zeros((n_a, LS_STATES), complex)
+    buf_c, sens_c = np.zeros(n_a, complex), np.zeros(n_a, complex)
     for a, amplitude in enumerate(amplitudes):
-        sub = Path(folder) / f"ls_{a}"
+        sub = Path(folder) / f"{tag}_{a}"
         sub.mkdir(parents=True, exist_ok=True)
-        text, cols = large_signal_deck(header, netlist, vdd, amplitude, top_text, supplies, lines_high)
+        text, cols = large_signal_deck(header, netlist, vdd, amplitude, top_text, supplies, lines_high, cm)
         (sub / "ls.sp").write_text(text)
         run_ngspice(sub, "ls")
         t, col = _read_columns(sub / "ls.dat", cols)
         for k in range(n_i):
             core_y[a, k], core_h[a, k] = copy_currents(t, col[:, 2 * k], col[:, 2 * k + 1], amplitude)
+            core_c[a, k] = copy_cm_current(t, col[:, 2 * k], col[:, 2 * k + 1])
         c = 2 * n_i
         buf_y[a] = copy_currents(t, col[:, c], col[:, c + 1], amplitude)[0]
+        buf_c[a] = copy_cm_current(t, col[:, c], col[:, c + 1])
         sens_y[a] = copy_currents(t, col[:, c + 2], col[:, c + 3], amplitude)[0]
+        sens_c[a] = copy_cm_current(t, col[:, c + 2], col[:, c + 3])
         for st in range(LS_STATES):
             cb_y[a, st] = copy_currents(t, col[:, c + 4 + 2 * st], col[:, c + 5 + 2 * st], amplitude)[0]
-    return {"core_y": core_y, "core_h": core_h, "buf_y": buf_y, "sens_y": sens_y, "cb_y": cb_y}
+            cb_c[a, st] = copy_cm_current(t, col[:, c + 4 + 2 * st], col[:, c + 5 + 2 * st])
+    return {"core_y": core_y, "core_h": core_h, "buf_y": buf_y, "sens_y": sens_y, "cb_y": cb_y,
+            "core_c": core_c, "buf_c": buf_c, "sens_c": sens_c, "cb_c": cb_c}
 
 
 def loop_amplitude(sense):
@@ -419,13 +533,81 @@ class Blocks:
             ss[band] = {"load": y_load[0][sel], "core": np.array([y[sel] for y in y_load[1:]]),
                         "cb": np.array([y[sel] for y in cb]), "tap": np.array([y[sel] for y in tq])}
         if amplitude is None:
-            a_loop = loop_amplitude(run_sensor(folder, header, netlist, vdd, supplies))
+            sense = run_sensor(folder, header, netlist, vdd, supplies)
+            a_loop = loop_amplitude(sense)
         else:
             a_loop = float(amplitude)
+        y_cm = _read_ac_cm(folder / "blk_load_cm.dat", len(ports))
+        cb_cm, tap_cm = [], []
+        for it in range(LS_STATES):
+            ys = _read_ac_cm(folder / f"blk_bank_cm_{it}.dat", 2)
+            cb_cm.append(ys[0])
+            if it == 0:
+                tap_cm.append(ys[1])
+        tap_cm.append(_read_ac_cm(folder / f"blk_bank_cm_{N_FINE - 1}.dat", 1)[0])
+        ss["cm"] = {"load": y_cm[0], "core": np.array(y_cm[1:]), "cb": np.array(cb_cm), "tap": np.array(tap_cm)}
         ls = run_large_signal(folder, header, netlist, vdd, [a_loop], top, supplies, lines_high)
         blocks = cls(ss, ls, a_loop, Line(Path(netlist).read_text(), temp_c))
         blocks.vreg = vreg
+        # the open end's common mode at 2f: the copies' 2f currents into the common-mode admittance of
+        # everything there (module docstring); the copies then run again with that common mode at the
+        # mid code, and each one's change of Y1 per volt of it is the common mode's term
+        c_mid, f_mid = N_COARSE // 2, N_FINE // 2
+        k_ref = int(np.argmin(np.abs(I_GRID - CM_REF_BOOST)))
+        v_ref = complex(blocks.cm_voltage(np.array([c_mid]), f_mid, k_ref, np.array([2 * F_DRIVE]))[0])
+        if not (np.isfinite(v_ref) and abs(v_ref) > 0):
+            raise SimulationError(f"no common mode at the open end at the mid code: {v_ref}")
+        blocks.cm_ref = v_ref
+        blocks.ls_cm = run_large_signal(folder, header, netlist, vdd, [a_loop], top, supplies, lines_high,
+                                        cm=v_ref, tag="lscm")
+        # the loop's amplitude with that common mode: the sensor's output moves with it, and the loop
+        # holds the amplitude at which the output is back at its target (not when the amplitude is held)
+        if amplitude is None:
+            ds = run_sensor_cm(folder, header, netlist, vdd, a_loop, v_ref, supplies)
+            blocks.cm_sense = ds / v_ref / sensor_slope(sense, a_loop)
+        else:
+            blocks.cm_sense = 0j
+        # and the copies at a second amplitude, for the describing functions' slope in A
+        blocks.a1 = a_loop * A_STEP
+        blocks.ls_a1 = run_large_signal(folder, header, netlist, vdd, [blocks.a1], top, supplies, lines_high,
+                                        tag="lsa")
         return blocks
+
+    @staticmethod
+    def coarse_sum(per_state, code):
+        """A coarse code's value of a per-state quantity (state 0: every bit off; k: bit k-1 alone
+        on), every on bit adding its own change: per_state (8, ...), code an array of codes."""
+        per_state = np.asarray(per_state)
+        out = np.broadcast_to(per_state[0], np.shape(code) + per_state.shape[1:]).copy()
+        for k in range(7):
+            on = ((np.asarray(code) >> k) & 1) == 0
+            out[on] = out[on] + per_state[k + 1] - per_state[0]
+        return out
+
+    def cm_voltage(self, codes, fine, k, f2):
+        """The open end's common-mode phasor at 2f (f2 = twice each code's frequency) for coarse codes
+        `codes` (array), fine code `fine` and boost index k: V = -I / Y, I the copies' 2f currents
+        (core, buffer, sensor, coarse bank at its code) and Y the common-mode admittance of the line
+        (its fine bank at the tap) and of the same blocks."""
+        cm = self.ss["cm"]
+        x = fine / (N_FINE - 1)
+        tap = cm["tap"][0] + x * (cm["tap"][1] - cm["tap"][0])
+        y_line = self.line.y_open_cm(F_CM, tap)
+        y_fixed = y_line + cm["load"] + cm["core"][k]
+        y = (np.interp(f2, F_CM, y_fixed.real) + 1j * np.interp(f2, F_CM, y_fixed.imag)
+             + _at(F_CM, self.coarse_sum(cm["cb"], codes), f2))
+        ls = self.ls
+        i = ls["core_c"][0][k] + ls["buf_c"][0] + ls["sens_c"][0] + self.coarse_sum(ls["cb_c"][0], codes)
+        return -i / y
+
+    def cm_dy1(self, codes, k, v):
+        """The change of every copy's Y1 at the open end with the common mode v (per code), from the
+        run at cm_ref: linear in the common mode's phasor at a fixed carrier phase."""
+        ls, lc = self.ls, self.ls_cm
+        per_v = ((lc["core_y"][0][k] - ls["core_y"][0][k]) + (lc["buf_y"][0] - ls["buf_y"][0])
+                 + (lc["sens_y"][0] - ls["sens_y"][0])) / self.cm_ref
+        cb = self.coarse_sum((lc["cb_y"][0] - ls["cb_y"][0]) / self.cm_ref, codes)
+        return (per_v + cb) * v
 
     def coarse(self, band, code):
         """Coarse bank's admittance at code C: all bits off plus each on bit's own change."""
@@ -501,16 +683,21 @@ def _table(blocks):
         y = np.atleast_2d(y)
         return np.array([np.interp(F_DRIVE, F_FUND, r.real) + 1j * np.interp(F_DRIVE, F_FUND, r.imag) for r in y])
 
-    d_core = b.ls["core_y"][0] - at_drive(b.ss["f"]["core"])                           # (nI,)
-    d_load = b.ls["buf_y"][0] + b.ls["sens_y"][0] - at_drive(b.ss["f"]["load"])[0]
-    d_cb_state = b.ls["cb_y"][0] - at_drive(b.ss["f"]["cb"])                          # (8,)
-    d_cb = np.array([d_cb_state[0] + sum(d_cb_state[k + 1] - d_cb_state[0]
-                                         for k, on in enumerate(coarse_lines(c)) if on) for c in range(N_COARSE)])
-    h_core = b.ls["core_h"][0]                                                        # (nI, nh)
+    def departures(ls):
+        d_core = ls["core_y"][0] - at_drive(b.ss["f"]["core"])                             # (nI,)
+        d_load = ls["buf_y"][0] + ls["sens_y"][0] - at_drive(b.ss["f"]["load"])[0]
+        d_cb = b.coarse_sum(ls["cb_y"][0] - at_drive(b.ss["f"]["cb"]), np.arange(N_COARSE))  # (128,)
+        return d_core, d_load, d_cb, ls["core_h"][0]
+
+    d_core, d_load, d_cb, h_core = departures(b.ls)
+    d_core1, d_load1, d_cb1, h_core1 = departures(b.ls_a1)
     yh_cb = np.array([b.coarse("h", c) for c in range(N_COARSE)])                    # (128, n_h)
     n_i = I_GRID.size
     f_ci = np.full((n_i, N_COARSE, N_FINE), np.nan)
     g_ci = np.full((n_i, N_COARSE, N_FINE), np.nan)
+    vcm_ci = np.full((n_i, N_COARSE, N_FINE), np.nan)
+    amp_ci = np.full((n_i, N_COARSE, N_FINE), np.nan)
+    codes = np.arange(N_COARSE)
     for fc in range(N_FINE):
         y_line = b.line.y_open(fine_grid, 1j * w * c_tap[fc])
         y_line_h = b.line.y_open(F_HARM, b.ss["h"]["tap"][fc])
@@ -518,16 +705,33 @@ def _table(blocks):
             d = d_core[k] + d_load + d_cb                                              # (128,)
             y = ((y_line + 1j * w * (c_load + c_core[k]))[None, :] + 1j * w[None, :] * c_coarse
                  + 1j * w[None, :] * (d.imag / wd)[:, None] + d.real[:, None])
+            f0 = _resonances(fine_grid, y.imag, y.real)[0]
+            if np.any(~np.isfinite(f0)):
+                raise SimulationError("some codes have no resonance in the model's band (8-13 GHz)")
+            # the open end's common mode at twice that resonance, the loop's amplitude with it, and
+            # every copy's Y1 at that amplitude with the common mode's term
+            v_cm = b.cm_voltage(codes, fc, k, 2 * f0)
+            amp_k = a - (b.cm_sense * v_cm).real                                       # (128,)
+            x = (amp_k - a) / (b.a1 - a)
+            d = (d_core[k] + x * (d_core1[k] - d_core[k]) + d_load + x * (d_load1 - d_load)
+                 + d_cb + x * (d_cb1 - d_cb) + b.cm_dy1(codes, k, v_cm))
+            h_k = h_core[k][None, :] + x[:, None] * (h_core1[k] - h_core[k])[None, :]
+            y = ((y_line + 1j * w * (c_load + c_core[k]))[None, :] + 1j * w[None, :] * c_coarse
+                 + 1j * w[None, :] * (d.imag / wd)[:, None] + d.real[:, None])
             f0, g0, s_im, s_re = _resonances(fine_grid, y.imag, y.real)
+            vcm_ci[k, :, fc] = np.abs(v_cm)
+            amp_ci[k, :, fc] = amp_k
             z_h = 1 / ((y_line_h + b.ss["h"]["load"] + b.ss["h"]["core"][k])[None, :] + yh_cb)
             z_n = np.stack([_at(F_HARM, z_h, n * f0) for n in HARMONICS], axis=-1)       # (128, nh)
-            b_h = harmonic_susceptance(h_core[k][None, :], z_n, a)
+            b_h = harmonic_susceptance(h_k, z_n, amp_k)
             df = b_h / s_im                        # Im Y(f) = B_h: one Newton step from f0
             f_ci[k, :, fc], g_ci[k, :, fc] = f0 + df, g0 + s_re * df
     if not np.all(np.isfinite(f_ci)):
         raise SimulationError("some codes have no resonance in the model's band (8-13 GHz)")
     table = np.full((N_COARSE, N_FINE), np.nan)
     cur = np.full((N_COARSE, N_FINE), np.nan)
+    vcm = np.full((N_COARSE, N_FINE), np.nan)
+    amp = np.full((N_COARSE, N_FINE), np.nan)
     for c in range(N_COARSE):
         for fc in range(N_FINE):
             g = g_ci[:, c, fc]
@@ -541,4 +745,7 @@ def _table(blocks):
             x = g[k] / (g[k] - g[k + 1])
             table[c, fc] = f_ci[k, c, fc] + x * (f_ci[k + 1, c, fc] - f_ci[k, c, fc])
             cur[c, fc] = I_GRID[k] + x * (I_GRID[k + 1] - I_GRID[k])
-    return table, np.full((N_COARSE, N_FINE), a), cur
+            vcm[c, fc] = vcm_ci[k, c, fc] + x * (vcm_ci[k + 1, c, fc] - vcm_ci[k, c, fc])
+            amp[c, fc] = amp_ci[k, c, fc] + x * (amp_ci[k + 1, c, fc] - amp_ci[k, c, fc])
+    blocks.cm_table = vcm
+    return table, amp, cur

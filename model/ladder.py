@@ -71,6 +71,14 @@ class Line:
         self.z_r = np.array([scale(el[f"rp{k}"]) + scale(el[f"rn{k}"]) for k in range(1, n + 1)])
         self.z_l = np.array([el[f"lp{k}"][2] + el[f"ln{k}"][2] for k in range(1, n + 1)])
         self.y_g = np.array([1 / el[f"rg{k}"][2] for k in range(1, n + 1)])
+        # the common mode: both strips in parallel in series, their caps to ground in shunt
+        zs = lambda s, k: (scale(el[f"r{s}{k}"]), el[f"l{s}{k}"][2])
+        self.cm_r, self.cm_l = [], []
+        for k in range(1, n + 1):
+            (rp, lp), (rn, ln) = zs("p", k), zs("n", k)
+            self.cm_r.append((rp, rn))
+            self.cm_l.append((lp, ln))
+        self.cm_c = np.array([el[f"cgp{k}"][2] + el[f"cgn{k}"][2] for k in range(1, n + 1)])
         self.y_c = np.array([el[f"c{k}"][2] + el[f"cgp{k}"][2] * el[f"cgn{k}"][2] /
                              (el[f"cgp{k}"][2] + el[f"cgn{k}"][2]) for k in range(1, n + 1)])
         taps = [k for k in range(1, n + 1) if el[f"c{k}"][:2] == ("tp", "tn")]
@@ -90,6 +98,35 @@ class Line:
         m[:, 1, 0] = y
         m[:, 1, 1] = 1 + z * y
         return m
+
+    def section_cm(self, k, w):
+        """ABCD of section k in the common mode (total current of both strips, their mean voltage):
+        the strips' series impedances in parallel, then both strips' caps to ground; C' and G'
+        across the pair carry no common-mode current."""
+        (rp, rn), (lp, ln) = self.cm_r[k - 1], self.cm_l[k - 1]
+        zp, zn = rp + 1j * w * lp, rn + 1j * w * ln
+        z = zp * zn / (zp + zn)
+        y = 1j * w * self.cm_c[k - 1]
+        m = np.empty((w.size, 2, 2), dtype=complex)
+        m[:, 0, 0] = 1
+        m[:, 0, 1] = z
+        m[:, 1, 0] = y
+        m[:, 1, 1] = 1 + z * y
+        return m
+
+    def y_open_cm(self, f, y_tap_cm):
+        """Common-mode admittance at the open end (total current over mean voltage) with y_tap_cm
+        across the tap to ground, the short end (vs, on vreg's decoupling) taken as the common
+        mode's ground."""
+        w = 2 * np.pi * np.atleast_1d(np.asarray(f, dtype=float))
+        low = np.broadcast_to(np.eye(2, dtype=complex), (w.size, 2, 2)).copy()
+        for k in range(1, self.tap + 1):
+            low = self.section_cm(k, w) @ low
+        up = np.broadcast_to(np.eye(2, dtype=complex), (w.size, 2, 2)).copy()
+        for k in range(self.tap + 1, self.n + 1):
+            up = self.section_cm(k, w) @ up
+        yt = low[:, 1, 1] / low[:, 0, 1] + y_tap_cm
+        return (up[:, 1, 0] + up[:, 1, 1] * yt) / (up[:, 0, 0] + up[:, 0, 1] * yt)
 
     def chain(self, k0, k1, w):
         """ABCD of sections k0+1 .. k1 (node k0 to node k1): (V_k1, I_k1) = chain (V_k0, I_k0), each

@@ -56,3 +56,16 @@ def test_garbled_line():
         Line(".subckt line op on tp tn vs\n.ends line\n")
     with pytest.raises(ValueError):
         Line(_line(2, 1).replace(".subckt line op on tp tn vs", ".subckt line on op tp tn vs"))
+
+
+def test_common_mode_two_sections_known_answer():
+    f = np.array([20.6e9])
+    w = 2 * np.pi * f
+    y_tap = 1j * w * 60e-15
+    def zy(k):
+        zs = 0.05 * k + 1j * w * 8e-12 * k                       # per strip
+        return zs / 2, 1j * w * 2 * 0.3e-15 * k                 # strips in parallel; both caps to ground
+    z1, y1 = zy(1)
+    z2, y2 = zy(2)
+    expect = y2 + 1 / (z2 + 1 / (y1 + y_tap + 1 / z1))
+    assert Line(_line(2, 1)).y_open_cm(f, y_tap) == pytest.approx(expect, rel=1e-12)

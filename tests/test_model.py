@@ -72,3 +72,58 @@ def test_harmonic_phasor_needs_four_periods():
     t = np.linspace(0, 3 / dco.F_DRIVE, 1000)
     with pytest.raises(SimulationError):
         dco.harmonic_phasor(t, np.sin(2 * np.pi * dco.F_DRIVE * t), 1)
+
+
+def test_copy_cm_current_known_answer():
+    f = dco.F_DRIVE
+    w = 2 * np.pi * f
+    t = np.linspace(0, 16 / f, 8001)
+    # the copy draws 0.3 mA cos(2wt + 0.7) in the common mode, half through each node, and a
+    # differential current that must not count
+    i_cm = 0.3e-3 * np.cos(2 * w * t + 0.7)
+    i_dm = 1e-3 * np.sin(w * t)
+    got = dco.copy_cm_current(t, -(i_cm / 2 + i_dm), -(i_cm / 2 - i_dm))   # the sources carry -i
+    assert abs(got) == pytest.approx(0.3e-3, rel=1e-3)
+    assert np.angle(got) == pytest.approx(0.7, abs=1e-3)
+    # the same current the other way round flips its sign
+    assert dco.copy_cm_current(t, i_cm / 2, i_cm / 2) == pytest.approx(-got, rel=1e-6)
+
+
+def test_drive_common_mode_phase():
+    # Re(cm e^{j 2 w t}) = |cm| cos(2 w t + arg cm) = |cm| sin(2 w t + arg cm + 90 deg)
+    lines = dco._drive("k0", 0.4, 0.03 * np.exp(1j * np.radians(-30)))
+    assert lines[0].startswith("Vk0c k0c vregc SIN(0 3.000000e-02")
+    assert lines[0].rstrip(")").split()[-1] == "60.0000"
+    assert lines[1].startswith("Vk0p k0p k0c ") and lines[2].startswith("Vk0n k0n k0c ")
+    assert dco._drive("k0", 0.4)[0].startswith("Vk0p k0p vregc ")
+
+
+def test_coarse_sum_bits_add():
+    per_state = np.array([1.0, 10, 20, 40, 80, 160, 320, 640]) + 0.0
+    # code 127: every bit set, every line low, every bit off: state 0 alone
+    assert dco.Blocks.coarse_sum(per_state, np.array([127]))[0] == 1.0
+    # code 0: every bit on: state 0 plus each bit's change
+    assert dco.Blocks.coarse_sum(per_state, np.array([0]))[0] == pytest.approx(1 + sum(per_state[1:] - 1))
+    # code 126: bit 0 clear, so bit 0's capacitors on
+    assert dco.Blocks.coarse_sum(per_state, np.array([126]))[0] == pytest.approx(10.0)
+
+
+def test_sensor_slope():
+    sense = (dco.A_SENSE - 0.43) * 0.25 + 0.02 * (dco.A_SENSE - 0.43) ** 2
+    k = np.searchsorted(dco.A_SENSE, 0.43) - 1
+    expect = (sense[k + 1] - sense[k]) / (dco.A_SENSE[k + 1] - dco.A_SENSE[k])
+    assert dco.sensor_slope(sense, 0.43) == pytest.approx(expect)
+    assert dco.sensor_slope(sense, 0.43) == pytest.approx(0.25, rel=0.05)
+
+
+def test_read_ac_cm_feed_and_garbled(tmp_path):
+    f = dco.F_CM
+    y = 1e-3 + 1j * 2 * np.pi * f * 100e-15
+    feed = 2 / (1j * 2 * np.pi * f * dco.L_FEED)
+    tot = y + feed
+    np.savetxt(tmp_path / "cm.dat", np.column_stack((f, tot.real, f, tot.imag)))
+    got = dco._read_ac_cm(tmp_path / "cm.dat", 1)[0]
+    assert got == pytest.approx(y, rel=1e-9)
+    np.savetxt(tmp_path / "bad.dat", np.column_stack((f[:-1], tot.real[:-1], f[:-1], tot.imag[:-1])))
+    with pytest.raises(SimulationError):
+        dco._read_ac_cm(tmp_path / "bad.dat", 1)

@@ -535,3 +535,17 @@ the blocks' comments and the alcstep bench.
   locked rows fine_step_max_mismatch and fine_step_min_mismatch carry samples = 30, and sim runs
   them unless told --samples 0, with -j all cores by default. Fix: make table runs the corner with
   --samples 0 -j 1 and the samples through a bench of their own (modelsamples) with -j $(J).
+- model, after the ladder's fix: the model ran 0.01% above the transistors at the lowest codes and
+  0.26% at the highest (agree at tt), its fine span 3.3% / 10.3% above at coarse 16 / 112, its
+  amplitude 0.418 V against the transistors' 0.447-0.482 V. Cause: the open end's common mode at
+  2f. The transistors' record (a private agree run at tt writing the open end's and the tap's node
+  voltages) carried 26-65 mV of common mode at 2f at the open end, rising with the code and
+  dipping where the coarse MSB turns off, which the block runs, driving each copy from ideal
+  sources, pin at zero; a large-signal run with 45 mV of common mode moved the model by -0.20 to
+  -0.26%. Fix: the model's common-mode terms (model/dco.py, module docstring): each copy's 2f
+  common-mode current and common-mode admittance, the line's common mode (model/ladder.py), the
+  copies' Y1 and the loop sensor's output with the mid code's common mode, and the describing
+  functions at the amplitude that the loop then holds. agree (private runs of this change):
+  err_max_pct 0.079 / 0.089 / 0.061 and fine_span_err_pct 1.49 / 0.52 / 1.18 at tt / slow / fast,
+  the model's amplitude within 1-4% of the transistors'. CPU: a table sample takes ~50 s against
+  ~30 (the two added large-signal runs, the sensor's run with the common mode, the common-mode AC).
