@@ -312,7 +312,9 @@ def sensor_deck(header, netlist, vdd, supplies=NOMINAL):
     for m, amplitude in enumerate(A_SENSE):
         lines += _drive(f"s{m}", amplitude) + [f"Xal{m} s{m}p s{m}n nbadummy{m} nb_det en enb vdd 0 alc"]
         names += [f"v(xal{m}.hs)", f"v(xal{m}.r0)"]
-    stop = 40 / F_DRIVE            # its output settles to ~0.1 mV in ~30 periods
+    # 32 periods: its output settles to ~0.1 mV in ~30 (0.3 mV of A_loop); 40, with the large-signal
+    # runs at 10 periods, moved the table by under 0.6 MHz (table bench at tt, private runs)
+    stop = 32 / F_DRIVE
     # 2 ps, ~48 points a period: the rectifier's mean, the figure, moved by under 0.5 mV of A_loop
     # against a 1 ps run (table bench, tt), at 40% less CPU time with 0.2-0.8 V for 0.2-1.0 V
     lines += [".control", "set num_threads=1", f"tran 2p {stop:.6e} 0 2p",
@@ -329,7 +331,7 @@ def sensor_cm_deck(header, netlist, vdd, amplitude, cm, supplies=NOMINAL):
     lines += _drive("s0", amplitude) + ["Xal0 s0p s0n nbadummy0 nb_det en enb vdd 0 alc"]
     lines += _drive("s1", amplitude, cm) + ["Xal1 s1p s1n nbadummy1 nb_det en enb vdd 0 alc"]
     names = ["v(xal0.hs)", "v(xal0.r0)", "v(xal1.hs)", "v(xal1.r0)"]
-    stop = 40 / F_DRIVE
+    stop = 32 / F_DRIVE            # as the sensor's own run
     lines += [".control", "set num_threads=1", f"tran 2p {stop:.6e} 0 2p",
               "linearize", "wrdata sense_cm.dat " + " ".join(names), "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n", len(names)
@@ -377,7 +379,7 @@ def large_signal_deck(header, netlist, vdd, amplitude, top_text, supplies=NOMINA
         lines.append(f"Xcb{st} b{st}p b{st}n " + " ".join(f"c{st}_{k}" for k in range(7)) + " vregc 0 cbank")
         lines += [f"Vc{st}_{k} c{st}_{k} 0 {high * lv}" for k, lv in enumerate(coarse_state_lines(st))]
         names += [f"i(Vb{st}p)", f"i(Vb{st}n)"]
-    stop = 10 / F_DRIVE            # the copies settle in ~3 periods; the last four are read
+    stop = 8 / F_DRIVE             # the copies settle in ~3 periods; the last four are read
     # 1 ps, ~97 points a period (14 at the 7th harmonic): the table moved by at most 0.1 MHz against
     # 0.5 ps (table bench, tt)
     lines += [".control", "set num_threads=1", f"tran 1p {stop:.6e} 0 1p",
