@@ -117,12 +117,14 @@ figure names its bench and corner (see README.md for the runs).
      - A dead or reversed fine bank in the assembled macro passes every row: the whole fine range is
        0.16-0.25% of the frequency, inside model_agreement's 0.3%, and the fine-span figure had no row.
      - serious (held for the plan)
-     - agree stops with no figures when the transistor fine span has the other sign than the model's
-       or differs by more than 10% at either coarse code; fine_span_err_pct has a project row.
-     - agree at every corner (its fine-span stop is what now keeps the agree rows open: the
-       first-cut model's span misses the transistors' by 17-44% at coarse 112); a planted fault that
-       ties the fine bank's terminals together is not built yet (signoff/pending: it needs a passing
-       agree bench to fail).
+     - fine_span_err_pct has a project row (fine_span_agreement, at most 5%): a dead or reversed bank
+       gives 100% or more. The planned fault, the bank's two terminals tied to one tap line, does not
+       kill the bank: its units then load one side of the line and keep most of the span (21.9 /
+       28.5 MHz at coarse 16 / 112 against 21.0 / 26.0 balanced, private agree run at tt), so the
+       span cannot catch it; the tap's common mode at the carrier can (0.009-0.023 of its
+       differential swing against 0.0002 balanced): agree prints tap_cm_ratio, row tank_balance.
+     - agree: fine_span_agreement at every corner; tank_balance at tt, and the planted fault
+       fine_bank_one_tap_line (the two terminals on one tap line), which tank_balance catches.
 
 Review of the changed plan
 --------------------------
