@@ -49,11 +49,8 @@ def write_outputs(folder, table, corner):
             fh.write(f"{c},{f},{step:.1f},{d:.6f}\n")
     d = linearity.dnl(table)
     lower, upper, counts = linearity.histogram(d)
-    with open(folder / "dnl_histogram.csv", "w") as fh:
-        fh.write(f"# DNL histogram over the {d.size} fine steps of the table, bins [lower, upper); {MADE_BY} {corner}\n")
-        fh.write("lower,upper,count\n")
-        for lo, hi, n in zip(lower, upper, counts):
-            fh.write(f"{lo:.2f},{hi:.2f},{n}\n")
+    linearity.write_histogram(folder / "dnl_histogram.csv", f"DNL histogram over the {d.size} fine steps of the "
+                              f"table, bins [lower, upper); {MADE_BY} {corner}", lower, upper, counts, 2)
     return d
 
 

@@ -268,26 +268,24 @@ def bank_deck(header, netlist, vdd, top_text, vreg):
     return "\n".join(lines) + "\n"
 
 
-def _read_ac(path, n_ports):
-    """The admittances of n_ports ports over F_AC, less the two 1 uH feeds."""
+def _read_ports(path, n_ports, grid, feed, what):
+    """The admittances of n_ports ports over `grid` from an AC run's wrdata file, less the feed."""
     raw = np.loadtxt(path, ndmin=2)
-    if raw.shape != (F_AC.size, 4 * n_ports) or not np.all(np.isfinite(raw)):
-        raise SimulationError(f"{path}: {raw.shape}, expected {(F_AC.size, 4 * n_ports)} finite values")
-    if not np.allclose(raw[:, 0], F_AC, rtol=1e-9):
-        raise SimulationError(f"{path}: frequencies differ from the grid")
-    feed = 1 / (1j * 2 * np.pi * F_AC * 2 * L_FEED)
+    if raw.shape != (grid.size, 4 * n_ports) or not np.all(np.isfinite(raw)):
+        raise SimulationError(f"{path}: {raw.shape}, expected {(grid.size, 4 * n_ports)} finite values")
+    if not np.allclose(raw[:, 0], grid, rtol=1e-9):
+        raise SimulationError(f"{path}: frequencies differ from the {what} grid")
     return [raw[:, 4 * p + 1] + 1j * raw[:, 4 * p + 3] - feed for p in range(n_ports)]
+
+
+def _read_ac(path, n_ports):
+    """The differential admittances of n_ports ports over F_AC, less the two 1 uH feeds in series."""
+    return _read_ports(path, n_ports, F_AC, 1 / (1j * 2 * np.pi * F_AC * 2 * L_FEED), "model's")
 
 
 def _read_ac_cm(path, n_ports):
     """The common-mode admittances of n_ports ports over F_CM, less the two 1 uH feeds in parallel."""
-    raw = np.loadtxt(path, ndmin=2)
-    if raw.shape != (F_CM.size, 4 * n_ports) or not np.all(np.isfinite(raw)):
-        raise SimulationError(f"{path}: {raw.shape}, expected {(F_CM.size, 4 * n_ports)} finite values")
-    if not np.allclose(raw[:, 0], F_CM, rtol=1e-9):
-        raise SimulationError(f"{path}: frequencies differ from the common mode's grid")
-    feed = 2 / (1j * 2 * np.pi * F_CM * L_FEED)
-    return [raw[:, 4 * p + 1] + 1j * raw[:, 4 * p + 3] - feed for p in range(n_ports)]
+    return _read_ports(path, n_ports, F_CM, 2 / (1j * 2 * np.pi * F_CM * L_FEED), "common mode's")
 
 
 def _drive(tag, amplitude, cm=0j):

@@ -44,6 +44,16 @@ def subckt_lines(netlist_text, name):
     return ports, body
 
 
+def _abcd(z, y):
+    """A section's matrix, series z then shunt y at its upper node: (V_k, I_k) = M (V_{k-1}, I_{k-1})."""
+    m = np.empty((np.size(z), 2, 2), dtype=complex)
+    m[:, 0, 0] = 1
+    m[:, 0, 1] = z
+    m[:, 1, 0] = y
+    m[:, 1, 1] = 1 + z * y
+    return m
+
+
 class Line:
     """The line's sections, in order from the short end, with the tap's section index."""
 
@@ -92,12 +102,7 @@ class Line:
         """ABCD of section k (1-based) at angular frequencies w, shape (len(w), 2, 2)."""
         z = self.z_r[k - 1] + 1j * w * self.z_l[k - 1]
         y = self.y_g[k - 1] + 1j * w * self.y_c[k - 1]
-        m = np.empty((w.size, 2, 2), dtype=complex)
-        m[:, 0, 0] = 1
-        m[:, 0, 1] = z
-        m[:, 1, 0] = y
-        m[:, 1, 1] = 1 + z * y
-        return m
+        return _abcd(z, y)
 
     def section_cm(self, k, w):
         """ABCD of section k in the common mode (total current of both strips, their mean voltage):
@@ -107,12 +112,7 @@ class Line:
         zp, zn = rp + 1j * w * lp, rn + 1j * w * ln
         z = zp * zn / (zp + zn)
         y = 1j * w * self.cm_c[k - 1]
-        m = np.empty((w.size, 2, 2), dtype=complex)
-        m[:, 0, 0] = 1
-        m[:, 0, 1] = z
-        m[:, 1, 0] = y
-        m[:, 1, 1] = 1 + z * y
-        return m
+        return _abcd(z, y)
 
     def y_open_cm(self, f, y_tap_cm):
         """Common-mode admittance at the open end (total current over mean voltage) with y_tap_cm

@@ -94,3 +94,11 @@ def unit_mismatch(tables):
     n_s = steps.shape[0]
     sigma = float(np.sqrt(np.sum(e ** 2) / (e[0].size * (n_s - 1))))
     return sigma, e
+
+
+def write_histogram(path, comment, lower, upper, counts, digits):
+    """A DNL histogram as csv: a '# ' comment line, the header, one row per bin [lower, upper)."""
+    with open(path, "w") as fh:
+        fh.write(f"# {comment}\nlower,upper,count\n")
+        for lo, hi, n in zip(lower, upper, counts):
+            fh.write(f"{lo:.{digits}f},{hi:.{digits}f},{n}\n")

@@ -59,11 +59,8 @@ def main(argv):
             fh.write(f"{s},{steps.min():.1f},{steps.max():.1f},{np.abs(dnls[s]).max():.6f}\n")
     pooled = np.concatenate([d.ravel() for d in dnls.values()])
     lower, upper, counts = linearity.histogram(pooled)
-    with open(out / "dnl_histogram_samples.csv", "w") as fh:
-        fh.write(f"# DNL histogram over the {pooled.size} fine steps of {n} samples, bins [lower, upper); {MADE_BY} {folder}\n")
-        fh.write("lower,upper,count\n")
-        for lo, hi, k in zip(lower, upper, counts):
-            fh.write(f"{lo:.3f},{hi:.3f},{k}\n")
+    linearity.write_histogram(out / "dnl_histogram_samples.csv", f"DNL histogram over the {pooled.size} fine steps "
+                              f"of {n} samples, bins [lower, upper); {MADE_BY} {folder}", lower, upper, counts, 3)
     steps_mid = np.array([linearity.fine_steps(t)[MID] for t in tables.values()])      # (S, 63)
     unit_sigma = np.sqrt(np.sum(e ** 2, axis=(0, 1)) / (e.shape[1] * (n - 1)))           # per unit F
     with open(out / "unit_mismatch.csv", "w") as fh:
