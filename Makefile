@@ -2,7 +2,7 @@
 # in signoff/ (vastapline.toml, and core, cbank and fbank for the drawn blocks).
 PYTHON ?= python3
 
-.PHONY: all cosim logic flow layout finesweep table test tt clean
+.PHONY: all cosim logic flow layout finesweep table headroom test tt clean
 all: cosim
 
 # Sequencer compiled for ngspice's d_cosim (Icarus), and its self-checking bench.
@@ -71,6 +71,29 @@ table:
 	    > $(TABLE_OUT)/samples_figures.log || exit 1; \
 	  cat $(TABLE_OUT)/samples_figures.log; \
 	fi
+
+# headroom: outside CI. Revision 2's four headroom conditions on the whole macro at its settled
+# oscillation, at the lowest and the highest code (benches/headroom.py, sweeps/headroom.toml), at
+# slow, fast and the four crossings of doc/crossings.md, two runs side by side (one ngspice thread
+# each). Each corner's run in a folder of its own under HEADROOM_RUN (default build/headroom), its
+# log beside it; the margins printed (V, >= 0 holds). A run that fails or prints no margin fails.
+headroom:
+	@for c in core cbank fbank; do test -f build/extracted/merged/$$c.spice || \
+	  { echo "headroom: build/extracted/merged/$$c.spice is missing (make layout)" >&2; exit 1; }; done
+	@out=$(if $(HEADROOM_RUN),$(HEADROOM_RUN),build/headroom); mkdir -p $$out; st=0; \
+	for pair in "slow fast" "ss_hot ff_cold_low" "ss_passives_fast ff_passives_slow"; do \
+	  set -- $$pair; \
+	  signoff sim sweeps/headroom.toml headroom --corner $$1 --samples 0 -j 1 --out $$out/$$1 > $$out/$$1.log 2>&1 & pa=$$!; \
+	  signoff sim sweeps/headroom.toml headroom --corner $$2 --samples 0 -j 1 --out $$out/$$2 > $$out/$$2.log 2>&1 & pb=$$!; \
+	  wait $$pa || { echo "headroom: the run at $$1 failed, see $$out/$$1.log" >&2; st=1; }; \
+	  wait $$pb || { echo "headroom: the run at $$2 failed, see $$out/$$2.log" >&2; st=1; }; \
+	done; \
+	for c in slow fast ss_hot ff_cold_low ss_passives_fast ff_passives_slow; do \
+	  for f in pass_margin_v tail_margin_v bank_margin_v supply_margin_v cpu_s; do \
+	    line=$$(grep -E "^$$f = " $$out/$$c/spec/headroom/$$c/command.log 2>/dev/null) && echo "$$c: $$line" || \
+	      { echo "headroom: the run at $$c printed no $$f" >&2; st=1; }; \
+	  done; \
+	done; exit $$st
 
 clean:
 	rm -rf build
