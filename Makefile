@@ -76,7 +76,8 @@ table:
 # oscillation, at the lowest and the highest code (benches/headroom.py, sweeps/headroom.toml), at
 # slow, fast and the four crossings of doc/crossings.md, two runs side by side (one ngspice thread
 # each). Each corner's run in a folder of its own under HEADROOM_RUN (default build/headroom), its
-# log beside it; the margins printed (V, >= 0 holds). A run that fails or prints no margin fails.
+# log beside it; the margins printed (V, >= 0 holds). A run that fails, misses one of its rows (a
+# condition's margin below 0) or prints no margin fails the target.
 headroom:
 	@for c in core cbank fbank; do test -f build/extracted/merged/$$c.spice || \
 	  { echo "headroom: build/extracted/merged/$$c.spice is missing (make layout)" >&2; exit 1; }; done
@@ -85,8 +86,8 @@ headroom:
 	  set -- $$pair; \
 	  signoff sim sweeps/headroom.toml headroom --corner $$1 --samples 0 -j 1 --out $$out/$$1 > $$out/$$1.log 2>&1 & pa=$$!; \
 	  signoff sim sweeps/headroom.toml headroom --corner $$2 --samples 0 -j 1 --out $$out/$$2 > $$out/$$2.log 2>&1 & pb=$$!; \
-	  wait $$pa || { echo "headroom: the run at $$1 failed, see $$out/$$1.log" >&2; st=1; }; \
-	  wait $$pb || { echo "headroom: the run at $$2 failed, see $$out/$$2.log" >&2; st=1; }; \
+	  wait $$pa || { echo "headroom: signoff sim at $$1 exited non-zero (a missed row or a failed run), see $$out/$$1.log" >&2; st=1; }; \
+	  wait $$pb || { echo "headroom: signoff sim at $$2 exited non-zero (a missed row or a failed run), see $$out/$$2.log" >&2; st=1; }; \
 	done; \
 	for c in slow fast ss_hot ff_cold_low ss_passives_fast ff_passives_slow; do \
 	  for f in pass_margin_v tail_margin_v bank_margin_v supply_margin_v cpu_s; do \
