@@ -18,7 +18,7 @@ biased at the window's mean terminal voltages with the kit's models at the corne
   V_dsat  PSP 103's vdss at that bias (the kit's OSDI build exposes it). A cross-check from a V_ds
           sweep of each copy is printed beside it: the V_ds where the current falls 2% short of a
           line through the sweep between 1.5 and 2.5 x vdss (model/headroom.py). The 2% point is not
-          the figure: the short devices (l = 0.26 um tails) have an output conductance of 0.3-0.6 of
+          the figure: the short devices (l = 0.26 um tails) have an output conductance of 0.2-0.6 of
           their current per volt, so a line through their saturation region depends on where it is
           drawn, and the 2% point with it (0.25-0.45 V for the main tail at slow, whose vdss is
           0.22 V, over fit windows from 1.5-2.5 to 3-5 x vdss).

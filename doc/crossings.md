@@ -57,3 +57,8 @@ Drawn blocks, extracted:
 
 Not run at the crossings: the transient benches (wake, push_lo, push_hi, agree, alcstep), each
 several CPU-minutes a run.
+
+The headroom bench (benches/headroom.py: Revision 2's four headroom conditions on transients of the
+whole macro at the code ends, sweeps/headroom.toml with these four crossings, `make headroom`) ran
+at slow, fast and each crossing on this revision: its figures and which conditions hold are in
+doc/pushing_budget.md (Headroom on the settled macro), its misses in doc/failures.md.

@@ -549,3 +549,46 @@ the blocks' comments and the alcstep bench.
   err_max_pct 0.079 / 0.089 / 0.061 and fine_span_err_pct 1.49 / 0.52 / 1.18 at tt / slow / fast,
   the model's amplitude within 1-4% of the transistors'. CPU: a table sample takes ~50 s against
   ~30 (the two added large-signal runs, the sensor's run with the common mode, the common-mode AC).
+
+## headroom on the settled macro (benches/headroom.py, make headroom)
+
+Revision 2's headroom conditions on the whole macro at its settled oscillation, at slow, fast and
+the four crossings (doc/pushing_budget.md, the last section, for the command lines and every
+figure). No circuit was changed in this work.
+
+- core, main tail out of saturation at the hot and fast corners (condition 2: least V_ds >= V_dsat
+  + 50 mV). The main tail XM5 (16u/0.26u on tailg) misses by 133 / 73 / 101 mV at fast / ss_hot /
+  ff_passives_slow, where its V_ds at the tail node's troughs (0.224 / 0.261 / 0.255 V at the lowest
+  code) lies under its vdss itself (0.306 / 0.283 / 0.306 V), and by 27 / 10 mV at ff_cold_low /
+  ss_passives_fast (saturated with 23 / 40 mV to spare). The boost tail XM0 misses by 9 mV at fast,
+  lowest code only. Cause: vreg follows the pair's V_gs (0.678 V at fast, 0.719 V at
+  ff_passives_slow), so the tail node sits at 0.24-0.29 V mean, while the main tail, a copy of the
+  nb_core diode at about its density (~43 uA/um against the diode's 50), has a vdss that rises with
+  temperature (0.22 V at slow, 0.28-0.31 V at 85 C). The core's own comment counts on a tail node
+  of 0.43 V mean at fast, from an earlier reference with vreg at 0.89 V there. Fix: none yet
+  (candidates: the main tail at a lower density than its diode, or more of the current on the boost
+  tail, whose vdss is 0.18-0.19 V at the hot corners).
+- alc, the error amplifier's tails in triode at slow and ss_hot (condition 4: nothing takes its
+  headroom from vdd - vreg). xta and xtb (3.2u/0.5u from pb, 20 uA by their ratio, 15.8-16 uA in
+  place) sit at V_sd 0.19 V at slow and 0.20 V at ss_hot against vdss 0.205 and 0.267 V (-17 and
+  -64 mV). Cause: their drains sit one V_sg of the input pair above r0, and r0 one follower V_gs
+  below vreg, so V_sd = (vdd - vreg) + V_gs,follower - V_sg,pair: the 0.20-0.26 V of vdd - vreg at
+  the low-supply corners, nearly one for one. circuits/alc.spice counts ~0.25 V for them at slow.
+  Fix: none yet. Every other device between vdd and the tank's DC level keeps its saturation
+  (treg's pass device +70 mV, its copy +51, its tail +126, the vref copy +52 and its cascode +43 at
+  the worst corner).
+- headroom bench, V_dsat from a sweep: the first version took V_dsat as the V_ds where a copy's
+  current falls 2% short of a line through its sweep from vdd/2 to vdd, and gave 0.405 V for the
+  main tail at slow against PSP's vdss of 0.217 V. Cause: the l = 0.26 um tails' output conductance
+  is 0.2-0.6 of their current per volt and falls with V_ds (at slow the main tail's 0.38 /V at 0.5 V
+  and 0.22 /V at 1.0 V, the boost's 0.60 and 0.36), so a line through the saturation region depends on where it is drawn, and the 2% point
+  with it (0.25-0.45 V for that device over fit windows from 1.5-2.5 to 3-5 x vdss). Fix: PSP's vdss
+  (exposed by the kit's OSDI build) is the figure; the 2% point over 1.5-2.5 x vdss is printed
+  beside it as a cross-check (0.97-1.22 x vdss over the devices and corners). With it in place of
+  vdss the main tail at slow would miss condition 2 by 3 mV instead of holding by 30.
+- headroom bench, the bank at the top code: coarse 127 has no unit on, and the formula
+  vreg - A_side >= V_th + 0.1 V at that code gave -10 mV at slow. Measured directly at coarse 126
+  (bit 0 alone on, the same swing within 2%), the unit's V_gs at the trough is 0.541 V against
+  vreg - A_side = 0.521 V: its switch node follows the trough by ~20 mV through its driver, and the
+  condition holds by 15 mV. Fix: the bench runs coarse 126, fine 63 as a third code and judges
+  condition 3 there and at the lowest code.

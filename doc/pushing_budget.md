@@ -396,3 +396,105 @@ wider (a private copy of the extracted bank with the NMOS widths scaled), the co
 push_lo at slow gives 28.38 MHz/V and push_hi 20.95 MHz/V (`signoff sim ... --corner slow`,
 extracted; the same in the CI run of commit 6fc1426). The rest of the code-line term comes from the fine bank's lines, held low by the kit
 buffers. tt and fast were not split this way.
+
+## Headroom on the settled macro: the split tail with the amplitude loop settled
+
+Revision 2's four headroom conditions, checked above by block runs with an ideal load, measured here
+on the whole macro at its settled oscillation (core, cbank and fbank extracted, the other blocks on
+their schematics): benches/headroom.py through sweeps/headroom.toml (the macro's configuration, the
+four crossings of doc/crossings.md and one row per condition), outside CI. At each code one transient
+of model/tran.py's deck (enabled from the operating point, the current kick at 0.5 ns, trapezoidal
+at a pinned 1.9462 ps, KLU) of 30 ns; the side swing, vreg's mean and the tail node's least value
+agreed between 26-28 and 28-30 ns (within 1%, 2 mV and 2 mV: checked by the bench, held at every
+corner and code), and 28-30 ns is the window measured. Codes: lo = coarse 0, fine 0 (every unit on);
+hi = coarse 127, fine 63 (every unit off); hi1 = coarse 126, fine 63 (bit 0 alone on: the highest
+code with a coarse unit on, where condition 3 is judged, since hi has none).
+
+How each figure is got:
+- (1) treg's pass device: V_sd = least of v(vdd) - v(vreg) over the window; margin = V_sd - 0.2 V.
+- (2) the tails: V_ds = least of the tail node over the window (the troughs of its 2f ripple), against
+  V_dsat = PSP 103's vdss (the kit's OSDI build exposes it) from an operating point of a copy of each
+  device as extracted (main XM5, 16u/0.26u ng=8 on tailg; boost XM0, 120u/0.26u ng=60 on nb_amp), its
+  gate at the window's mean gate voltage and V_ds at the tail node's mean: the copy's current there
+  is the settled current (main 0.58-0.72 mA, boost 0.52-1.21 mA over the corners and codes); margin
+  = V_ds - V_dsat - 0.05 V. Beside it the bench prints a sweep's cross-check: the V_ds where the
+  copy's current falls 2% short of a line through its sweep between 1.5 and 2.5 x vdss (main
+  0.251-0.373 V, 1.15-1.22 x vdss; boost 0.97-1.11 x vdss). It is not the figure (doc/failures.md,
+  headroom bench), but with it the main tail at slow would miss the 50 mV by 3 mV.
+- (3) an on unit: V_gs = least of v(op) - v(s_k) and v(on) - v(s_k) over the window and the on bits
+  k (the extracted cbank's switch nodes), against PSP's vth of a copy of that bit's device at that
+  V_gs (drain = source at the switch node's mean, bulk at vss); margin = V_gs - V_th - 0.1 V.
+  A_side (the larger side's excursion below its own mean) is printed beside it.
+- (4) the devices between vdd and a node at the tank's DC level or one that follows it: treg's pass
+  device XMP, its copy XPD, its amplifier tail XMTL, the bias block's vref copy XPV and cascode XPVC
+  (design review W2), the amplitude loop's error-amplifier tails xta and xtb; each one's least |V_ds|
+  over the window against PSP's vdss of a copy at the window's mean bias; margin = the least of
+  |V_ds| - V_dsat over them (each device's figure is printed as a comment in command.log).
+
+Command lines, from the project's root (the runs were made on commit 3fb244a; two side by side,
+one ngspice thread each, on 8 cores shared with other runs):
+
+    make headroom HEADROOM_RUN=/tmp/h_hr_run
+
+which runs, for C in slow fast, then ss_hot ff_cold_low, then ss_passives_fast ff_passives_slow:
+
+    signoff sim sweeps/headroom.toml headroom --corner C --samples 0 -j 1 --out /tmp/h_hr_run/C
+
+Figures (V, margins in mV; >= 0 holds), as the bench printed them:
+
+| corner | code | vreg | pass V_sd | (1) margin | tail V_ds least | main vdss | boost vdss | (2) main margin | (2) boost margin | A_side | unit V_gs trough | unit V_th | (3) margin | (4) margin (least device) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| slow | lo | 0.877 | 0.203 | +3 | 0.298 | 0.218 | 0.125 | +30 | +123 | 0.296 | 0.587 | 0.425 | +61 | -16 (xalc.xtb) |
+| slow | hi | 0.877 | 0.203 | +3 | 0.312 | 0.218 | 0.127 | +44 | +135 | 0.362 | no unit on | - | - | -17 (xalc.xtb) |
+| slow | hi1 | 0.877 | 0.203 | +3 | 0.313 | 0.218 | 0.126 | +45 | +136 | 0.356 | 0.541 | 0.425 | +15 | -17 (xalc.xtb) |
+| fast | lo | 0.678 | 0.642 | +442 | 0.224 | 0.306 | 0.183 | -133 | -9 | 0.222 | 0.456 | 0.223 | +132 | +84 (xbias.xpv) |
+| fast | hi | 0.678 | 0.641 | +441 | 0.236 | 0.306 | 0.179 | -120 | +7 | 0.264 | no unit on | - | - | +84 (xbias.xpv) |
+| fast | hi1 | 0.678 | 0.641 | +441 | 0.237 | 0.306 | 0.179 | -120 | +8 | 0.261 | 0.427 | 0.223 | +103 | +84 (xbias.xpv) |
+| ss_hot | lo | 0.823 | 0.257 | +57 | 0.261 | 0.283 | 0.190 | -73 | +21 | 0.269 | 0.560 | 0.351 | +108 | -63 (xalc.xta) |
+| ss_hot | hi | 0.824 | 0.256 | +56 | 0.277 | 0.283 | 0.187 | -56 | +40 | 0.310 | no unit on | - | - | -64 (xalc.xtb) |
+| ss_hot | hi1 | 0.824 | 0.256 | +56 | 0.278 | 0.283 | 0.187 | -55 | +41 | 0.311 | 0.531 | 0.351 | +80 | -64 (xalc.xtb) |
+| ff_cold_low | lo | 0.734 | 0.346 | +146 | 0.253 | 0.230 | 0.120 | -27 | +83 | 0.248 | 0.489 | 0.299 | +90 | +59 (xbias.xpv) |
+| ff_cold_low | hi | 0.733 | 0.347 | +147 | 0.261 | 0.230 | 0.121 | -18 | +90 | 0.305 | no unit on | - | - | +59 (xbias.xpv) |
+| ff_cold_low | hi1 | 0.733 | 0.347 | +147 | 0.263 | 0.230 | 0.121 | -17 | +92 | 0.302 | 0.446 | 0.299 | +47 | +59 (xbias.xpv) |
+| ss_passives_fast | lo | 0.833 | 0.247 | +47 | 0.257 | 0.218 | 0.118 | -10 | +90 | 0.250 | 0.588 | 0.425 | +63 | +15 (xalc.xtb) |
+| ss_passives_fast | hi | 0.833 | 0.247 | +47 | 0.268 | 0.218 | 0.118 | +0 | +100 | 0.303 | no unit on | - | - | +14 (xalc.xtb) |
+| ss_passives_fast | hi1 | 0.833 | 0.247 | +47 | 0.269 | 0.218 | 0.118 | +1 | +101 | 0.300 | 0.551 | 0.425 | +26 | +14 (xalc.xtb) |
+| ff_passives_slow | lo | 0.719 | 0.601 | +401 | 0.255 | 0.306 | 0.191 | -101 | +14 | 0.260 | 0.459 | 0.223 | +136 | +84 (xbias.xpv) |
+| ff_passives_slow | hi | 0.719 | 0.601 | +401 | 0.268 | 0.306 | 0.189 | -89 | +29 | 0.308 | no unit on | - | - | +84 (xbias.xpv) |
+| ff_passives_slow | hi1 | 0.719 | 0.601 | +401 | 0.269 | 0.306 | 0.189 | -88 | +30 | 0.306 | 0.423 | 0.223 | +100 | +84 (xbias.xpv) |
+
+The worst of the three codes (the rows of sweeps/headroom.toml), and ngspice's and the script's CPU
+seconds (cpu_s: three transients of 65-82 s of analysis each, and the device copies' operating
+points and sweeps, about 1 s a code):
+
+| corner | (1) pass device | (2) tails | (3) bank unit | (4) supply side | cpu_s |
+|---|---|---|---|---|---|
+| slow | +3 | +30 | +15 | -17 | 230.8 |
+| fast | +441 | -133 | +103 | +84 | 227.1 |
+| ss_hot | +56 | -73 | +80 | -64 | 204.6 |
+| ff_cold_low | +146 | -27 | +47 | +59 | 208.7 |
+| ss_passives_fast | +47 | -10 | +26 | +14 | 210.3 |
+| ff_passives_slow | +401 | -101 | +100 | +84 | 210.2 |
+
+1292 CPU-seconds (21.5 CPU-minutes) over the six corners; `make headroom` took 11.0 minutes.
+
+Which hold:
+- (1) holds at every corner; at slow by 3 mV (V_sd 0.203 V; the pass device's own V_sd - vdss is
+  73 mV there). vreg at slow is 0.877 V on the settled macro, between the block runs' 0.871 V (3.5 mA
+  ideal load) and 0.879 V (1.0 mA): the pass device carries 1.3-1.4 mA at the settled state.
+- (2) holds at slow only (main tail +30 mV, boost +123 mV). It fails at fast, ss_hot, ff_cold_low,
+  ss_passives_fast (at lo) and ff_passives_slow, always on the main tail: at fast, ss_hot and
+  ff_passives_slow its V_ds at the troughs lies below vdss itself (by 82, 23 and 51 mV: out of
+  saturation), at ff_cold_low and ss_passives_fast it is saturated with 23 and 40 mV to spare, under
+  the 50 mV. The boost tail holds everywhere but at fast, lo (-9 mV; saturated by 41 mV).
+  doc/failures.md, headroom on the settled macro.
+- (3) holds at every corner at lo and hi1; the tightest are slow (+15 mV) and ss_passives_fast
+  (+26 mV) at hi1. A_side is 0.30-0.36 V at the top codes, more than the loop's target per side
+  (~0.22-0.25 V), because the open end's 2f common mode deepens each side's trough: at slow, hi the
+  sides rise 0.21-0.22 V above their mean and fall 0.36 V below it, the common mode spanning
+  0.79-0.96 V. The block-run table above took 0.25 V. At hi1 bit 0's switch node follows the trough
+  by ~20 mV (V_gs 0.541 V against vreg - A_side = 0.521 V at slow).
+- (4) fails at slow (-17 mV) and ss_hot (-64 mV): the amplitude loop's error-amplifier tails xta and
+  xtb (3.2u/0.5u, ~16 uA) at V_sd 0.19 V (slow) and 0.20 V (ss_hot) against vdss 0.205 and
+  0.267 V; holds at the other four corners (+14 to +84 mV). The other devices keep at least: XMP
+  +70 mV, XPD +51, XMTL +126, XPVC +43 (each at ss_hot), XPV +52 (slow). doc/failures.md.
