@@ -5,7 +5,7 @@ PYTHON ?= python3
 .PHONY: all cosim logic flow layout finesweep test tt clean
 all: cosim
 
-# Sequencer compiled for ngspice's d_cosim (Icarus), and its self-checking bench.
+# The logic (sequencer and code row) compiled for ngspice's d_cosim (Icarus), and its self-checking benches.
 cosim:
 	$(MAKE) -s -C tb cosim
 logic:

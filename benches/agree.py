@@ -6,9 +6,10 @@ $SIGNOFF_NETLIST and $SIGNOFF_DIR). It
   1. simulates the blocks and builds the model's code table (model/dco.py, as the table bench does);
   2. runs one transient of the whole macro (model/tran.py) through sixteen codes: both ends, top
      codes, and fine 0 and 63 at a low and a high coarse code, in the order of their coarse code so
-     that each change asks little of the amplitude loop; the first code holds START_NS (start-up and
-     the loop's settling), each next one HOLD_NS, and each frequency is fitted over the last
-     MEASURE_NS of its hold;
+     that each change asks little of the amplitude loop; the codes reach the banks through the code
+     row's registers (d_cosim) at rising edges of the 100 MHz reference, the first at 1 ns, so the
+     first code holds until START_NS (start-up and the loop's settling), each next one HOLD_NS, both
+     whole clock periods, and each frequency is fitted over the last MEASURE_NS of its hold;
   3. compares them.
 Figures:
   err_max_pct        largest |f_tran - f_model| / f_model over the sixteen codes
@@ -33,8 +34,15 @@ from model.dco import Blocks  # noqa: E402
 LOW_C, HIGH_C = 16, 112
 CODES = [(0, 0), (0, 63), (LOW_C, 0), (LOW_C, 63), (32, 32), (48, 10), (64, 32), (80, 50), (96, 20),
          (104, 40), (HIGH_C, 0), (HIGH_C, 63), (120, 32), (126, 63), (127, 0), (127, 63)]
-START_NS = 20.0     # start-up and the loop's settling before the first code's window
-HOLD_NS = 6.0       # each code's time: the loop re-settles, then the window
+# Holds are whole periods of the 100 MHz reference that loads the code row (model/tran.py). With
+# the lines from ideal-edge sources these were 20 / 6 / 2.5 ns: the first code's window then read
+# within 0.1 MHz of its value at 20 ns from ~14 ns on, and 4.7 MHz high at 11 ns (agree at tt), so
+# the first code holds two periods after its edge at 1 ns, and each next one one period (the
+# shortest), 7.5 ns of re-settling before its window where 6 ns gave 3.5. At tt each window now
+# reads within 0.11 MHz of the same fit 1 ns earlier (the first code; the median over the sixteen
+# 0.004 MHz), where the 6 ns holds moved up to 1.15 MHz (code (64, 32)).
+START_NS = 21.0     # start-up and the loop's settling before the first code's window: 1 ns + 2 periods
+HOLD_NS = 10.0      # each code's time, one clock period: the loop re-settles, then the window
 MEASURE_NS = 2.5    # the fit window: the last 2.5 ns of each hold
 STEP_PS = 1.9462    # pinned step (trapezoidal), as push_lo and push_hi: not a divisor of the code edges; the
                     # trapezoidal error (~0.14% at 10.5 GHz) is corrected (model/meas.py)

@@ -4,8 +4,8 @@
 A command bench of sweeps/finesweep.toml (outside CI: `make finesweep`), run as
 `python3 benches/finesweep.py COARSE` once per corner, with $SIGNOFF_HEADER, $SIGNOFF_NETLIST and
 $SIGNOFF_DIR. The macro runs through fine codes 0..63 at the coarse code (model/tran.py): start-up
-and the loop's settling for START_NS, then HOLD_NS per code, each frequency fitted over the last
-MEASURE_NS. It writes fine.csv (code, frequency, step to the next code) in $SIGNOFF_DIR and prints:
+and the loop's settling for START_NS, then HOLD_NS per code (whole clock periods: the codes reach
+the lines through the code row's registers), each frequency fitted over the last MEASURE_NS. It writes fine.csv (code, frequency, step to the next code) in $SIGNOFF_DIR and prints:
   step_min_mhz, step_max_mhz   the smallest and largest of the 63 steps f(F+1) - f(F)
   reversed_steps               how many of them are at or below 0
   span_mhz                     f(63) - f(0)
@@ -19,8 +19,12 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model import bench, meas, tran  # noqa: E402
 
-START_NS = 20.0
-HOLD_NS = 3.0        # a fine step changes the tank's loss by ~0.1%: the loop barely moves
+# Holds are whole periods of the 100 MHz reference that loads the code row (model/tran.py): these
+# were 20 / 3 / 2 ns with the lines from ideal-edge sources. A fine step changes the tank's loss by
+# ~0.1%, so the loop barely moves: one period per code is more than it needs, and the shortest hold
+# that the clocked lines allow.
+START_NS = 21.0      # 1 ns (first edge) + 2 periods, as the agree bench
+HOLD_NS = 10.0
 MEASURE_NS = 2.0
 STEP_PS = 0.9731
 

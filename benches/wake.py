@@ -10,12 +10,15 @@ $SIGNOFF_NETLIST and $SIGNOFF_DIR). It
      white noise held for ts (48.7 ps) has a one-sided density of 2 sigma^2 ts sinc^2(f ts), so
      sigma = i_n / (sqrt(2 ts) sinc(f0 ts)) gives the core's density at the carrier f0 (10.3 GHz);
   2. runs benches/wake.sp with that seed, the corner's header, the blocks' netlists and the
-     sequencer compiled for d_cosim (make cosim), in one transient (d_cosim runs only in a deck's
-     first analysis, which is why the noise run is a deck of its own);
-  3. measures the waveforms with model/meas.py, and reads the largest voltage across any two
-     terminals of any MOS device of the core, the amplitude loop, the banks, the buffer and the
-     detector, which the deck
-     computes over the whole run (model/devices.py lists the pairs from the netlists simulated).
+     macro's logic (sequencer and code row) compiled for d_cosim (make cosim), in one transient
+     (d_cosim runs only in a deck's first analysis, which is why the noise run is a deck of its
+     own);
+  3. checks that the code row's lines hold the mid code (coarse 64 / fine 32, read back from the
+     70 lines by model/tran.py) at their rails from bias_en to the end of the run, measures the
+     waveforms with model/meas.py, and reads the largest voltage across any two terminals of any
+     MOS device of the core, the amplitude loop, the banks, the buffer and the detector, which the
+     deck computes over the whole run (model/devices.py lists the pairs from the netlists
+     simulated).
 The frequency is read from a trapezoidal run (step at most 1.9462 ps), which reads an oscillation
 low by (w h)^2 / 12; f_mid_ghz is corrected by that known error over the window's own time points
 (model/meas.py, trap_corrected_frequency), and the correction is printed.
@@ -30,20 +33,21 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model import bench, devices, meas  # noqa: E402
+from model import bench, devices, meas, tran  # noqa: E402
 
 NAMES = ["vdiff", "vtank", "en", "ready", "bias_en", "core_en", "buf_en", "det_en",
-         "tailg", "buf_tg", "nb_det", "i_vdd", "i_iref", "det"]
+         "tailg", "buf_tg", "nb_det", "i_vdd", "i_iref", "det"] + tran.READBACK
 BLOCKS = {"xcore", "xalc", "xcbank", "xfbank", "xbuf", "xdet"}   # the blocks of the device-voltage figure
 # the devices it covers: the thin-oxide MOS, whose 1.2 V rating (+10%, the macro's highest supply) the
 # row stands for; rppd bodies sit on field oxide and the MIM's dielectric is not the gate oxide
 MOS = {"sg13_lv_nmos", "sg13_lv_pmos"}
 SETTLED_NS = 5.0       # the last 5 ns: ~50 cycles at 10.3 GHz
 AVG_NS = 1.0           # moving average for the gate lines: removes the oscillation's ripple
+MID_CODE = (64, 32)    # the code row's reset code, which the deck's code inputs hold
 
 
 ROOT = Path(__file__).resolve().parents[1]
-VVP = ROOT / "build" / "cosim" / "vastapline_seq.vvp"
+VVP = ROOT / "build" / "cosim" / "vastapline_logic.vvp"
 TS = 48.7e-12          # the seed's sample time (trrandom in benches/wake.sp)
 F_SEED = 10.3e9        # the carrier at which the seed's density is the core's
 
@@ -52,7 +56,7 @@ def ngspice(folder, name):
     with open(folder / f"{name}.log", "w") as fh:
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=fh, stderr=subprocess.STDOUT)
     text = (folder / f"{name}.log").read_text(errors="replace")
-    bad = re.search(r"(?im)^\s*error.*$|simulation interrupted.*$|mismatched xspice.*$", text)
+    bad = re.search(r"(?im)^\s*error.*$|simulation interrupted.*$|mismatched xspice.*$|unable to open input file.*$", text)
     if done.returncode != 0 or bad:
         raise meas.MeasureError(f"{name}.sp failed ({bad[0] if bad else done.returncode}), see {folder / name}.log")
     return text
@@ -110,8 +114,13 @@ def pair_lines(pairs):
 
 def wake_deck(header, netlist, gain, vvp_link, pairs):
     text = (ROOT / "benches" / "wake.sp").read_text()
-    cosim = (ROOT / "benches" / "seq_cosim.inc").read_text().replace("$ROOT/build/cosim/vastapline_seq.vvp", vvp_link)
-    text = text.replace(".include $ROOT/benches/seq_cosim.inc\n", cosim)
+    cosim = (ROOT / "benches" / "logic_cosim.inc").read_text()
+    if cosim.count("$ROOT/build/cosim/vastapline_logic.vvp") != 1:
+        raise meas.MeasureError("benches/logic_cosim.inc does not name $ROOT/build/cosim/vastapline_logic.vvp once")
+    cosim = cosim.replace("$ROOT/build/cosim/vastapline_logic.vvp", vvp_link)
+    text, n = re.subn(r"(?m)^\.include \$ROOT/benches/logic_cosim\.inc\n", lambda _: cosim, text)
+    if n != 1:
+        raise meas.MeasureError("benches/wake.sp does not include benches/logic_cosim.inc once")
     text = text.replace("$ROOT", str(ROOT))
     text, n = re.subn(r"(?m)^\.param gnoise=\S+$", f".param gnoise={gain:.6e}", text)
     if n != 1:
@@ -119,6 +128,9 @@ def wake_deck(header, netlist, gain, vvp_link, pairs):
     text, n = re.subn(r"(?m)^\* device voltages$", "\n".join(pair_lines(pairs)), text)
     if n != 1:
         raise meas.MeasureError("benches/wake.sp has no '* device voltages' line in its control")
+    text, n = re.subn(r"(?m)^\* bank lines read back$", lambda _: "\n".join(tran.readback_lines()), text)
+    if n != 1:
+        raise meas.MeasureError("benches/wake.sp has no '* bank lines read back' line in its control")
     title, rest = text.split("\n", 1)
     return f"{title}\n.include {header}\n.include {netlist}\n{rest}"
 
@@ -135,12 +147,12 @@ def simulate(run):
     sigma = i_n / ((2 * TS) ** 0.5 * np.sinc(F_SEED * TS))      # np.sinc(x) = sin(pi x) / (pi x)
     if not VVP.exists():
         raise meas.MeasureError(f"{VVP} is missing: run make cosim first")
-    link = run / "seq.vvp"           # d_cosim takes a short path
+    link = run / "logic.vvp"         # d_cosim takes a short path
     if link.is_symlink() or link.exists():
         link.unlink()
     link.symlink_to(VVP)
     pairs = device_pairs(netlist, (ROOT / "benches" / "wake.sp").read_text())
-    (run / "wake.sp").write_text(wake_deck(header, netlist, sigma, "./seq.vvp", pairs))
+    (run / "wake.sp").write_text(wake_deck(header, netlist, sigma, "./logic.vvp", pairs))
     log = ngspice(run, "wake")
     return i_n, sigma, pairs, log
 
@@ -168,6 +180,8 @@ def main():
     t_set = t_end - SETTLED_NS * 1e-9
 
     t_en = meas.event_time(t, w["en"], vdd / 2, "rise")
+    t_bias_on = meas.event_time(t, w["bias_en"], vdd / 2, "rise")
+    off_max, off_mean = tran.check_code(t, w, MID_CODE, t_bias_on, t_end)
     t_ready = meas.event_time(t, w["ready"], vdd / 2, "rise", after=t_en)
     tw, vw = meas.window(t, w["vdiff"], t_set, t_end)
     f_read = meas.frequency_lsq(tw, vw, 0.0, 20)
@@ -201,6 +215,8 @@ def main():
     v_dev, a, b = device_voltage(log, pairs)
     print(f"device_v_max = {v_dev:.4f}")
     print(f"# largest device voltage between {a} and {b}, over {len(pairs)} terminal pairs")
+    print(f"# bank lines from bias_en to the end: coarse {MID_CODE[0]}, fine {MID_CODE[1]} read back; off their rails by "
+          f"{off_mean:.4f} vdd on average, {off_max:.4f} at most (sum over the 70)")
     for line, enable in (("tailg", "core_en"), ("buf_tg", "buf_en"), ("nb_det", "det_en")):
         t_on = meas.event_time(t, w[enable], vdd / 2, "rise")
         avg = meas.moving_average(t, w[line], AVG_NS * 1e-9)

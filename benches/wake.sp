@@ -1,6 +1,13 @@
 vastapline wake: the whole macro woken from power-down by its sequencer, at the mid code
 * The deck of the wake bench; benches/wake.py runs it (with the corner's header and the blocks'
-* netlists, the seed's gain and the sequencer's compiled model) and measures its waveforms.
+* netlists, the seed's gain and the logic's compiled model) and measures its waveforms.
+* The macro's logic acts in the run (benches/logic_cosim.inc, one d_cosim instance): the sequencer
+* drives the four enables, and the code row drives the 70 bank lines from its registers, each line
+* through its own kit inverter on vdd. The code row's reset code is the mid code, coarse 64 /
+* fine 32; its code inputs are held at that code through 200 ohm, so every clock edge reloads it.
+* benches/wake.py reads the code back from the lines (the control lines of model/tran.py's
+* readback_lines, in place of the line '* bank lines read back') and gives no figure unless they
+* hold coarse 64 / fine 32 at their rails from bias_en to the end of the run.
 * Figures (printed by benches/wake.py from this run's waveforms, with model/meas.py):
 *   f_mid_ghz        frequency at coarse 64 / fine 32, least squares over the last 5 ns (~50 cycles)
 *   out_swing_mvppd  settled differential peak-to-peak at the divider's input load
@@ -22,11 +29,11 @@ vastapline wake: the whole macro woken from power-down by its sequencer, at the 
 * at 10.3 GHz and 1.9462 ps), which benches/wake.py corrects over the window's own time points and
 * prints. The first cut's trapezoidal runs stopped with "timestep too small" at the sequencer's
 * first clock edges (d_cosim's events), and gear-2 at a 0.9731 ps step took its place; with the
-* sequencer's outputs through kit buffers and 100 ps bridge edges this deck runs trapezoidal at
+* sequencer's outputs through kit cells and 100 ps bridge edges this deck runs trapezoidal at
 * tt, slow and fast, in ~half the CPU time at the same figures (private run at tt: every figure
 * within 0.01 ns, 0.1 mV and 1 MHz of the gear-2 run's, doc/failures.md).
 .include $ROOT/circuits/vastapline.spice
-.include $ROOT/benches/seq_cosim.inc
+.include $ROOT/benches/logic_cosim.inc
 .include $ROOT/benches/divload.inc
 .include $ROOT/benches/iref_src.inc
 
@@ -44,81 +51,29 @@ Vrst rsts 0 PULSE(0 {vdd} 2n 100p 100p 1 2)
 Rrst rsts rst_n 50
 Ven ens 0 PULSE(0 {vdd} 5.2n 100p 100p 1 2)
 Ren ens en 50
-Xseq clk rst_n en det bias_en core_en buf_en det_en ready fail vdd 0 seq_cosim
-
-* code lines from logic levels through 200 ohm: coarse 64, fine 32
+* code inputs from logic levels through 200 ohm: coarse 64 (coarse6 high), fine 32 (fine5 high)
 Vhi hi 0 {vdd}
 Vlo lo 0 0
-Rc0 hi c0 200
-Rc1 hi c1 200
-Rc2 hi c2 200
-Rc3 hi c3 200
-Rc4 hi c4 200
-Rc5 hi c5 200
-Rc6 lo c6 200
-Rf0 hi f0 200
-Rf1 hi f1 200
-Rf2 hi f2 200
-Rf3 hi f3 200
-Rf4 hi f4 200
-Rf5 hi f5 200
-Rf6 hi f6 200
-Rf7 hi f7 200
-Rf8 hi f8 200
-Rf9 hi f9 200
-Rf10 hi f10 200
-Rf11 hi f11 200
-Rf12 hi f12 200
-Rf13 hi f13 200
-Rf14 hi f14 200
-Rf15 hi f15 200
-Rf16 hi f16 200
-Rf17 hi f17 200
-Rf18 hi f18 200
-Rf19 hi f19 200
-Rf20 hi f20 200
-Rf21 hi f21 200
-Rf22 hi f22 200
-Rf23 hi f23 200
-Rf24 hi f24 200
-Rf25 hi f25 200
-Rf26 hi f26 200
-Rf27 hi f27 200
-Rf28 hi f28 200
-Rf29 hi f29 200
-Rf30 hi f30 200
-Rf31 hi f31 200
-Rf32 lo f32 200
-Rf33 lo f33 200
-Rf34 lo f34 200
-Rf35 lo f35 200
-Rf36 lo f36 200
-Rf37 lo f37 200
-Rf38 lo f38 200
-Rf39 lo f39 200
-Rf40 lo f40 200
-Rf41 lo f41 200
-Rf42 lo f42 200
-Rf43 lo f43 200
-Rf44 lo f44 200
-Rf45 lo f45 200
-Rf46 lo f46 200
-Rf47 lo f47 200
-Rf48 lo f48 200
-Rf49 lo f49 200
-Rf50 lo f50 200
-Rf51 lo f51 200
-Rf52 lo f52 200
-Rf53 lo f53 200
-Rf54 lo f54 200
-Rf55 lo f55 200
-Rf56 lo f56 200
-Rf57 lo f57 200
-Rf58 lo f58 200
-Rf59 lo f59 200
-Rf60 lo f60 200
-Rf61 lo f61 200
-Rf62 lo f62 200
+Rco0 lo coarse0 200
+Rco1 lo coarse1 200
+Rco2 lo coarse2 200
+Rco3 lo coarse3 200
+Rco4 lo coarse4 200
+Rco5 lo coarse5 200
+Rco6 hi coarse6 200
+Rfi0 lo fine0 200
+Rfi1 lo fine1 200
+Rfi2 lo fine2 200
+Rfi3 lo fine3 200
+Rfi4 lo fine4 200
+Rfi5 hi fine5 200
+* the logic: the sequencer's enables and the code row's bank lines
+Xlogic clk rst_n en det coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6
++ fine0 fine1 fine2 fine3 fine4 fine5 bias_en core_en buf_en det_en ready fail
++ c0 c1 c2 c3 c4 c5 c6
++ f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31
++ f32 f33 f34 f35 f36 f37 f38 f39 f40 f41 f42 f43 f44 f45 f46 f47 f48 f49 f50 f51 f52 f53 f54 f55 f56 f57 f58 f59 f60 f61 f62
++ vdd 0 logic_cosim
 
 Xdut vdd 0 iref bias_en core_en buf_en det_en c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31 f32 f33 f34 f35 f36 f37 f38 f39 f40 f41 f42 f43 f44 f45 f46 f47 f48 f49 f50 f51 f52 f53 f54 f55 f56 f57 f58 f59 f60 f61 f62 outp outn det vastapline
 Vld vld 0 {vdd}
@@ -140,7 +95,8 @@ set num_threads=1
 tran 1.9462p 115n 0 1.9462p
 let vdiff = v(outp) - v(outn)
 let vtank = v(xdut.op) - v(xdut.on)
-wrdata wake.dat vdiff vtank v(en) v(ready) v(bias_en) v(core_en) v(buf_en) v(det_en) v(xdut.xcore.tailg) v(xdut.xbuf.tg) v(xdut.nb_det) i(Vdd) i(Viref) v(det)
+* bank lines read back
+wrdata wake.dat vdiff vtank v(en) v(ready) v(bias_en) v(core_en) v(buf_en) v(det_en) v(xdut.xcore.tailg) v(xdut.xbuf.tg) v(xdut.nb_det) i(Vdd) i(Viref) v(det) ccode fcode offrail
 * device voltages
 rusage all
 .endc

@@ -20,7 +20,22 @@
   its own version. Fix: `make cosim` checks the .vvp's version against that libvvp and
   fails with a message.
 - d_cosim: a second seq_cosim instance in one deck crashed ngspice 45 (segmentation fault).
-  No fix: one instance per deck, said in benches/seq_cosim.inc.
+  No fix: one instance per deck, said in benches/logic_cosim.inc, which now carries the
+  sequencer and the code row in one instance.
+- d_cosim: with the logic's 76 outputs (six enables, 70 bank lines) in one 76-bit port,
+  ngspice hung at the first time step (tb/cosim_check.sp, which takes ~11 s, had not passed
+  the operating point's first step after 10 CPU-minutes). Cause: ngspice's Icarus shim
+  (ivlng) keeps each port's value in one 32-bit word, and for a wider port its loop over the
+  changed bits never ends. Fix: tb/vastapline_logic_cosim.sv gives the outputs as four ports
+  of at most 21 bits; ivlng takes them in their order of declaration, so the deck's node
+  lists are unchanged.
+- d_cosim outputs through sg13g2_inv_1: the wake bench's inrush peak read 199 mA (25 mA
+  before), its device voltage 1.345 V between det_en and vdd (each enable dipped 0.1-0.7 V
+  below vss at its edge), and the run took 130,614 time points against 73,924, 44,000 of them
+  in the first 1.75 ns. Cause: the registers' Q_N was made by a dac_bridge with its levels
+  swapped (out_low = vdd, out_high = 0), and dac_bridge then steps its output in under 1 ps
+  whatever t_rise and t_fall say. Fix: an XSPICE inverter (1 ps) on each d_cosim output into
+  a dac_bridge with the usual levels and 100 ps edges (benches/logic_cosim.inc).
 - Check deck: `let t_x = -1` before `tran` hid the netlist's .meas results (the figures
   printed -1 though each meas had passed). Fix: the figures start at -1 after `tran`, in
   its plot, and control-mode `meas` overwrites them only when it succeeds.
