@@ -55,7 +55,8 @@ from model.dco import ROOT, SimulationError, coarse_lines, run_ngspice  # noqa: 
 from model.meas import MeasureError  # noqa: E402
 
 CODES = (("lo", (0, 0)), ("hi", (127, 63)), ("hi1", (126, 63)))
-RUN_NS = 30.0           # the kick at 0.5 ns; alcstep's and pn's swings settle by ~20 ns
+RUN_NS = 31.0           # the kick at 0.5 ns; alcstep's and pn's swings settle by ~20 ns; the code
+                        # row loads the code at 1 ns and the deck's holds are whole 10 ns periods from there
 WINDOW_NS = 2.0         # ~20 cycles; the last two windows must agree
 STEP_PS = 1.9462        # pinned (trapezoidal), as agree and pn: ~50 points a cycle, the troughs to ~0.2%
 SETTLE_SWING_REL = 0.01     # the side swing between the two windows

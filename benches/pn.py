@@ -45,7 +45,7 @@ CODE = (64, 32)         # the mid code
 OFFSETS = {"pn_1mhz_dbc": 1e6, "pn_100khz_dbc": 1e5}
 BAND = 0.4e9            # the resonance is sought within this of the model's frequency at the code
 F_STEP = 1e6            # the admittance's samples
-START_NS = 20.0         # the transient's length: start-up from the kick and the amplitude loop's settling (16 ns left
+START_NS = 21.0         # the transient's length: start-up from the kick and the amplitude loop's settling (16 ns left
                         # the swing 1.3% apart between its last two 2 ns windows at fast, still rising)
 STEP_PS = 1.9462        # pinned step (trapezoidal), as agree, push_lo and push_hi
 READ_NS = 2.5           # the swing is read over the last 2.5 ns (~26 cycles)
@@ -128,7 +128,7 @@ def main():
     tran.run(folder, "pn_tran", text)
     if not re.search(r"(?m)^Using KLU", (folder / "pn_tran.log").read_text(errors="replace")):
         raise SimulationError("the transient did not use KLU")
-    t, w = meas.read_wrdata(folder / "pn_tran.dat", ["vtank"])
+    t, w = meas.read_wrdata(folder / "pn_tran.dat", ["vtank"] + tran.READBACK)
     swing = leeson.settled_amplitude(t, w["vtank"], READ_NS * 1e-9, SETTLE_NS * 1e-9, SETTLE_TOL)
     f_tran = tran.frequencies(folder / "pn_tran.dat", [CODE], START_NS, START_NS, READ_NS)[CODE][0]
 
