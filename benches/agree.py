@@ -49,8 +49,11 @@ CODES = [(0, 0), (0, 63), (LOW_C, 0), (LOW_C, 63), (32, 32), (48, 10), (64, 32),
 START_NS = 21.0     # start-up and the loop's settling before the first code's window: 1 ns + 2 periods
 HOLD_NS = 10.0      # each code's time, one clock period: the loop re-settles, then the window
 MEASURE_NS = 2.5    # the fit window: the last 2.5 ns of each hold
-STEP_PS = 1.9462    # pinned step (trapezoidal), as push_lo and push_hi: not a divisor of the code edges; the
-                    # trapezoidal error (~0.14% at 10.5 GHz) is corrected (model/meas.py)
+STEP_PS = 2.9193    # pinned step (trapezoidal), as push_lo and push_hi: not a divisor of the code edges; the
+                    # trapezoidal error (~0.3% at 10.5 GHz) is corrected (model/meas.py). Against 1.9462 ps
+                    # the corrected frequencies read 0.004% (lowest code) to 0.045% (highest) higher, the
+                    # model's agreement 0.085% against 0.079 at tt, in 233 against 299 CPU-seconds (private
+                    # runs before the code row drove the lines)
 
 
 def main():
