@@ -3,10 +3,11 @@
 
 A command bench (signoff runs it once per corner, from the project's root, with $SIGNOFF_HEADER,
 $SIGNOFF_NETLIST and $SIGNOFF_DIR). It
-  1. runs .noise on a copy of the core with its tail mirror (drains held at 0.85 V through 10 ohm
-     each, noiseless, so that the density is the core's own), its boost line from a copy of the
-     amplitude loop sensing those drains (with no swing the loop sits at full boost, the core's
-     current at start-up, which is what the seed stands for), and sizes the start-up seed from it:
+  1. runs .noise on a copy of the core with its tail mirror (drains held at vreg's voltage through
+     10 ohm each, noiseless, the density taken as the input-referred current across the drains, so
+     that it is the core's own), its boost line from a copy of the amplitude loop sensing those
+     drains (with no swing the loop sits at full boost, the core's current at start-up, which is what
+     the seed stands for), and sizes the start-up seed from it:
      white noise held for ts (48.7 ps) has a one-sided density of 2 sigma^2 ts sinc^2(f ts), so
      sigma = i_n / (sqrt(2 ts) sinc(f0 ts)) gives the core's density at the carrier f0 (10.3 GHz);
   2. runs benches/wake.sp with that seed, the corner's header, the blocks' netlists and the
@@ -33,7 +34,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model import bench, devices, meas, tran  # noqa: E402
+from model import bench, dco, devices, meas, tran  # noqa: E402
 
 NAMES = ["vdiff", "vtank", "en", "ready", "bias_en", "core_en", "buf_en", "det_en",
          "tailg", "buf_tg", "nb_det", "i_vdd", "i_iref", "det"] + tran.READBACK
@@ -62,30 +63,28 @@ def ngspice(folder, name):
     return text
 
 
-def noise_deck(header, netlist):
-    return f"""vastapline wake: noise of the core, for the start-up seed
-.include {header}
-.include {netlist}
-Vnq nqs 0 0.85 ac 1
-Rnp nqs nqp 10 noisy=0
-Rnn nqs nqn 10 noisy=0
-Vnen nen 0 {{vdd}}
-Vnenb nenb 0 0
-Vnsup nqsup 0 {{vdd}}
-Inb nqsup nnb 200u
-XNU nnb nnb 0 0 sg13_lv_nmos w=4u l=0.26u ng=2 ad=0.38p pd=2.76u as=0.68p ps=5.36u
-Ind nqsup nnd 50u
-XND nnd nnd 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p pd=4.68u as=0.68p ps=4.68u
-Xncore nqp nqn nnb nna nen nenb 0 core
-Xnalc nqp nqn nna nnd nen nenb nqsup 0 alc
-.control
-set num_threads=1
-noise v(nqp,nqn) Vnq lin 1 10e9 10e9
-let in_core = onoise_spectrum / 20
-echo "core_noise_a_rthz = $&in_core"
-.endc
-.end
-"""
+def noise_deck(header, netlist, vdd):
+    """.noise of a copy of the core at start-up: the real bias block and treg (the model's block-run
+    opening, model/dco.py), the drains held at vreg's voltage through noiseless 10 ohm each, the boost
+    line from a copy of the amplitude loop sensing those drains (no swing: full boost). The density
+    is the input-referred current at a source across the drains, the core's own short-circuit noise
+    current, whatever the core's admittance in parallel with the 20 ohm."""
+    lines = dco._bias_lines("vastapline wake: noise of the core, for the start-up seed", header, netlist, vdd)
+    lines += [
+        ".options sparse",
+        "Rnp vregc nqp 10 noisy=0",
+        "Rnn vregc nqn 10 noisy=0",
+        "Inq nqn nqp dc 0 ac 1",
+        "Xncore nqp nqn nb_core nna en enb 0 core",
+        "Xnalc nqp nqn nna nb_det en enb vdd 0 alc",
+        ".control",
+        "set num_threads=1",
+        f"noise v(nqp,nqn) Inq lin 1 {F_SEED:.6e} {F_SEED:.6e}",
+        'echo "core_noise_a_rthz = $&inoise_spectrum"',
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
 
 
 def device_pairs(netlist, deck_text):
@@ -137,7 +136,7 @@ def wake_deck(header, netlist, gain, vvp_link, pairs):
 
 def simulate(run):
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    (run / "noise.sp").write_text(noise_deck(header, netlist))
+    (run / "noise.sp").write_text(noise_deck(header, netlist, float(os.environ["SIGNOFF_VDD"])))
     found = re.search(r"core_noise_a_rthz = (\S+)", ngspice(run, "noise"))
     if not found:
         raise meas.MeasureError("the noise run printed no core noise")

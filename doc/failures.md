@@ -607,3 +607,9 @@ figure). No circuit was changed in this work.
   vreg - A_side = 0.521 V: its switch node follows the trough by ~20 mV through its driver, and the
   condition holds by 15 mV. Fix: the bench runs coarse 126, fine 63 as a third code and judges
   condition 3 there and at the lowest code.
+- wake, the start-up seed's size: the noise run held the core's drains at 0.85 V (vreg is 0.77 /
+  0.87 / 0.67 V at tt / slow / fast) and took the core's noise current as the output noise over the
+  two 10 ohm holds, leaving out the core's own admittance in parallel with them. Fix: the drains on
+  a copy of treg's vreg (the model's block-run opening) and the density as the input-referred current
+  at a source across the drains: 11.98 / 10.46 / 12.67 pA/rtHz against 14.22 / 11.77 / 16.02 before
+  (private noise runs; the wake bench in the sign-off run then starts from that seed).
