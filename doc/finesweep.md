@@ -1,5 +1,10 @@
 # The fine sweep: every fine code at coarse 127 and 112, on transistors
 
+The runs recorded below drove the bank lines from ideal-edge sources through 200 ohm. benches/finesweep.py
+now takes its codes through the code row (rtl/vastapline_code.sv in d_cosim, each line from its own kit
+inverter), with holds of whole 100 MHz clock periods: 21 ns of start-up and settling, then 10 ns per
+code (~650 ns a run, ~3 times the earlier 212 ns); that sweep has not been run yet.
+
 `make finesweep` (outside CI) runs benches/finesweep.py through sweeps/finesweep.toml: one transient
 of the whole macro (core, cbank and fbank extracted, the other blocks on their schematics) through
 fine codes 0..63 at one coarse code, 20 ns of start-up and settling, then 3 ns per code, each
