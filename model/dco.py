@@ -42,7 +42,7 @@ bank's and the core's capacitances, the sensor's output). The model takes it in 
 
 where each I is the copy's common-mode current at 2f in its large-signal run (every copy at zero
 common mode) and each Y_cm the copy's common-mode admittance from an AC run (both nodes driven
-together, 18-24 GHz), Y_cm,line the line's common mode (model/ladder.py: both strips in parallel,
+together, 12-28 GHz), Y_cm,line the line's common mode (model/ladder.py: both strips in parallel,
 their caps to ground in shunt, the short end on vreg's decoupling as its ground) with the fine
 bank's common-mode admittance at the tap (its two end codes, the units adding in between). The
 copies then run again with the common mode V_ref of the mid code on both nodes; each copy's change
@@ -76,7 +76,7 @@ F_AC = np.linspace(8.0e9, 92.0e9, 337)          # one AC sweep, 0.25 GHz apart
 F_FUND = F_AC[F_AC <= 14.0e9]                    # its points at the carrier
 F_HARM = F_AC[F_AC >= 24.0e9]                    # and at the 3rd to 7th harmonics
 HARMONICS = (3, 5, 7)
-F_CM = np.linspace(18.0e9, 24.0e9, 25)          # the common mode's band: twice the carrier
+F_CM = np.linspace(12.0e9, 28.0e9, 65)          # the common mode's band: twice the carrier (6-14 GHz)
 L_FEED = 1e-6                                    # DC feed of each copy from vreg, per side
 F_DRIVE = 10.3e9                                 # frequency of the large-signal block runs
 A_SENSE = np.linspace(0.2, 0.8, 7)              # V, differential peak: the loop sensor's run (A_loop ~0.42 at tt)
@@ -652,7 +652,8 @@ def _at(grid, values, f):
     step = grid[1] - grid[0]
     pos = (f - grid[0]) / step
     if np.any(~np.isfinite(pos)) or np.any(pos < 0) or np.any(pos > grid.size - 1):
-        raise SimulationError("a harmonic falls outside the model's harmonic band (24-92 GHz)")
+        raise SimulationError(f"a frequency of {np.nanmin(f) / 1e9:.3f}-{np.nanmax(f) / 1e9:.3f} GHz falls outside "
+                              f"the model's band of {grid[0] / 1e9:.1f}-{grid[-1] / 1e9:.1f} GHz")
     i0 = np.minimum(pos.astype(int), grid.size - 2)
     x = pos - i0
     lo = np.take_along_axis(values, i0[..., None], -1)[..., 0]

@@ -11,12 +11,16 @@ Tuning Digital Controlled Oscillators", IEICE Trans. Electronics, vol. E91-C, no
 Target: 10.0-10.6 GHz at every corner with fine steps of at most 2 MHz, supply pushing at most
 40 MHz/V, wake-up to ready within 100 ns, at most 16 mW, power-down current at most 5 uA.
 
-This revision closes the corners of Architecture Revision 2 on the schematic (tank DC from a
-current-mode reference and a replica level shift, an amplitude loop on the core's boost tail; the
-coarse bank's drivers widened for pushing at slow, the detector's enable reworked for the device
-voltage at fast) and draws the core, the coarse bank and the fine bank: their layouts (layout/draw_core.py, kit PCells)
-are DRC-clean and LVS-matched, and the sign-off simulates their extracted netlists. The line, treg,
-bias, amplitude loop, buffer and detector are schematics with estimated wire loads.
+This revision completes the specification on top of the drawn and extracted core: the frequency
+model (model/: the line's ABCD matrices, each block's admittance from block runs at the corner, the
+describing functions at the loop's amplitude, the harmonic term, the open end's common mode at 2f,
+pushing term by term, DNL and unit mismatch) with `make table`; the macro's logic acting in the
+analog runs (the sequencer and the code row behind one d_cosim instance: wake, agree and the fine
+sweep take their codes through the registered lines and kit cells); the phase-noise estimate (pn);
+the planted fault of the second review's case S2; and the datasheet (doc/datasheet.md). The core,
+the coarse bank and the fine bank are drawn (layout/draw_core.py, kit PCells), DRC-clean and
+LVS-matched, and the sign-off simulates their extracted netlists; the line, treg, bias, amplitude
+loop, buffer and detector are schematics with estimated wire loads.
 
 ## Block diagram
 
@@ -43,12 +47,12 @@ bias, amplitude loop, buffer and detector are schematics with estimated wire loa
 | circuits/treg.spice, circuits/bias.spice | tank regulator; bias and reference distribution |
 | circuits/buf.spice, circuits/det.spice | CML output buffer; amplitude detector |
 | circuits/vastapline.spice | the analog top, .included by the decks |
-| rtl/vastapline_seq.sv | the wake-up sequencer; tb/ holds its self-checking Icarus bench and its d_cosim wrapper |
-| model/ | the frequency model (ladder ABCD matrices and block admittances) and the measurement code |
+| rtl/vastapline_seq.sv, rtl/vastapline_code.sv, rtl/vastapline_logic.sv | the wake-up sequencer, the frequency-code row (70 registered bank lines) and the logic's top; tb/ holds their self-checking Icarus benches and the d_cosim wrapper that the analog decks run (benches/logic_cosim.inc) |
+| model/ | the frequency model (model/dco.py, model/ladder.py), pushing term by term (model/pushing.py), DNL and unit mismatch (model/linearity.py), the Leeson estimate (model/leeson.py), the headroom and detector records, and the measurement code (model/meas.py) |
 | benches/ | ngspice decks and command benches of the sign-off |
 | signoff/ | the sign-off configurations (the macro; core, cbank and fbank drawn), the locked limits (copied unchanged) and the open list (pending) |
-| sweeps/ | configurations outside CI: the fine sweep (make finesweep) and the crossing runs (doc/crossings.md) |
-| doc/ | design review table, frequency plan, pushing budget, layout, crossing runs, design failures |
+| sweeps/ | configurations outside CI: the fine sweep (make finesweep), the model's full table (make table), the headroom conditions (make headroom), the detector's firing side (make detfire) and the crossing runs (doc/crossings.md) |
+| doc/ | the datasheet, design review table, frequency plan, pushing budget, the model's table, layout, crossing runs, design failures; doc/plots.py and doc/results.py make the datasheet's curves and results table from a sign-off run |
 
 ## Results
 

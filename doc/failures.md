@@ -613,3 +613,16 @@ figure). No circuit was changed in this work.
   a copy of treg's vreg (the model's block-run opening) and the density as the input-referred current
   at a source across the drains: 11.98 / 10.46 / 12.67 pA/rtHz against 14.22 / 11.77 / 16.02 before
   (private noise runs; the wake bench in the sign-off run then starts from that seed).
+- agree with the logic in the deck (the CI run of commit b81f20c): fine_span_err_pct 7.8 / 11.4 /
+  4.5% at tt / slow / fast, where the same model had met the row at 1.5 / 0.5 / 1.2% with the bank
+  lines from fixed levels through 200 ohm and 6 ns holds. Cause, at coarse 112 at tt: the
+  transistors' span rose from 25.95 to 28.26 MHz, ~1.4 MHz of it with the lines behind kit
+  inverters (private runs of one deck, kit inverters against 200 ohm), ~0.4 with the settled one-
+  period holds, ~0.7 with the 2.9193 ps step (agree at 1.9462 against 2.9193 ps, 6 ns holds); the
+  model's fine bank is a small-signal block run with ideal line sources. No fix yet (listed): the
+  fine bank's large-signal run with its lines behind the drivers is the next step. The 2.9193 ps
+  step stays for CPU time (the CI run took 154 CPU-minutes with it).
+- the planted fault line_tap_from_open_end gave no figure at tt and fast in that run ("a harmonic
+  falls outside the model's harmonic band"): with the tap near the open end the lowest codes fall to
+  ~8.97 GHz, whose 2f lay below the common mode's 18-24 GHz band. Fix: that band widened to 12-28
+  GHz, and the message names the band and the frequency.
