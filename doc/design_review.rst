@@ -401,8 +401,10 @@ cases by hand (no simulation). Its findings and what covers each:
    * - Z17
      - Phase noise from the supply and bias noise and the loop is missing from the estimate.
      - minor
-     - Left to the pn bench (signoff/pending: pn).
-     - none yet.
+     - The pn bench is an estimate from the core's stationary .noise with the loaded Q and the
+       transient swing; the supply's, the bias lines' and the loop's noise are not in it, and the
+       bench and the datasheet say that it is an estimate.
+     - pn (stretch row phase_noise_1mhz); the noise of the supply, bias and loop: none.
 
 Status of V1-V10 and W1-W5 in the drawn-core revision
 -----------------------------------------------------
