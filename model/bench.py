@@ -6,11 +6,16 @@ from model.dco import SimulationError
 from model.meas import MeasureError
 
 
-def print_cpu_seconds():
-    """CPU seconds of this script and of the simulators it ran, as the figure cpu_s."""
+def cpu_seconds():
+    """CPU seconds of this script and of the simulators it ran so far."""
     ru = resource.getrusage(resource.RUSAGE_CHILDREN)
     me = resource.getrusage(resource.RUSAGE_SELF)
-    print(f"cpu_s = {ru.ru_utime + ru.ru_stime + me.ru_utime + me.ru_stime:.1f}")
+    return ru.ru_utime + ru.ru_stime + me.ru_utime + me.ru_stime
+
+
+def print_cpu_seconds():
+    """CPU seconds of this script and of the simulators it ran, as the figure cpu_s."""
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 def run(name, main):

@@ -304,3 +304,78 @@ def max_pair_voltage(waves, pairs):
         if m > worst:
             worst, where = m, (a, b)
     return worst, where
+
+
+class NeverRose(MeasureError):
+    """A logic output that never rose through its level in the record (the detector never fired)."""
+
+
+def peak_envelope(t, y, level=0.0):
+    """The half-cycle peaks of an oscillation about level: for each span between two successive
+    crossings of level (either edge), the sample farthest from level, refined by a parabola through
+    it and its two neighbours. Returns (t_pos, a_pos, t_neg, a_neg): the times and heights (above
+    level, so a_neg > 0 too) of the positive and of the negative peaks."""
+    t, y = _check(t, y)
+    d = y - level
+    pos = d >= 0
+    cross = np.nonzero(pos[:-1] != pos[1:])[0] + 1      # the first sample after each crossing
+    if cross.size < 5:
+        raise MeasureError(f"{cross.size} crossings of {level:g}: too few half cycles for an envelope")
+    out = {1: ([], []), -1: ([], [])}
+    for a, b in zip(cross[:-1], cross[1:]):
+        seg = np.abs(d[a:b])
+        k = a + int(np.argmax(seg))
+        tk, ak = t[k], abs(d[k])
+        if a < k < b - 1:
+            # parabola through (t[k-1], t[k], t[k+1]) on an uneven grid: its vertex
+            x0, x1, x2 = t[k - 1] - t[k], 0.0, t[k + 1] - t[k]
+            y0, y1, y2 = abs(d[k - 1]), abs(d[k]), abs(d[k + 1])
+            den = (x0 - x1) * (x0 - x2) * (x1 - x2)
+            ca = (x2 * (y1 - y0) + x1 * (y0 - y2) + x0 * (y2 - y1)) / den
+            cb = (x2 * x2 * (y0 - y1) + x1 * x1 * (y2 - y0) + x0 * x0 * (y1 - y2)) / den
+            if ca < 0:
+                xv = -cb / (2 * ca)
+                if x0 <= xv <= x2:
+                    tk, ak = t[k] + xv, y1 + cb * xv + ca * xv * xv
+        sign = 1 if d[k] > 0 else -1
+        out[sign][0].append(tk)
+        out[sign][1].append(ak)
+    if len(out[1][0]) < 2 or len(out[-1][0]) < 2:
+        raise MeasureError("fewer than two positive or negative peaks: no envelope")
+    return (np.array(out[1][0]), np.array(out[1][1]), np.array(out[-1][0]), np.array(out[-1][1]))
+
+
+def amplitude_at(t, y, t_event, level=0.0):
+    """Peak amplitude of an oscillation about level at the time t_event: the positive and the negative
+    half-cycle peak envelopes (peak_envelope), each linearly interpolated at t_event, averaged (so a
+    constant offset from level cancels). For a differential voltage this is the differential peak
+    (half its peak-to-peak). Raises unless t_event lies inside both envelopes."""
+    tp, ap, tn, an = peak_envelope(t, y, level)
+    lo, hi = max(tp[0], tn[0]), min(tp[-1], tn[-1])
+    if not lo <= t_event <= hi:
+        raise MeasureError(f"the event at {t_event:g} s lies outside the envelope's {lo:g}..{hi:g} s")
+    return float(0.5 * (np.interp(t_event, tp, ap) + np.interp(t_event, tn, an)))
+
+
+def first_rise(t, logic, level, after=None):
+    """Time at which a logic output first rises through level, having been below it from the record's
+    start (or from `after`). Raises MeasureError if it starts at or above level, and NeverRose if it
+    never rises through it."""
+    t, logic = _check(t, logic, "logic")
+    start = t[0] if after is None else after
+    if not t[0] <= start < t[-1]:
+        raise MeasureError(f"start {start:g} s lies outside the record {t[0]:g}..{t[-1]:g} s")
+    if np.interp(start, t, logic) >= level:
+        raise MeasureError(f"the output is already at or above {level:g} at {start:g} s")
+    rises = crossings(t, logic, level, "rise")
+    rises = rises[rises > start]
+    if rises.size == 0:
+        raise NeverRose(f"never rose through {level:g} (highest {logic.max():.4g}) up to {t[-1]:g} s")
+    return float(rises[0])
+
+
+def amplitude_at_rise(t, y, logic, level, after=None):
+    """The detector's measurement: the peak amplitude of the oscillation y (about 0) at the time the
+    logic output first rises through level (first_rise, amplitude_at). Returns (amplitude, time)."""
+    t_fire = first_rise(t, logic, level, after)
+    return amplitude_at(t, y, t_fire), t_fire

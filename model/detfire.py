@@ -1,0 +1,113 @@
+"""The detector's firing record (benches/detfire.py) and the summary of its mismatch samples
+(sweeps/detfire_samples.py).
+
+Each run of the bench writes detfire.rec in its folder: one 'name = value' a line, with
+    outcome = fired    fire_vpk, loop_vpk, fire_over_loop, cpu_s
+    outcome = never    loop_vpk, ramp_max_vpk, cpu_s  (det never rose through vdd/2 on the ramp)
+A record that is missing, holds an unknown or repeated name, misses a figure of its outcome, or whose
+figures are not finite and positive, or whose ratio disagrees with its two amplitudes, is an error:
+no summary is made from it.
+"""
+import math
+import re
+from pathlib import Path
+
+RECORD = "detfire.rec"
+FIGURES = {"fired": ("fire_vpk", "loop_vpk", "fire_over_loop", "cpu_s"),
+           "never": ("loop_vpk", "ramp_max_vpk", "cpu_s")}
+LINE = re.compile(r"^([a-z_]+) = (\S+)$")
+EARLY = 0.90      # a sample firing below EARLY x loop_vpk can raise ready before the swing's 90% point
+LATE = 0.95       # one firing above LATE x loop_vpk leaves ready to the loop's overshoot
+
+
+class RecordError(ValueError):
+    """A detfire record or a set of samples that is missing, garbled or incomplete."""
+
+
+def record_text(outcome, **figures):
+    """The text of a record: the outcome, then its figures in FIGURES' order."""
+    if outcome not in FIGURES or set(figures) != set(FIGURES[outcome]):
+        raise RecordError(f"a {outcome!r} record takes {FIGURES.get(outcome)}, not {sorted(figures)}")
+    return "".join([f"outcome = {outcome}\n"] + [f"{n} = {figures[n]:.6g}\n" for n in FIGURES[outcome]])
+
+
+def parse_record(text):
+    """A record's outcome and figures: {'outcome': 'fired' | 'never', name: float, ...}."""
+    got = {}
+    for line in text.splitlines():
+        m = LINE.match(line.strip())
+        if not m:
+            raise RecordError(f"a record line that does not parse: {line!r}")
+        if m[1] in got:
+            raise RecordError(f"{m[1]} is given twice")
+        got[m[1]] = m[2]
+    outcome = got.pop("outcome", None)
+    if outcome not in FIGURES:
+        raise RecordError(f"no known outcome in the record (got {outcome!r})")
+    if set(got) != set(FIGURES[outcome]):
+        raise RecordError(f"a {outcome} record has {sorted(got)}, expected {sorted(FIGURES[outcome])}")
+    out = {"outcome": outcome}
+    for name, value in got.items():
+        try:
+            v = float(value)
+        except ValueError:
+            raise RecordError(f"{name} = {value!r} is not a number") from None
+        if not (math.isfinite(v) and v > 0):
+            raise RecordError(f"{name} = {value} is not finite and positive")
+        out[name] = v
+    if outcome == "fired" and not math.isclose(out["fire_over_loop"], out["fire_vpk"] / out["loop_vpk"], rel_tol=1e-4):
+        raise RecordError(f"fire_over_loop {out['fire_over_loop']} is not fire_vpk / loop_vpk")
+    return out
+
+
+def read_record(folder):
+    """The record of one run's folder."""
+    path = Path(folder) / RECORD
+    try:
+        text = path.read_text()
+    except OSError as exc:
+        raise RecordError(f"cannot read {path}: {exc}") from exc
+    return parse_record(text)
+
+
+def read_samples(folder, corner, expect):
+    """{sample number: record} of the folders CORNER_sample_K under `folder` (signoff's layout for
+    `signoff sim ... --samples N`), which must be exactly 1..expect."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise RecordError(f"{folder} is not a folder")
+    found = {}
+    for sub in folder.iterdir():
+        m = re.fullmatch(rf"{re.escape(corner)}_sample_(\d+)", sub.name)
+        if m and sub.is_dir():
+            found[int(m[1])] = read_record(sub)
+    if sorted(found) != list(range(1, expect + 1)):
+        raise RecordError(f"{folder}: samples {sorted(found)} at {corner}, expected 1..{expect}")
+    return dict(sorted(found.items()))
+
+
+def summary(records):
+    """Figures over the samples {k: record}: the smallest and largest fire_over_loop with their
+    samples, the samples that never fired (listed), those firing below EARLY and above LATE of the
+    loop's swing, the spreads of fire_vpk and loop_vpk, and the CPU seconds summed."""
+    if not records:
+        raise RecordError("no samples")
+    fired = {k: r for k, r in records.items() if r["outcome"] == "fired"}
+    never = sorted(k for k, r in records.items() if r["outcome"] == "never")
+    out = {"samples": len(records), "fired": len(fired), "never": never,
+           "cpu_s": sum(r["cpu_s"] for r in records.values()),
+           "loop_vpk_min": min(r["loop_vpk"] for r in records.values()),
+           "loop_vpk_max": max(r["loop_vpk"] for r in records.values())}
+    if fired:
+        ratio = {k: r["fire_over_loop"] for k, r in fired.items()}
+        k_lo, k_hi = min(ratio, key=ratio.get), max(ratio, key=ratio.get)
+        out.update(ratio_min=ratio[k_lo], ratio_min_sample=k_lo, ratio_max=ratio[k_hi], ratio_max_sample=k_hi,
+                   fire_vpk_min=min(r["fire_vpk"] for r in fired.values()),
+                   fire_vpk_max=max(r["fire_vpk"] for r in fired.values()),
+                   early=sorted(k for k, v in ratio.items() if v < EARLY),
+                   late=sorted(k for k, v in ratio.items() if v > LATE))
+        mean = sum(ratio.values()) / len(ratio)
+        out["ratio_mean"] = mean
+        out["ratio_sigma"] = (math.sqrt(sum((v - mean) ** 2 for v in ratio.values()) / (len(ratio) - 1))
+                              if len(ratio) > 1 else 0.0)
+    return out
