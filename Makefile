@@ -73,27 +73,24 @@ table:
 	fi
 
 # detfire: outside CI (design review Z14). The tank swing at which det fires against the swing that
-# the amplitude loop holds (sweeps/detfire.toml, benches/detfire.py) at tt, slow and fast: each
-# corner's nominal run, then its 30 fixed-seed mismatch samples two runs side by side, summarised by
-# sweeps/detfire_samples.py (build/detfire/CORNER/summary.log and samples.csv); then the ramp-rate
-# check (the same bench on a ramp four times slower) at tt. Every corner runs even when one fails (a
-# sample in which det never fires fails its run, and is listed); the target fails after them if any
-# run or summary failed. Results: doc/detector.md.
+# the amplitude loop holds (sweeps/detfire.toml, benches/detfire.py) at tt, slow and fast: at each
+# corner one `signoff sim` runs the nominal and 30 fixed-seed mismatch samples, two runs side by
+# side (build/detfire/CORNER/spec/detfire/CORNER and CORNER_sample_K), and sweeps/detfire_samples.py
+# summarises the samples (build/detfire/CORNER.summary.log, build/detfire/CORNER/samples.csv); then
+# the ramp-rate check (the same bench on a ramp four times slower) at tt. Every corner runs even
+# when one fails (a sample in which det never fires fails its run, and is listed); the target fails
+# after them if any run or summary failed. Results: doc/detector.md.
 detfire:
 	@for c in core cbank fbank; do test -f build/extracted/merged/$$c.spice || \
 	  { echo "detfire: build/extracted/merged/$$c.spice is missing (make layout)" >&2; exit 1; }; done
-	@st=0; for c in tt slow fast; do \
-	  mkdir -p build/detfire/$$c; \
-	  signoff sim sweeps/detfire.toml detfire --corner $$c --samples 0 -j 1 --out build/detfire/$$c/nominal \
-	    > build/detfire/$$c/nominal.log 2>&1 || st=1; cat build/detfire/$$c/nominal.log; \
-	  signoff sim sweeps/detfire.toml detfire --corner $$c --samples 30 -j 2 --out build/detfire/$$c/samples \
-	    > build/detfire/$$c/samples.log 2>&1 || st=1; \
-	  $(PYTHON) sweeps/detfire_samples.py build/detfire/$$c/samples/spec/detfire $$c 30 build/detfire/$$c \
-	    > build/detfire/$$c/summary.log || st=1; cat build/detfire/$$c/summary.log; \
+	@mkdir -p build/detfire; st=0; for c in tt slow fast; do \
+	  signoff sim sweeps/detfire.toml detfire --corner $$c --samples 30 -j 2 --out build/detfire/$$c \
+	    > build/detfire/$$c.log 2>&1 || st=1; grep -h "^detfire $$c:" build/detfire/$$c.log; \
+	  $(PYTHON) sweeps/detfire_samples.py build/detfire/$$c/spec/detfire $$c 30 build/detfire/$$c \
+	    > build/detfire/$$c.summary.log || st=1; cat build/detfire/$$c.summary.log; \
 	done; \
-	mkdir -p build/detfire/tt; \
-	signoff sim sweeps/detfire.toml detfire_slowramp --corner tt --samples 0 -j 1 --out build/detfire/tt/slowramp \
-	  > build/detfire/tt/slowramp.log 2>&1 || st=1; cat build/detfire/tt/slowramp.log; \
+	signoff sim sweeps/detfire.toml detfire_slowramp --corner tt --samples 0 -j 1 --out build/detfire/slowramp \
+	  > build/detfire/slowramp.log 2>&1 || st=1; cat build/detfire/slowramp.log; \
 	exit $$st
 
 clean:

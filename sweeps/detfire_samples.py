@@ -3,16 +3,18 @@
 
     python3 sweeps/detfire_samples.py RUN/spec/detfire CORNER N OUT
 
-reads the record (detfire.rec, model/detfire.py) of each of the N sample folders CORNER_sample_K
-that `signoff sim sweeps/detfire.toml detfire --corner CORNER --samples N` left under
-RUN/spec/detfire, writes OUT/samples.csv (one row a sample: its outcome and figures) and prints:
+reads the record (detfire.rec, model/detfire.py) of the nominal folder CORNER and of each of the N
+sample folders CORNER_sample_K that `signoff sim sweeps/detfire.toml detfire --corner CORNER
+--samples N` left under RUN/spec/detfire, writes OUT/samples.csv (one row a sample: its outcome and
+figures) and prints:
+  nominal_fire_vpk, nominal_loop_vpk, nominal_fire_over_loop, nominal_cpu_s (or nominal_never_fired)
   samples, fired                   how many samples, how many of them fired
   never_fired                      the samples in which det never rose through vdd/2 (listed)
   fire_over_loop_min, _max         the smallest and largest fire_over_loop, with their samples
   fire_over_loop_mean, _sigma      over the samples that fired
   below_0p90, above_0p95           the samples firing below 0.9 and above 0.95 of the loop's swing
   fire_vpk_min, _max; loop_vpk_min, _max; cpu_s (summed over the samples)
-Fails, with no figures, when a sample's record is missing or garbled or the samples are not 1..N.
+Fails, with no figures, when the nominal's or a sample's record is missing or garbled or the samples are not 1..N.
 """
 import sys
 from pathlib import Path
@@ -30,6 +32,7 @@ def main(argv):
         raise detfire.RecordError("usage: detfire_samples.py RUN/spec/detfire CORNER N OUT")
     folder, corner, n, out = Path(argv[1]), argv[2], int(argv[3]), Path(argv[4])
     recs = detfire.read_samples(folder, corner, n)
+    nominal = detfire.read_record(folder / corner)
     s = detfire.summary(recs)
     out.mkdir(parents=True, exist_ok=True)
     rows = ["sample,outcome,fire_vpk,loop_vpk,fire_over_loop,ramp_max_vpk,cpu_s"]
@@ -38,6 +41,13 @@ def main(argv):
         rows.append(",".join([str(k), r["outcome"]] + ["" if v is None else f"{v:.6g}" for v in cols]))
     (out / "samples.csv").write_text("\n".join(rows) + "\n")
     print(f"corner = {corner}")
+    if nominal["outcome"] == "fired":
+        print(f"nominal_fire_vpk = {nominal['fire_vpk']:.4f}")
+        print(f"nominal_loop_vpk = {nominal['loop_vpk']:.4f}")
+        print(f"nominal_fire_over_loop = {nominal['fire_over_loop']:.4f}")
+    else:
+        print(f"nominal_never_fired = 1  # up to {nominal['ramp_max_vpk']:.4f} V, loop_vpk {nominal['loop_vpk']:.4f} V")
+    print(f"nominal_cpu_s = {nominal['cpu_s']:.1f}")
     print(f"samples = {s['samples']}")
     print(f"fired = {s['fired']}")
     print(f"never_fired = {len(s['never'])}  # samples: {listed(s['never'])}")
