@@ -17,7 +17,9 @@ mismatch sample with $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR (design 
      differential 10.3 GHz sine about vreg whose differential peak rises to START_FRAC x loop_vpk
      in LEAD_NS, holds for HOLD_NS and then ramps at RATE_MV_PER_NS (a bench signal: ideal sources
      behind a real source resistance). The run stops once det has passed 0.9 vdd, or at
-     END_FRAC x loop_vpk;
+     END_FRAC x loop_vpk. Where det rises during the quick lead-in (a sample whose threshold lies
+     below START_FRAC x loop_vpk), the lead-in gave only a bound, and the transient runs again
+     with no swing for LEAD_NS + HOLD_NS and then the same ramp from 0 V;
   4. reads the tank's differential peak at op/on at the time det first rises through vdd/2
      (model/meas.py, amplitude_at_rise: the half-cycle peak envelopes at that time).
 Figures:
@@ -27,14 +29,18 @@ Figures:
   fire_out_mvppd  the buffer's differential peak-to-peak at its outputs at that time, mV
   rate_mv_per_ns  the tank's peak ramp rate at op/on around that time (the envelope's slope)
   vreg_v          the tank's DC (the block runs' vreg)
+  fire_ns         the time det rose, in the transient that measured it
+  ramp_start_vpk  the ramp's start in that transient (0 where the lead-in had to be dropped)
   cpu_s           CPU seconds of this script and its ngspice runs (model/bench.py)
 The figures fire_vpk, loop_vpk, fire_over_loop and cpu_s also go to detfire.rec in $SIGNOFF_DIR
 (model/detfire.py), which sweeps/detfire_samples.py reads. A det that never rises up to
 END_FRAC x loop_vpk prints loop_vpk and ramp_max_vpk (the highest tank peak reached), writes a
 record of outcome 'never', and exits non-zero with 'detfire: no figures: det never rose ...': the
-sample fails, and the summary lists it. Any other failed run or measurement exits non-zero with its
-reason, no figure and no record.
-Options (for the ramp-rate and step checks of doc/detector.md): --rate MV_PER_NS, --step PS.
+sample fails, and the summary lists it. A det that rises on the ramp from 0 V before the tank has
+swung (a dead core's false fire) prints idle_fire_ns, writes a record of outcome 'idle', and exits
+non-zero too. Any other failed run or measurement exits non-zero with its reason, no figure and no
+record.
+Options (for the checks of doc/detector.md): --rate MV_PER_NS, --step PS, --start FRACTION (of loop_vpk).
 Integration: trapezoidal, the step pinned at STEP_PS (~47 points a period): the circuit is driven,
 not oscillating, and the trapezoidal rule keeps a driven sine's amplitude (its only error at
 10.3 GHz is a frequency warp of (w h)^2 / 12, 0.16% at 2 ps). One thread per ngspice run.
@@ -95,7 +101,7 @@ def envelope_expr(a_start, rate, stop):
     return f"({a_start:.6e}*min(time/{t_lead:.6e},1) + {rate:.6e}*max(time-{t_ramp:.6e},0))"
 
 
-def fire_deck(header, netlist, vdd, vreg, a_start, a_end, rate, step_ps):
+def fire_deck(header, netlist, vdd, vreg, a_start, a_end, rate, step_ps, out="detfire.dat"):
     """The transient of the buffer and the detector driven by the ramped sine (module docstring)."""
     stop = (LEAD_NS + HOLD_NS) * 1e-9 + (a_end - a_start) / rate
     env = envelope_expr(a_start, rate, stop)
@@ -146,7 +152,7 @@ stop when v(det) > {STOP_FRAC * vdd:.6f}
 tran {step_ps}p {stop:.6e} 0 {step_ps}p
 let vtank = v(op) - v(on)
 let vout = v(outp) - v(outn)
-wrdata detfire.dat vtank vout det
+wrdata {out} vtank vout det
 rusage all
 .endc
 .end
@@ -157,9 +163,10 @@ def main():
     ap = argparse.ArgumentParser(description="det's firing swing against the loop's held swing")
     ap.add_argument("--rate", type=float, default=RATE_MV_PER_NS, help="tank peak ramp, mV per ns")
     ap.add_argument("--step", type=float, default=STEP_PS, help="pinned time step, ps")
+    ap.add_argument("--start", type=float, default=START_FRAC, help="the ramp's start, a fraction of loop_vpk")
     args = ap.parse_args()
-    if not (args.rate > 0 and args.step > 0):
-        raise meas.MeasureError("--rate and --step must be positive")
+    if not (args.rate > 0 and args.step > 0 and 0 <= args.start < END_FRAC):
+        raise meas.MeasureError(f"--rate and --step must be positive, --start in 0..{END_FRAC:g}")
     env = os.environ
     folder = Path(env["SIGNOFF_DIR"])
     header, netlist, vdd = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], float(env["SIGNOFF_VDD"])
@@ -175,21 +182,30 @@ def main():
     print(f"vreg_v = {vreg:.5f}")
 
     rate = args.rate * 1e-3 / 1e-9
-    a_start, a_end = START_FRAC * loop_vpk, END_FRAC * loop_vpk
-    ngspice(folder, "detfire", fire_deck(header, netlist, vdd, vreg, a_start, a_end, rate, args.step),
-            stop_allowed=True)
-    t, w = meas.read_wrdata(folder / "detfire.dat", NAMES)
+    a_start, a_end = args.start * loop_vpk, END_FRAC * loop_vpk
     t_ramp = (LEAD_NS + HOLD_NS) * 1e-9
-    try:
-        # det must be low through the lead-in too: from 1 ns (its operating point) on
-        fire_vpk, t_fire = meas.amplitude_at_rise(t, w["vtank"], w["det"], vdd / 2, after=1e-9)
-    except meas.NeverRose as exc:
+    t, w, fire_vpk, t_fire = ramp_run(folder, "detfire", header, netlist, vdd, vreg, a_start, a_end, rate, args.step)
+    if t_fire is None:
         _, ap_, _, an_ = meas.peak_envelope(t, w["vtank"])
         ramp_max = 0.5 * (ap_.max() + an_.max())
         print(f"ramp_max_vpk = {ramp_max:.5f}")
         (folder / detfire.RECORD).write_text(detfire.record_text(
             "never", loop_vpk=loop_vpk, ramp_max_vpk=ramp_max, cpu_s=bench.cpu_seconds()))
-        raise meas.NeverRose(f"det never rose through vdd/2 up to {END_FRAC:g} x loop_vpk: {exc}") from None
+        raise meas.NeverRose(f"det never rose through vdd/2 up to {END_FRAC:g} x loop_vpk")
+    if t_fire < t_ramp and a_start > 0:
+        # det rose during the quick lead-in: that gives only a bound. Again, the ramp from no swing.
+        print(f"# det rose during the lead-in to {a_start:.4f} V at {t_fire * 1e9:.3f} ns: the ramp again from 0 V")
+        a_start = 0.0
+        t, w, fire_vpk, t_fire = ramp_run(folder, "detfire0", header, netlist, vdd, vreg, a_start, a_end, rate,
+                                          args.step)
+        if t_fire is None:
+            raise meas.MeasureError("det rose during the lead-in, but never on the ramp from no swing")
+    if a_start == 0 and t_fire < t_ramp + 0.5 / F_TANK:
+        # the ramp from no swing: det rose before the tank had swung at all (a dead core's false fire)
+        print(f"idle_fire_ns = {t_fire * 1e9:.3f}")
+        (folder / detfire.RECORD).write_text(detfire.record_text("idle", loop_vpk=loop_vpk, cpu_s=bench.cpu_seconds()))
+        raise meas.MeasureError(f"det rose at {t_fire * 1e9:.3f} ns with no swing (the ramp starts at "
+                                f"{t_ramp * 1e9:g} ns)")
     out_ppd = 2 * meas.amplitude_at(t, w["vout"], t_fire)
     # the tank's peak ramp rate at op/on over the 2 ns before the event (from the envelope's start)
     tp, ap_, tn, an_ = meas.peak_envelope(t, w["vtank"])
@@ -202,10 +218,25 @@ def main():
     print(f"fire_out_mvppd = {out_ppd * 1e3:.2f}")
     print(f"rate_mv_per_ns = {slope * 1e-6:.4f}")
     print(f"fire_ns = {t_fire * 1e9:.3f}")
-    print(f"lead_in_fire = {int(t_fire < t_ramp)}")
+    print(f"ramp_start_vpk = {a_start:.5f}")
     (folder / detfire.RECORD).write_text(detfire.record_text(
         "fired", fire_vpk=fire_vpk, loop_vpk=loop_vpk, fire_over_loop=fire_vpk / loop_vpk, cpu_s=bench.cpu_seconds()))
 
+
+def ramp_run(folder, name, header, netlist, vdd, vreg, a_start, a_end, rate, step_ps):
+    """One ramp transient: (t, waves, fire_vpk, t_fire), the last two None when det never rose.
+    det must be low from 1 ns (its operating point) on, through the lead-in too."""
+    ngspice(folder, name, fire_deck(header, netlist, vdd, vreg, a_start, a_end, rate, step_ps, f"{name}.dat"),
+            stop_allowed=True)
+    t, w = meas.read_wrdata(folder / f"{name}.dat", NAMES)
+    try:
+        t_fire = meas.first_rise(t, w["det"], vdd / 2, after=1e-9)
+    except meas.NeverRose:
+        return t, w, None, None
+    if a_start == 0 and t_fire < (LEAD_NS + HOLD_NS) * 1e-9 + 0.5 / F_TANK:
+        return t, w, 0.0, t_fire               # no swing yet: main() records it as such
+    fire_vpk, _ = meas.amplitude_at_rise(t, w["vtank"], w["det"], vdd / 2, after=1e-9)
+    return t, w, fire_vpk, t_fire
 
 if __name__ == "__main__":
     bench.run("detfire", main)

@@ -4,6 +4,7 @@
 Each run of the bench writes detfire.rec in its folder: one 'name = value' a line, with
     outcome = fired    fire_vpk, loop_vpk, fire_over_loop, cpu_s
     outcome = never    loop_vpk, ramp_max_vpk, cpu_s  (det never rose through vdd/2 on the ramp)
+    outcome = idle     loop_vpk, cpu_s  (det rose before the tank swung at all: a dead core's fire)
 A record that is missing, holds an unknown or repeated name, misses a figure of its outcome, or whose
 figures are not finite and positive, or whose ratio disagrees with its two amplitudes, is an error:
 no summary is made from it.
@@ -14,7 +15,8 @@ from pathlib import Path
 
 RECORD = "detfire.rec"
 FIGURES = {"fired": ("fire_vpk", "loop_vpk", "fire_over_loop", "cpu_s"),
-           "never": ("loop_vpk", "ramp_max_vpk", "cpu_s")}
+           "never": ("loop_vpk", "ramp_max_vpk", "cpu_s"),
+           "idle": ("loop_vpk", "cpu_s")}
 LINE = re.compile(r"^([a-z_]+) = (\S+)$")
 EARLY = 0.90      # a sample firing below EARLY x loop_vpk can raise ready before the swing's 90% point
 LATE = 0.95       # one firing above LATE x loop_vpk leaves ready to the loop's overshoot
@@ -88,13 +90,15 @@ def read_samples(folder, corner, expect):
 
 def summary(records):
     """Figures over the samples {k: record}: the smallest and largest fire_over_loop with their
-    samples, the samples that never fired (listed), those firing below EARLY and above LATE of the
-    loop's swing, the spreads of fire_vpk and loop_vpk, and the CPU seconds summed."""
+    samples, the samples that never fired and those that fired with no swing (each listed), those
+    firing below EARLY and above LATE of the loop's swing, the spreads of fire_vpk and loop_vpk, and
+    the CPU seconds summed."""
     if not records:
         raise RecordError("no samples")
     fired = {k: r for k, r in records.items() if r["outcome"] == "fired"}
     never = sorted(k for k, r in records.items() if r["outcome"] == "never")
-    out = {"samples": len(records), "fired": len(fired), "never": never,
+    idle = sorted(k for k, r in records.items() if r["outcome"] == "idle")
+    out = {"samples": len(records), "fired": len(fired), "never": never, "idle": idle,
            "cpu_s": sum(r["cpu_s"] for r in records.values()),
            "loop_vpk_min": min(r["loop_vpk"] for r in records.values()),
            "loop_vpk_max": max(r["loop_vpk"] for r in records.values())}

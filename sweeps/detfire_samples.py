@@ -7,9 +7,10 @@ reads the record (detfire.rec, model/detfire.py) of the nominal folder CORNER an
 sample folders CORNER_sample_K that `signoff sim sweeps/detfire.toml detfire --corner CORNER
 --samples N` left under RUN/spec/detfire, writes OUT/samples.csv (one row a sample: its outcome and
 figures) and prints:
-  nominal_fire_vpk, nominal_loop_vpk, nominal_fire_over_loop, nominal_cpu_s (or nominal_never_fired)
+  nominal_fire_vpk, nominal_loop_vpk, nominal_fire_over_loop, nominal_cpu_s (or nominal_never_fired, nominal_fired_with_no_swing)
   samples, fired                   how many samples, how many of them fired
   never_fired                      the samples in which det never rose through vdd/2 (listed)
+  fired_with_no_swing              the samples in which det rose before the tank swung (listed)
   fire_over_loop_min, _max         the smallest and largest fire_over_loop, with their samples
   fire_over_loop_mean, _sigma      over the samples that fired
   below_0p90, above_0p95           the samples firing below 0.9 and above 0.95 of the loop's swing
@@ -41,7 +42,9 @@ def main(argv):
         rows.append(",".join([str(k), r["outcome"]] + ["" if v is None else f"{v:.6g}" for v in cols]))
     (out / "samples.csv").write_text("\n".join(rows) + "\n")
     print(f"corner = {corner}")
-    if nominal["outcome"] == "fired":
+    if nominal["outcome"] == "idle":
+        print(f"nominal_fired_with_no_swing = 1  # loop_vpk {nominal['loop_vpk']:.4f} V")
+    elif nominal["outcome"] == "fired":
         print(f"nominal_fire_vpk = {nominal['fire_vpk']:.4f}")
         print(f"nominal_loop_vpk = {nominal['loop_vpk']:.4f}")
         print(f"nominal_fire_over_loop = {nominal['fire_over_loop']:.4f}")
@@ -51,6 +54,7 @@ def main(argv):
     print(f"samples = {s['samples']}")
     print(f"fired = {s['fired']}")
     print(f"never_fired = {len(s['never'])}  # samples: {listed(s['never'])}")
+    print(f"fired_with_no_swing = {len(s['idle'])}  # samples: {listed(s['idle'])}")
     if s["fired"]:
         print(f"fire_over_loop_min = {s['ratio_min']:.4f}  # sample {s['ratio_min_sample']}")
         print(f"fire_over_loop_max = {s['ratio_max']:.4f}  # sample {s['ratio_max_sample']}")

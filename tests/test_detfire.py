@@ -92,6 +92,7 @@ def test_garbled_waveforms_fail(tmp_path):
 
 FIRED = "outcome = fired\nfire_vpk = 0.25\nloop_vpk = 0.4\nfire_over_loop = 0.625\ncpu_s = 130\n"
 NEVER = "outcome = never\nloop_vpk = 0.4\nramp_max_vpk = 0.5\ncpu_s = 300\n"
+IDLE = "outcome = idle\nloop_vpk = 0.4\ncpu_s = 50\n"
 
 
 def test_record_round_trip():
@@ -111,6 +112,7 @@ def test_record_round_trip():
     FIRED.replace("0.25", "-0.25"),
     FIRED.replace("fire_vpk = 0.25", "fire_vpk: 0.25"),
     NEVER.replace("ramp_max_vpk", "fire_vpk"),                     # a never record with a fired figure
+    IDLE + "fire_vpk = 0.1\n",                                     # an idle record with a fired figure
 ])
 def test_garbled_record_fails(text):
     with pytest.raises(RecordError):
@@ -137,17 +139,18 @@ def fired(ratio, loop=0.4):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_summary_worst_in_either_order_and_never_listed(tmp_path, order):
-    texts = [fired(0.62), fired(0.55), NEVER, fired(0.97), fired(0.91)][::order]
-    recs = detfire.read_samples(_samples(tmp_path, texts), "tt", 5)
+    texts = [fired(0.62), fired(0.55), NEVER, fired(0.97), IDLE, fired(0.91)][::order]
+    recs = detfire.read_samples(_samples(tmp_path, texts), "tt", 6)
     s = detfire.summary(recs)
-    k = {r: i for i, r in enumerate([0.62, 0.55, None, 0.97, 0.91][::order], 1)}
-    assert s["samples"] == 5 and s["fired"] == 4
+    k = {r: i for i, r in enumerate([0.62, 0.55, None, 0.97, "idle", 0.91][::order], 1)}
+    assert s["samples"] == 6 and s["fired"] == 4
     assert s["never"] == [k[None]]                                  # listed, not dropped
+    assert s["idle"] == [k["idle"]]
     assert s["ratio_min"] == pytest.approx(0.55) and s["ratio_min_sample"] == k[0.55]
     assert s["ratio_max"] == pytest.approx(0.97) and s["ratio_max_sample"] == k[0.97]
     assert s["early"] == sorted([k[0.62], k[0.55]])
     assert s["late"] == [k[0.97]]
-    assert s["cpu_s"] == pytest.approx(700)
+    assert s["cpu_s"] == pytest.approx(750)
 
 
 def test_samples_missing_or_garbled_fail(tmp_path):
