@@ -8,10 +8,17 @@ Each run of the bench writes detfire.rec in its folder: one 'name = value' a lin
 A record that is missing, holds an unknown or repeated name, misses a figure of its outcome, or whose
 figures are not finite and positive, or whose ratio disagrees with its two amplitudes, is an error:
 no summary is made from it.
+
+It also holds the estimate of what a sample's firing swing means for ready on the wake bench's
+nominal record (ready_estimate, sweeps/detfire_wake.py).
 """
 import math
 import re
 from pathlib import Path
+
+import numpy as np
+
+from model import meas
 
 RECORD = "detfire.rec"
 FIGURES = {"fired": ("fire_vpk", "loop_vpk", "fire_over_loop", "cpu_s"),
@@ -115,3 +122,60 @@ def summary(records):
         out["ratio_sigma"] = (math.sqrt(sum((v - mean) ** 2 for v in ratio.values()) / (len(ratio) - 1))
                               if len(ratio) > 1 else 0.0)
     return out
+
+
+# ---- what a sample's firing swing means for ready, on the wake bench's nominal record ----
+# The estimate (sweeps/detfire_wake.py): the wake bench's nominal run at the corner gives the tank's
+# envelope A(t), the time det rose, the time ready rose and the clock edges. A sample whose det fires
+# (on detfire's slow ramp) at the swing x in place of the nominal's x_nom is taken to rise at
+#     t_det(x) = t_det_nom + (t_A(x) - t_A(x_nom)),     t_A(x) the first time A(t) >= x,
+# that is with the nominal's lag behind the swing and on the nominal's envelope; the sequencer takes
+# the first clock edge at or after t_det (and not before the first edge that counts, the one after
+# det_en), and raises ready two edges later: ready moves by whole clock periods from the nominal's.
+
+
+def envelope(t, y):
+    """The differential peak against time of an oscillation about 0: at each positive half-cycle
+    peak, the mean of that peak and the negative peaks' envelope interpolated there
+    (model/meas.py, peak_envelope)."""
+    tp, ap, tn, an = meas.peak_envelope(t, y)
+    keep = (tp >= tn[0]) & (tp <= tn[-1])
+    if keep.sum() < 2:
+        raise meas.MeasureError("the positive and negative peaks do not overlap in time")
+    return tp[keep], 0.5 * (ap[keep] + np.interp(tp[keep], tn, an))
+
+
+def time_reaching(t_env, a_env, x):
+    """The first time the envelope reaches x (linear between its points), or None if it never does."""
+    t_env, a_env = np.asarray(t_env, float), np.asarray(a_env, float)
+    if a_env[0] >= x:
+        return float(t_env[0])
+    k = np.nonzero(a_env >= x)[0]
+    if k.size == 0:
+        return None
+    k = k[0]
+    return float(t_env[k - 1] + (x - a_env[k - 1]) / (a_env[k] - a_env[k - 1]) * (t_env[k] - t_env[k - 1]))
+
+
+def ready_estimate(t_env, a_env, x, x_nom, t_det_nom, ready_nom, edges, t_first):
+    """Estimated ready time for a sample whose det fires at the swing x (module section above), or
+    None where the envelope never reaches x or det would rise after the last edge of the record.
+    edges: the clock's rising edges (times at which the synchroniser samples det); t_first: the
+    first edge whose sample can count (the edge after det_en)."""
+    edges = np.sort(np.asarray(edges, float))
+    t_nom = time_reaching(t_env, a_env, x_nom)
+    if t_nom is None:
+        raise RecordError(f"the nominal envelope never reaches the nominal firing swing {x_nom:g} V")
+
+    def edge(t):
+        k = np.nonzero(edges >= max(t, t_first))[0]
+        return None if k.size == 0 else float(edges[k[0]])
+
+    e_nom = edge(t_det_nom)
+    if e_nom is None:
+        raise RecordError("the nominal det rose after the record's last clock edge")
+    t_x = time_reaching(t_env, a_env, x)
+    if t_x is None:
+        return None
+    e_x = edge(t_det_nom + (t_x - t_nom))
+    return None if e_x is None else ready_nom + (e_x - e_nom)

@@ -164,3 +164,36 @@ def test_samples_missing_or_garbled_fail(tmp_path):
         detfire.read_samples(_samples(_mk(tmp_path / "d"), [fired(0.6), "outcome = fired\n"]), "tt", 2)
     with pytest.raises(RecordError):
         detfire.read_samples(tmp_path / "nowhere", "tt", 1)
+
+
+def test_envelope_of_a_ramped_sine():
+    t, y = ramped(offset=0.03)
+    te, a = detfire.envelope(t, y)
+    assert te.size > 600                                      # one a period over 60 ns
+    assert np.allclose(a, 0.1 + 2e6 * te, rtol=2e-3)         # the differential peak, offset cancelled
+
+
+NS = 1e-9
+T_ENV = np.linspace(0, 60, 601) * NS
+A_ENV = 0.01 * T_ENV / NS                                   # 10 mV per ns
+EDGES = (5 + 10 * np.arange(11)) * NS                       # 5, 15, ... 105 ns
+
+
+@pytest.mark.parametrize("x, ready_ns", [
+    (0.25, 55),      # the nominal itself: its own ready
+    (0.32, 55),      # later, same edge (det at 34 ns, edge 35)
+    (0.34, 65),      # one edge later (det at 36 ns)
+    (0.20, 45),      # one edge earlier (det at 22 ns, first counted edge 25)
+    (0.10, 45),      # earlier still: no sample before the first counted edge counts
+])
+def test_ready_estimate_known_answers(x, ready_ns):
+    # nominal: swing 0.25 V reached at 25 ns, det at 27 ns, sampled at 35 ns, ready at 55 ns
+    got = detfire.ready_estimate(T_ENV, A_ENV, x, 0.25, 27 * NS, 55 * NS, EDGES, 25 * NS)
+    assert got == pytest.approx(ready_ns * NS)
+
+
+def test_ready_estimate_never_reached_or_broken():
+    assert detfire.ready_estimate(T_ENV, A_ENV, 0.7, 0.25, 27 * NS, 55 * NS, EDGES, 25 * NS) is None
+    assert detfire.ready_estimate(T_ENV, A_ENV, 0.55, 0.25, 27 * NS, 55 * NS, EDGES[:4], 25 * NS) is None
+    with pytest.raises(RecordError):                        # the nominal swing is never reached
+        detfire.ready_estimate(T_ENV, A_ENV, 0.2, 0.65, 27 * NS, 55 * NS, EDGES, 25 * NS)
