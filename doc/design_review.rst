@@ -406,11 +406,11 @@ cases by hand (no simulation). Its findings and what covers each:
        bench and the datasheet say that it is an estimate.
      - pn (stretch row phase_noise_1mhz); the noise of the supply, bias and loop: none.
 
-Status of V1-V10 and W1-W5 in the drawn-core revision
------------------------------------------------------
+Status of V1-V10 and W1-W5 in this revision
+-------------------------------------------
 
-From the CI run of commit 6fc1426 (README, Results) unless named otherwise; core, cbank and fbank
-extracted.
+From the CI run of commit fb35d62 (README, Results) unless named otherwise; core, cbank and fbank
+extracted, the logic acting in wake and agree through d_cosim.
 
 .. list-table::
    :header-rows: 1
@@ -420,37 +420,40 @@ extracted.
      - status
    * - V1, W4
      - startup: second mode's loop gain 0.094 / 0.082 / 0.081 at tt / slow / fast, |Z(3 f1)|/|Z(f1)|
-       0.096 at tt (z3 over z1, 14.7 / 153.9 ohm; budget 0.15: met). agree now prints its figures
-       at every corner: the model runs 1.25 / 1.12 / 1.30% above the transistors (against 0.3) and
-       its fine span misses theirs by 12.3 / 11.0 / 11.3% (against 5): pending, with the attempts in
-       doc/failures.md. The fine sweep (doc/finesweep.md): no reversed step at coarse 127 and 112,
-       tt and slow.
+       0.096 at tt (budget 0.15: met). agree: the model within 0.087 / 0.098 / 0.069% of the
+       transistors at the sixteen codes (model_agreement, met) after the ladder's fix and the open
+       end's common-mode terms (doc/failures.md); its fine span misses theirs by 7.8 / 11.4 / 4.5%
+       with the lines from the code row's kit inverters (fine_span_agreement, pending). The fine
+       sweep (doc/finesweep.md): no reversed step at coarse 127 and 112, tt and slow.
    * - V2, V3
-     - push_lo 3.2 / 28.4 / 2.1 MHz/V, push_hi 19.3 / 21.0 / 2.3 MHz/V at tt / slow / fast, the code
-       lines from kit buffers on the stepped supply: met (attempt 3: the coarse bank's driver NMOS
-       four times wider, after the terms at slow were measured apart, doc/pushing_budget.md).
+     - push_lo 2.7 / 27.1 / 2.0 MHz/V, push_hi 18.7 / 20.1 / 2.3 MHz/V at tt / slow / fast, the code
+       lines from kit buffers on the stepped supply: met. The model's pushing term by term
+       (doc/model.md): +2.8 / +13.2 / +1.9 MHz/V at the lowest code and -11.4 / -13.9 / -2.9 at the
+       highest.
    * - V4, W3
-     - the amplitude loop holds the tank at 909 / 1030 / 817 mVppd (wake, tank_swing_mvppd); alcstep
-       overshoot 1.6 / 7.1 / 8.2%; the model's offset is listed under V1.
+     - the amplitude loop holds the tank at 908 / 1030 / 816 mVppd (wake, tank_swing_mvppd); alcstep
+       overshoot 1.7 / 7.3 / 8.3%; output at the code ends 560.5 / 646.8 / 481.4 mVppd.
    * - V5, W5
      - wake inrush peak 25.0 / 27.5 / 23.0 mA, charge 0.41 / 0.52 / 0.31 nC (measured, not limited).
    * - V6
-     - 155 CPU-minutes for the whole .ci/run against 180 (the benches start from a current kick, not a
-       10 ps white seed; push_lo and push_hi on KLU; agree and alcstep at a 1.9462 ps step); a second
-       run of the same decks (commit 4479b3b) took 183: not held in every run (pending, cpu_budget).
+     - 149 CPU-minutes for the whole .ci/run against 180 (154 in the run before it), with wake
+       trapezoidal at 1.9462 ps and a 48.7 ps seed, the push benches, alcstep and agree at 2.9193 ps,
+       the model's transients on KLU and its block runs trimmed (doc/failures.md, CPU time).
    * - V7
-     - device_v_max 1.250 / 1.137 / 1.363 V: met at tt and slow; at fast, after three attempts (the
-       detector's kick of its mid node at det_en taken from 0.39 V to ~16 mV with the lines' first 8 kohm, not measured again at 4 kohm), every rail-to-rail
-       device sits at vdd = 1.32 V, the limit itself, and edge kicks beyond a rail count (pending,
-       device_voltage).
+     - device_v_max 1.246 / 1.137 / 1.356 V: met at tt and slow; at fast, after three attempts, every
+       rail-to-rail device sits at vdd = 1.32 V, the limit itself, and edge kicks beyond a rail count
+       (pending, device_voltage).
    * - V8
-     - det_idle_low_mismatch met (30 samples at tt, worst 0.0022 of vdd against 0.1; 30 samples at
-       slow and fast in private runs, worst 0.0023); the firing side is not run (pending,
-       det_fires_mismatch).
+     - det_idle_low_mismatch met (30 samples at tt, worst 0.0021 of vdd against 0.1). The firing side
+       (make detfire, outside CI): det fires in every sample at tt and slow, at 0.18-0.75 of the
+       loop's amplitude (pending, det_fires_mismatch).
    * - V9
-     - wake f_mid corrected by 11.4-11.8 MHz over the corners (gear2_correction_mhz).
+     - wake f_mid corrected by the trapezoidal rule's known error (trap_correction_mhz, ~11.4 MHz).
    * - V10
      - the drawn core: DRC clean, LVS matched (signoff/core.toml, SIGNOFF PASS).
    * - W1, W2
-     - treg phase margin 53.0 / 49.5 / 55.4 deg, vreg 0.771 / 0.873 / 0.670 V, dropout 54 / 28 / 105
-       mV; at the crossings 50.3-55.0 deg (doc/crossings.md).
+     - treg phase margin 53.0 / 49.5 / 55.4 deg; at the crossings 50.3-55.0 deg (doc/crossings.md).
+       The headroom conditions on the settled macro (make headroom, doc/pushing_budget.md): the pass
+       device and the bank unit hold everywhere; the core's main tail misses V_dsat + 50 mV at fast,
+       hot and the passives' crossings, the loop's amplifier tails at slow and ss_hot (pending,
+       core_tail_headroom).
