@@ -112,8 +112,8 @@ datasheet (doc/datasheet.md) carries the same table.
 | device_voltage | <= 1.32 | V | 1.246 | 1.137 | 1.356 | extracted, logic in d_cosim | open (signoff/pending) |
 
 Outside the rows: the phase-noise estimate (pn, stretch row phase_noise_1mhz, an estimate) gave no
-figure in that run (its cell list lacked the logic's kit buffers, fixed after it); private runs of
-the fixed bench: -103.7 / -106.1 / -102.0 dBc/Hz at 1 MHz at tt / slow / fast (loaded Q 9.76 / 12.09 / 8.33, noise factor 3.51 / 4.25 / 3.09, swing 0.453 / 0.522 / 0.407 V differential peak; pn bench, private runs of commit c284065, whose pn bench carries the kit buffers that the CI run of commit fb35d62 lacked), against the stretch row's -100. The drawn blocks: zero DRC errors, LVS match, their rows on their
+figure in that run (its cell list lacked the logic's kit buffers, fixed after it); the next CI run
+(commit 7afad67, green, SIGNOFF OPEN, the same rows open): -103.7 / -106.1 / -102.0 dBc/Hz at 1 MHz at tt / slow / fast (loaded Q 9.76 / 12.09 / 8.33, noise factor 3.51 / 4.25 / 3.09, swing 0.453 / 0.522 / 0.407 V differential peak; pn bench in the CI run of commit 7afad67, whose pn bench carries the kit buffers that the CI run of commit fb35d62 lacked; private runs gave the same), against the stretch row's -100. The drawn blocks: zero DRC errors, LVS match, their rows on their
 extracted netlists at every corner (doc/layout.md); the planted layout fault fbank_open_line is
 caught by LVS, the core's narrow gate resistors by startup_margin, the line's tap from the wrong end
 by fine_step_max, the fine bank on one tap line (case S2) by tank_balance, and the two logic faults
@@ -128,7 +128,8 @@ benches, ngspice's analysis time of the decks; the faults not included): wake 27
 samples at tt), alcstep 7.0, pd 0.6, treg 0.5, startup 0.4. The whole `.ci/run` (pip, the layouts
 and their extraction, the tests, the drawn blocks' and the macro's sign-off with its faults) took
 149 CPU-minutes (user + system, GNU time), against the architecture's 180; the run before it (commit
-b81f20c, the same benches) took 154. Earlier runs of one revision differed by up to 18% on this
+b81f20c, the same benches) took 154, and the run after it (commit 7afad67, with a release run beside
+it on 3 of the 8 cores) 152 in 37 minutes. Earlier runs of one revision differed by up to 18% on this
 machine (155 and 183 CPU-minutes), so the budget holds with ~20% margin.
 
 ## Set-up

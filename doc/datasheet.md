@@ -152,7 +152,7 @@ Other figures of the same run (wake bench at tt / slow / fast, extracted): the t
 Phase noise (an estimate, not a simulation of phase noise: Leeson's formula with the loaded Q from
 the model's admittance at the mid code, the swing of a transient of the whole macro and the noise
 factor from the core's stationary .noise; no flicker corner, and the supply's, bias lines' and
-loop's noise are not in it): -103.7 / -106.1 / -102.0 dBc/Hz at 1 MHz at tt / slow / fast (loaded Q 9.76 / 12.09 / 8.33, noise factor 3.51 / 4.25 / 3.09, swing 0.453 / 0.522 / 0.407 V differential peak; pn bench, private runs of commit c284065, whose pn bench carries the kit buffers that the CI run of commit fb35d62 lacked), against the stretch row's -100.
+loop's noise are not in it): -103.7 / -106.1 / -102.0 dBc/Hz at 1 MHz at tt / slow / fast (loaded Q 9.76 / 12.09 / 8.33, noise factor 3.51 / 4.25 / 3.09, swing 0.453 / 0.522 / 0.407 V differential peak; pn bench in the CI run of commit 7afad67, whose pn bench carries the kit buffers that the CI run of commit fb35d62 lacked; private runs gave the same), against the stretch row's -100.
 
 ## Not met
 
