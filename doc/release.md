@@ -4,7 +4,7 @@
 `make cosim layout`, beside that commit's CI run on the same machine (3 of its 8 cores).
 
 The release bars allow nothing open: every row and part that signoff/pending lists fails the release.
-At this commit signoff/pending holds two binding rows of the project and four parts of the plan:
+At this commit signoff/pending holds two binding rows of the project and three parts of the plan:
 
 - device_voltage (project row): 1.356 V at fast against 1.32, three recorded attempts
   (doc/failures.md), out of reach at the fast corner's own 1.32 V supply;
