@@ -132,6 +132,10 @@ def summary(records):
 # that is with the nominal's lag behind the swing and on the nominal's envelope; the sequencer takes
 # the first clock edge at or after t_det (and not before the first edge that counts, the one after
 # det_en), and raises ready two edges later: ready moves by whole clock periods from the nominal's.
+# The start-up's own phase against the clock is not the wake bench's to choose (the oscillation
+# builds from noise some tens of ns after core_en), so worst_phase_margin also gives the margin over
+# the 90% point for the phase at which det rises just as an edge samples it: the whole start-up
+# (det and the 90% point alike) moved against the clock, det caught at once.
 
 
 def envelope(t, y):
@@ -179,3 +183,17 @@ def ready_estimate(t_env, a_env, x, x_nom, t_det_nom, ready_nom, edges, t_first)
         return None
     e_x = edge(t_det_nom + (t_x - t_nom))
     return None if e_x is None else ready_nom + (e_x - e_nom)
+
+
+def worst_phase_margin(t_env, a_env, x, x_nom, t_det_nom, ready_nom, edge_nom, t90):
+    """ready - t90 for a sample firing at the swing x when the start-up falls at the clock phase that
+    gives the least margin: det (at t_det(x), as in ready_estimate) caught by an edge at once, and
+    ready the nominal's delay after that edge (ready_nom - edge_nom, two periods and the output's
+    delay). None where the envelope never reaches x."""
+    t_nom = time_reaching(t_env, a_env, x_nom)
+    if t_nom is None:
+        raise RecordError(f"the nominal envelope never reaches the nominal firing swing {x_nom:g} V")
+    if not ready_nom > edge_nom >= t_det_nom:
+        raise RecordError("the nominal's det, sampling edge and ready are not in that order")
+    t_x = time_reaching(t_env, a_env, x)
+    return None if t_x is None else t_det_nom + (t_x - t_nom) + (ready_nom - edge_nom) - t90

@@ -14,6 +14,11 @@ whole clock periods from the nominal's ready). Prints, times from en rising:
   wake_det_ns, wake_ready_ns, wake_swing90_ns, wake_ready_margin_ns   the nominal wake run
   ready_ns_min, ready_ns_max         the estimated ready over the samples
   margin_ns_min                      the least estimated ready - swing90
+  wake_sampling_edge_ns              the clock edge that first sampled the nominal's det high
+  worst_phase_margin_nominal_ns      ready - swing90 at the start-up's worst phase against the
+                                     clock (model/detfire.py, worst_phase_margin), nominal detector
+  worst_phase_margin_min_ns          the same, the least over the samples (with its sample)
+  worst_phase_negative               the samples whose worst-phase margin is below 0 (listed)
   early_samples                      the samples whose estimated ready comes before swing90 (listed)
   late_samples                       those past 100 ns, or whose det would not rise in the record
 and, for each sample, a comment line with its firing swing and estimated ready.
@@ -90,14 +95,20 @@ def main(argv):
     print(f"wake_ready_margin_ns = {(t_ready - t90) * ns:.2f}")
     print(f"# nominal firing swing {nominal['fire_vpk']:.4f} V, reached by the wake envelope at "
           f"{(detfire.time_reaching(t_env, a_env, nominal['fire_vpk']) - t_en) * ns:.2f} ns")
-    ready, early, late = {}, [], []
+    e_nom = float(edges[edges >= max(t_det, t_first)][0])
+    m_nom = detfire.worst_phase_margin(t_env, a_env, nominal["fire_vpk"], nominal["fire_vpk"], t_det, t_ready,
+                                       e_nom, t90)
+    print(f"wake_sampling_edge_ns = {(e_nom - t_en) * ns:.2f}")
+    print(f"worst_phase_margin_nominal_ns = {m_nom * ns:.2f}")
+    ready, early, late, worst = {}, [], [], {}
     for k, r in recs.items():
         est = None
-        if r["outcome"] == "fired":
-            est = detfire.ready_estimate(t_env, a_env, r["fire_vpk"], nominal["fire_vpk"], t_det, t_ready, edges,
-                                         t_first)
-        elif r["outcome"] == "idle":
-            est = detfire.ready_estimate(t_env, a_env, 0.0, nominal["fire_vpk"], t_det, t_ready, edges, t_first)
+        x = r["fire_vpk"] if r["outcome"] == "fired" else (0.0 if r["outcome"] == "idle" else None)
+        if x is not None:
+            est = detfire.ready_estimate(t_env, a_env, x, nominal["fire_vpk"], t_det, t_ready, edges, t_first)
+            m = detfire.worst_phase_margin(t_env, a_env, x, nominal["fire_vpk"], t_det, t_ready, e_nom, t90)
+            if m is not None:
+                worst[k] = m
         if est is None or est - t_en > WAKE_LIMIT_NS * 1e-9:
             late.append(k)
         if est is not None:
@@ -106,12 +117,18 @@ def main(argv):
                 early.append(k)
         swing = f"{r['fire_vpk']:.4f} V" if r["outcome"] == "fired" else r["outcome"]
         shown = "none in the record" if est is None else f"{(est - t_en) * ns:.2f} ns"
-        print(f"# sample {k}: fires at {swing}, ready estimated at {shown}")
+        wp = f", worst-phase margin {worst[k] * ns:.2f} ns" if k in worst else ""
+        print(f"# sample {k}: fires at {swing}, ready estimated at {shown}{wp}")
     if ready:
         print(f"ready_ns_min = {(min(ready.values()) - t_en) * ns:.2f}")
         print(f"ready_ns_max = {(max(ready.values()) - t_en) * ns:.2f}")
         print(f"margin_ns_min = {(min(ready.values()) - t90) * ns:.2f}")
+    if worst:
+        k_w = min(worst, key=worst.get)
+        print(f"worst_phase_margin_min_ns = {worst[k_w] * ns:.2f}  # sample {k_w}")
     listed = lambda ks: " ".join(map(str, ks)) if ks else "none"  # noqa: E731
+    print(f"worst_phase_negative = {sum(1 for m in worst.values() if m < 0)}  "
+          f"# {listed(sorted(k for k, m in worst.items() if m < 0))}")
     print(f"early_samples = {len(early)}  # {listed(early)}")
     print(f"late_samples = {len(late)}  # {listed(late)}")
 

@@ -197,3 +197,16 @@ def test_ready_estimate_never_reached_or_broken():
     assert detfire.ready_estimate(T_ENV, A_ENV, 0.55, 0.25, 27 * NS, 55 * NS, EDGES[:4], 25 * NS) is None
     with pytest.raises(RecordError):                        # the nominal swing is never reached
         detfire.ready_estimate(T_ENV, A_ENV, 0.2, 0.65, 27 * NS, 55 * NS, EDGES, 25 * NS)
+
+
+def test_worst_phase_margin_known_answers():
+    # nominal det at 27 ns, sampled at 35 ns, ready at 55.3 ns (two 10 ns periods and 0.3 ns after
+    # its edge); the 90% point at 47 ns: caught at once, det at 27 ns gives ready at 47.3 ns
+    args = (0.25, 27 * NS, 55.3 * NS, 35 * NS, 47 * NS)
+    assert detfire.worst_phase_margin(T_ENV, A_ENV, 0.25, *args) == pytest.approx(0.3 * NS)
+    # a sample firing 0.05 V lower, 5 ns earlier on this envelope: 4.7 ns short of the 90% point
+    assert detfire.worst_phase_margin(T_ENV, A_ENV, 0.20, *args) == pytest.approx(-4.7 * NS)
+    assert detfire.worst_phase_margin(T_ENV, A_ENV, 0.30, *args) == pytest.approx(5.3 * NS)
+    assert detfire.worst_phase_margin(T_ENV, A_ENV, 0.7, *args) is None
+    with pytest.raises(RecordError):                        # edge before det: garbled
+        detfire.worst_phase_margin(T_ENV, A_ENV, 0.25, 0.25, 36 * NS, 55.3 * NS, 35 * NS, 47 * NS)
