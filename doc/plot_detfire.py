@@ -53,7 +53,12 @@ def main(argv):
     ax.set_title("Amplitude detector: firing swing against the amplitude loop's swing (make detfire)")
     fig.text(0.99, 0.005, f"doc/plot_detfire.py from {run}", ha="right", fontsize=6, color="grey")
     fig.tight_layout()
-    fig.savefig(ROOT / "doc" / "plot_detfire.png")
+    # a PNG of at most 64 colours, as doc/plots.py saves the datasheet's
+    from PIL import Image
+    import numpy as np
+    fig.canvas.draw()
+    image = Image.fromarray(np.asarray(fig.canvas.buffer_rgba())[..., :3])
+    image.quantize(colors=64, method=Image.Quantize.MEDIANCUT).save(ROOT / "doc" / "plot_detfire.png", optimize=True)
 
 
 if __name__ == "__main__":
