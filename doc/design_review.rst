@@ -384,8 +384,9 @@ cases by hand (no simulation). Its findings and what covers each:
    * - Z14
      - The detector's firing side is never checked against mismatch.
      - moderate
-     - Listed (signoff/pending: det_fires_mismatch).
-     - none yet.
+     - Listed (signoff/pending: det_fires_mismatch). Measured outside CI: det fires in all 90
+       samples, at 0.18-0.92 of the loop's swing (89 below 0.9); not fixed (doc/failures.md).
+     - make detfire, 30 samples at tt, slow and fast (doc/detector.md).
    * - Z15
      - vref as a voltage on 2.8 mm of wire.
      - minor

@@ -549,3 +549,38 @@ the blocks' comments and the alcstep bench.
   err_max_pct 0.079 / 0.089 / 0.061 and fine_span_err_pct 1.49 / 0.52 / 1.18 at tt / slow / fast,
   the model's amplitude within 1-4% of the transistors'. CPU: a table sample takes ~50 s against
   ~30 (the two added large-signal runs, the sensor's run with the common mode, the common-mode AC).
+
+## det: the firing side against mismatch (make detfire, doc/detector.md)
+
+- Design failure, not fixed (design review Z14): det fires far below the swing the loop holds, and
+  its threshold spreads widely. On the slow 1 mV/ns ramp of benches/detfire.py (schematic, core
+  extracted) fire_over_loop is 0.613 / 0.524 / 0.741 at nominal tt / slow / fast and 0.22-0.75 /
+  0.18-0.65 / 0.28-0.92 over 30 fixed-seed samples: 89 of the 90 samples fire below 0.9 of
+  loop_vpk, none above 0.95, none fails to fire. fire_vpk's sigma is ~20% of its mean (0.049-0.053 V),
+  and sample 12 fires at 0.09-0.10 V at every corner. Consequence: ready's margin over the swing's
+  90% point does not come from det at all (det fires during the ~1 ns start-up burst whatever its
+  threshold) but from the sequencer's two fixed edges (20.3 ns after the sampling edge) against
+  the loop's settling (the 90% point 19.3 / 20.1 / 13.9 ns after det at tt / slow / fast, wake
+  bench, nominal). At the start-up's worst phase against the clock that leaves 0.26 ns at slow
+  with the nominal detector and -0.01 to -0.56 ns in 5 of 30 samples (estimate on the wake bench's
+  nominal record, sweeps/detfire_wake.py); the wake bench's own phase gives 8.4 ns. Causes: (1) the
+  threshold is a fixed offset I x (ra1 + ra2 - rb) (~25 mV at the comparator, ~0.25 V of tank
+  peak at every corner), placed by the plan at 40-60% of the slowest corner's final swing, while
+  the loop's target follows rppd's corner (loop_vpk 0.378-0.469 V); (2) that offset is small
+  against the mismatch of what sets it (the two 1u/1u sinks, the 8u/0.13u follower pairs, rppd
+  0.5 um wide, the comparator pair; which of them moves sample 12 was not isolated); (3) nothing in
+  the sequencer waits for the loop to settle. Fix: none yet (no circuit is changed in this work).
+  Candidates: take det's threshold from the loop's own target (a copy of alc's sensor, compared with
+  ~0.9 of the same I x rt), so that it fires near the loop's swing at every corner; larger sinks and
+  resistors, or one sink for both offset drops (design review V8), for the spread; a sequencer that
+  waits for the loop rather than a fixed count (one more edge costs 10 ns: ready at slow would be
+  100.2 ns against wake_to_ready's 100).
+- detfire bench, first run at tt: sample 12 fired during the quick lead-in (0 to 0.3 x loop_vpk in
+  5 ns), at 6.9 ns, and the bench read 0.119 V: only a bound. Cause: the lead-in assumed every
+  sample's threshold above 0.3 x loop_vpk, which a 20% spread does not keep. Fix: a sample that
+  fires during the lead-in runs again with the ramp from 0 V (0.092 V; a det that rises before the
+  tank swings at all is recorded as a fire with no swing and listed); the 30 tt samples were run
+  again with it.
+- make detfire, first recipe: a nominal run per corner, then the 30 samples, ran each corner's
+  nominal twice. Cause: `signoff sim ... --samples 30` runs the corner's nominal as well as the
+  samples. Fix: one signoff sim per corner; the summary reads the nominal from its folder.
