@@ -23,7 +23,7 @@ own seed; one thread per ngspice run):
    enable high through 200 ohm. The buffer's inputs (op/on) are driven through 150 ohm per side by a
    differential 10.3 GHz sine about vreg whose differential peak rises to 0.3 x loop_vpk in 5 ns,
    holds 10 ns, then ramps at 1 mV/ns; the run stops once det passes 0.9 vdd (or at
-   1.25 x loop_vpk). If det rises during the quick lead-in (one sample of the 30 did), the
+   1.25 x loop_vpk). If det rises during the quick lead-in (sample 12 did, at every corner), the
    transient runs again with the ramp from 0 V.
 4. fire_vpk: the tank's differential peak at op/on when det first rises through vdd/2 (the
    half-cycle peak envelopes at that instant, model/meas.py amplitude_at_rise); fire_over_loop =
@@ -55,7 +55,7 @@ signoff sim runs the nominal of the corner first, then the 30 samples, seeds 1-3
     python3 sweeps/detfire_samples.py build/detfire/CORNER/spec/detfire CORNER 30 build/detfire/CORNER
     signoff sim sweeps/detfire.toml detfire_slowramp --corner tt --samples 0 -j 1 --out build/detfire/slowramp
 
-and once, by hand: `signoff sim sweeps/detfire.toml detfire_step1 --corner tt --samples 0 -j 1`.
+and once, outside the target: `signoff sim sweeps/detfire.toml detfire_step1 --corner tt --samples 0 -j 1`.
 make detfire ended with exit 0 (every run fired, every record read).
 
 ## Results (schematic; core extracted)
