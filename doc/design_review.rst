@@ -446,8 +446,8 @@ extracted, the logic acting in wake and agree through d_cosim.
        (pending, device_voltage).
    * - V8
      - det_idle_low_mismatch met (30 samples at tt, worst 0.0021 of vdd against 0.1). The firing side
-       (make detfire, outside CI): det fires in every sample at tt and slow, at 0.18-0.75 of the
-       loop's amplitude (pending, det_fires_mismatch).
+       (make detfire, outside CI, doc/detector.md): det fires in all 90 samples at tt, slow and
+       fast, at 0.18-0.92 of the loop's amplitude (pending, det_fires_mismatch).
    * - V9
      - wake f_mid corrected by the trapezoidal rule's known error (trap_correction_mhz, ~11.4 MHz).
    * - V10

@@ -170,8 +170,9 @@ loop's noise are not in it): -103.7 / -106.1 / -102.0 dBc/Hz at 1 MHz at tt / sl
   met with it.
 - The regulator's settling budget (vreg within 1% ~40-52 ns after bias_en against the plan's 10 ns
   after core_en) and the bias block's current (~0.6 mA against 0.3): the wake-up still meets 100 ns.
-- The detector's firing point over mismatch: it fires in every sample at tt and slow, at 18-75% of
-  the loop's amplitude (make detfire), wider than the plan's 40-60%.
+- The detector's firing point over mismatch: it fires in all 90 samples at tt, slow and fast, at
+  18-92% of the loop's amplitude (make detfire, doc/detector.md), wider than the plan's 40-60%; at
+  the worst start-up phase a few slow samples could raise ready just before the swing's 90% point.
 
 ## Curves
 
