@@ -12,4 +12,9 @@ At this commit signoff/pending holds two binding rows of the project and three p
   bank lines from the code row's kit inverters (three recorded attempts on the model before them);
 - det_fires_mismatch, treg_powerdown_budget, core_tail_headroom: measured, not met, no fix tried.
 
-Verdict: RELEASE_VERDICT
+Result: the spec check FAILed with 36 of 38 items passed (3316 s): fine_span_agreement (11.358% at
+slow; 4.492-11.358 over the corners) and device_voltage (1.3557 V at fast), both open rows, which a
+release does not allow; the lock check passed. The release run's planted-fault check was still
+running when this record was written, so its last line (the verdict, which cannot be SIGNOFF PASS
+with those two items failed) is not recorded here; the same commit's CI run (non-release) caught all
+five faults and ended SIGNOFF OPEN.
