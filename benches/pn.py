@@ -47,7 +47,7 @@ BAND = 0.4e9            # the resonance is sought within this of the model's fre
 F_STEP = 1e6            # the admittance's samples
 START_NS = 21.0         # the transient's length: start-up from the kick and the amplitude loop's settling (16 ns left
                         # the swing 1.3% apart between its last two 2 ns windows at fast, still rising)
-STEP_PS = 1.9462        # pinned step (trapezoidal), as agree, push_lo and push_hi
+STEP_PS = 1.9462        # pinned step (trapezoidal), as the wake bench
 READ_NS = 2.5           # the swing is read over the last 2.5 ns (~26 cycles)
 SETTLE_NS = 2.0         # settled: the last two successive 2 ns windows
 SETTLE_TOL = 0.01       # agree within 1%

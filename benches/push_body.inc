@@ -1,30 +1,31 @@
 * push_body.inc: the body of the supply-pushing benches push_lo and push_hi (included by them,
-* after they set .param clev and flev: the coarse and fine line levels of their code).
-* The macro runs from a supply that steps by {vstep} (50 mV, inward from the corner's supply) at
-* 36 ns with a 200 ps edge, through 0.5 ohm + 0.5 nH. bias_en, core_en and buf_en are high through
-* 200 ohm from the start, so the run starts from the enabled operating point with vreg settled (from
-* power-down vreg takes ~40-52 ns to settle: the wake bench covers that); det_en stays low. The
-* oscillation starts from a current kick across the tank.
-* Code lines: each of the 70 bank lines is driven by a kit buffer (sg13g2_buf_1) on the stepped
+* after they set .param clev and flev, the coarse and fine line levels of their code, and tstep).
+* Two copies of the same bench run side by side in one deck: Xs, whose supply steps by {vstep}
+* (50 mV, inward from the corner's supply) at {tstep} = 20 ns with a 200 ps edge, and its twin Xt,
+* whose supply stays at {vdd}; each through its own 0.5 ohm + 0.5 nH. The oscillator's frequency still
+* drifts long after its start (0.23-0.49 MHz between 32-36 and 76-80 ns at the low code, tt and
+* slow), which a reading of one run before and after the step adds to the step's effect; the twin
+* drifts alike, so the copies' difference in one window after the step is the step's effect alone,
+* and both copies share every time step, so the integrator's error is the same in both.
+* In each copy bias_en, core_en and buf_en are high through 200 ohm from the start, so the run
+* starts from the enabled operating point with vreg settled (from power-down vreg takes ~40-52 ns
+* to settle: the wake bench covers that); det_en stays low. The oscillation starts from a current
+* kick across the tank.
+* Code lines: each of the 70 bank lines is driven by a kit buffer (sg13g2_buf_1) on its copy's
 * supply, as the code logic's registers drive them in the product: a high line follows the step
 * (design review V3). The buffers' inputs are logic levels through 200 ohm.
-* The frequency is a least-squares fit of the tank's rising crossings (benches/push_post.py) over
-* 32-36 ns before the step and 76-80 ns after it, each ~40 cycles; the windows 28-32 ns and 72-76 ns
-* must agree with them within 0.2 MHz (the start-up with its amplitude loop, and the response to the
-* step, have settled), else the bench gives no figure. 20 ns after the step was not enough: the
-* regulator's reference node vr (R1 x CR ~4 ns) and vreg, kicked ~7 mV up by the step at slow, took
-* ~30 ns to return (private deck of bias + treg), and the low code's frequency still moved 0.37 MHz
-* between 52-56 and 56-60 ns at tt. With the step at 26 ns the
-* frequency still crept by 0.22 MHz between 18-22 and 22-26 ns at the low code (tt; 2 ns windows:
-* 9.72878, 9.72884, 9.72896, 9.72910 GHz from 18 to 26 ns), so the start-up gets 36 ns.
+* The frequency is a least-squares fit of the tank's rising crossings (benches/push_post.py) in each
+* copy over 52-56 ns, 32-36 ns after the step (~40 cycles); the step's effect over 48-52 ns must
+* agree with it within 0.2 MHz, else the bench gives no figure: the regulator's reference node vr
+* (R1 x CR ~4 ns) and vreg, kicked ~7 mV by the step at slow, take ~30 ns to return (private deck of
+* bias + treg), and the step's effect at slow's low code still rose from 0.71 to 0.82 MHz between
+* 24-28 and 28-32 ns after the step (a run of this twin deck with the step at 36 ns). The window
+* 16-20 ns gives the twin's drift to the reading window, and the copies must agree there.
 * The step is pinned at 2.9193 ps (no divisor of the deck's breakpoints; 1.5 times agree's and the
 * wake bench's step, for CPU time: the trapezoidal rule's error then is ~0.27% of the frequency,
-* the same before and after the step, and corrected; push_lo at slow gave 27.05 MHz/V at 2.9193 ps
-* against 28.38 at 1.9462, a 0.07 MHz difference in the 1.4 MHz step, inside the windows' 0.2 MHz
-* settling bound, at 252 against 476 s of analysis), so the integrator's phase error is the same before and
-* after the step (design review R8), and the trapezoidal rule's known error is corrected in the
-* printed frequencies. Trapezoidal integration: it keeps the oscillator's amplitude (gear damps it
-* numerically).
+* the same in both copies, and corrected in the printed frequencies; push_lo at slow gave 27.05
+* MHz/V at 2.9193 ps against 28.38 at 1.9462 in one-copy runs, at 252 against 476 s of analysis).
+* Trapezoidal integration: it keeps the oscillator's amplitude (gear damps it numerically).
 * KLU, ngspice's other direct solver, for this deck: at fast the default sparse solver spent 164 of
 * 207 s of a 5 ns run in factoring (20 ms a factorization against 0.3 ms at slow), and push_lo at
 * fast did not finish in 30 minutes; KLU took 1.2 of 32 s, with the same figures at slow (28.38
@@ -33,7 +34,11 @@
 .include $ROOT/circuits/vastapline.spice
 .include $ROOT/benches/divload.inc
 .include $ROOT/benches/iref_src.inc
-Vsup vsups 0 PWL(0 {vdd} 36n {vdd} 36.2n {vdd+vstep})
+Vsup vsups 0 PWL(0 {vdd} {tstep} {vdd} {tstep+0.2n} {vdd+vstep})
+Vtw vsupt 0 {vdd}
+* one copy of the bench: the macro, its code lines' buffers, its reference source and its load,
+* fed from vsups through its own source impedance
+.subckt pushcase vsups
 Rsup vsups vsupm 0.5
 Lsup vsupm vdd 0.5n
 * the bench's reference source on the stepped supply too: its own supply coefficient is part of
@@ -128,10 +133,14 @@ Xload outp outn vld 0 divload
 * the next step: 6467 time points in the first 8 ns against 4133 with this pulse (push_lo, slow,
 * private run of this deck cut at 8 ns). Start-up noise is the wake bench's subject, not this one's.
 Ikick xdut.op xdut.on PWL(0 0 0.5n 0 0.52n 1m 0.54n 1m 0.56n 0)
+.ends pushcase
+Xs vsups pushcase
+Xt vsupt pushcase
 .control
 set num_threads=1
-tran 2.9193p 80n 0 2.9193p
-let vtank = v(xdut.op) - v(xdut.on)
-wrdata push.dat vtank v(vdd)
+tran 2.9193p 56n 0 2.9193p
+let vstepped = v(xs.xdut.op) - v(xs.xdut.on)
+let vtwin = v(xt.xdut.op) - v(xt.xdut.on)
+wrdata push.dat vstepped vtwin v(xs.vdd) v(xt.vdd)
 rusage all
 .endc

@@ -3,7 +3,7 @@ Design review of the plan
 
 The plan of vastapline (its architecture and budgets) was reviewed before any design work by
 reviewers who had only the specification and the plan, each working concrete failing cases by hand.
-A second review of the plan followed (rows S1 and S2). Each finding below is kept in the project's
+A second review of the plan followed (rows S1 and S2); row S3 was found in the benches later. Each finding below is kept in the project's
 terms: the failing case, its severity, the fix, and the bench or test that now covers it, or a plain
 statement that none does yet. The status column says what the benches of this revision show; each
 figure names its bench and corner (see README.md for the runs).
@@ -125,6 +125,11 @@ figure names its bench and corner (see README.md for the runs).
        differential swing against 0.0002 balanced): agree prints tap_cm_ratio, row tank_balance.
      - agree: fine_span_agreement at every corner; tank_balance at tt, and the planted fault
        fine_bank_one_tap_line (the two terminals on one tap line), which tank_balance catches.
+   * - S3
+     - push_lo and push_hi read one run 40 ns apart, so the oscillator's own drift entered the figure.
+     - moderate
+     - A no-step twin in the same deck, subtracted in one window.
+     - push_lo, push_hi: pushing rows, push_drift rows; tests/test_push_post.py.
 
 Review of the changed plan
 --------------------------
@@ -371,7 +376,8 @@ cases by hand (no simulation). Its findings and what covers each:
    * - Z11
      - Two adjacent 2-4 ns windows pass the settling test while 0.3-0.9 MHz from the asymptote.
      - moderate
-     - push_lo and push_hi compare windows placed after the slowest time constant.
+     - push_lo and push_hi read the step's effect 32-36 ns after the step (the slowest time constant
+       ~30 ns) against a no-step twin that takes out the oscillator's own drift.
      - push_post.py (its settled check).
    * - Z12
      - The damping options cannot reach 0.15.

@@ -11,9 +11,10 @@ which folder):
                      (table/CORNER/table.csv)
     plot_fine.png    fine step against fine code at three coarse codes and the DNL histogram over the
                      whole table at tt (table/tt/table.csv)
-    plot_push.png    the tank's frequency around the 50 mV supply step at the lowest and the highest
-                     code at tt, one fit of the rising crossings per 2 ns (push_lo/tt/push.dat,
-                     push_hi/tt/push.dat), with the supply at the macro's pin
+    plot_push.png    the 50 mV supply step's effect on the frequency at the lowest and the highest
+                     code at tt (the stepped copy less its no-step twin) and the twin's own drift, one
+                     fit of the rising crossings per 2 ns (push_lo/tt/push.dat, push_hi/tt/push.dat),
+                     with the copies' supply difference at the macro's pin
     plot_wake.png    the output's differential swing (peak-to-peak of each cycle) with the enables and
                      ready against time at tt (wake/tt/wake.dat)
 Every input is read and every curve computed before any file is written: a missing or garbled input
@@ -38,7 +39,10 @@ COLOURS = {"tt": "tab:blue", "slow": "tab:green", "fast": "tab:red"}
 OUT = ROOT / "doc"
 SIZE, DPI = (8.0, 5.0), 100
 PUSH_WINDOW = 2e-9
-PUSH_SPAN = (20e-9, 80e-9)
+PUSH_SPAN = (12e-9, 56e-9)
+PUSH_YLIM_MHZ = 2.5         # the step's first ns swing the frequency by ~15 MHz: clipped, to show the settled part
+PUSH_STEP = 20e-9          # push_body.inc's tstep
+PUSH_COLUMNS = ["vstepped", "vtwin", "vdd_stepped", "vdd_twin"]   # push_post.py's COLUMNS
 AGREE_LIMIT_PCT = 0.3
 
 
@@ -59,14 +63,17 @@ def gather(run):
     data["steps"] = linearity.fine_steps(tt)
     push = {}
     for bench in ("push_lo", "push_hi"):
-        t, w = records.read_waves(run / bench / "tt" / "push.dat", ["vtank", "vdd"])
-        tc, f = records.windowed_frequencies(t, w["vtank"], *PUSH_SPAN, PUSH_WINDOW,
+        t, w = records.read_waves(run / bench / "tt" / "push.dat", PUSH_COLUMNS)
+        tc, fs = records.windowed_frequencies(t, w["vstepped"], *PUSH_SPAN, PUSH_WINDOW,
+                                              correct=meas.trap_corrected_frequency)
+        _, ft = records.windowed_frequencies(t, w["vtwin"], *PUSH_SPAN, PUSH_WINDOW,
                                              correct=meas.trap_corrected_frequency)
+        dv = w["vdd_stepped"] - w["vdd_twin"]
         try:
-            vdd = np.array([meas.mean(t, w["vdd"], c - PUSH_WINDOW / 2, c + PUSH_WINDOW / 2) for c in tc])
+            dvw = np.array([meas.mean(t, dv, c - PUSH_WINDOW / 2, c + PUSH_WINDOW / 2) for c in tc])
         except meas.MeasureError as exc:
             raise RecordError(f"{bench}/tt/push.dat: {exc}") from exc
-        push[bench] = (tc, f, vdd)
+        push[bench] = (tc, fs - ft, ft, dvw)
     data["push"] = push
     names = wake_names()
     t, w = records.read_waves(run / "wake" / "tt" / "wake.dat", names)
@@ -158,18 +165,23 @@ def plot_fine(plt, data):
 def plot_push(plt, data):
     fig, axes = plt.subplots(1, 2, figsize=SIZE, dpi=DPI, sharey=True)
     for ax, bench, name in zip(axes, ("push_lo", "push_hi"), ("lowest code (0, 0)", "highest code (127, 63)")):
-        tc, f, vdd = data["push"][bench]
-        ref = f[tc < 36e-9].mean()
-        ax.plot(tc * 1e9, (f - ref) / 1e6, "o-", ms=3, lw=0.8, color="tab:blue")
+        tc, effect, f_twin, dv = data["push"][bench]
+        ref = f_twin[(tc > PUSH_STEP - 4e-9) & (tc < PUSH_STEP)].mean()
+        ax.plot(tc * 1e9, effect / 1e6, "o-", ms=3, lw=0.8, color="tab:blue", label="stepped - twin")
+        ax.plot(tc * 1e9, (f_twin - ref) / 1e6, "^-", ms=3, lw=0.8, color="tab:gray",
+                label="twin - twin before the step")
         ax.set_xlabel("time (ns)")
         ax.set_title(f"{bench}, {name}: {ref / 1e9:.4f} GHz", fontsize=9)
         ax.grid(alpha=0.3)
+        ax.set_ylim(-PUSH_YLIM_MHZ, PUSH_YLIM_MHZ)
+        ax.legend(fontsize=7, loc="upper left")
         twin = ax.twinx()
-        twin.plot(tc * 1e9, vdd * 1e3, "s-", ms=2, lw=0.8, color="tab:red")
-        twin.set_ylabel("v(vdd) at the pin, mean per 2 ns (mV)", color="tab:red", fontsize=8)
+        twin.plot(tc * 1e9, dv * 1e3, "s-", ms=2, lw=0.8, color="tab:red")
+        twin.set_ylabel("supply, stepped - twin, at the pin, mean per 2 ns (mV)", color="tab:red", fontsize=8)
         twin.tick_params(labelsize=7)
-    axes[0].set_ylabel("f - f before the step (MHz), per 2 ns")
-    fig.suptitle("Supply pushing at tt: 50 mV step at 36 ns through 0.5 ohm + 0.5 nH (extracted)", fontsize=10)
+    axes[0].set_ylabel(f"frequency difference (MHz), per 2 ns, clipped at +-{PUSH_YLIM_MHZ:g}")
+    fig.suptitle("Supply pushing at tt: 50 mV step at 20 ns through 0.5 ohm + 0.5 nH, against a no-step twin "
+                 "(extracted)", fontsize=9)
     fig.tight_layout(rect=(0, 0.02, 1, 0.96))
     return fig
 

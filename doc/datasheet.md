@@ -65,8 +65,9 @@ after en, worst phase):
 | 5.. | WAIT | | det synchronised by two flip-flops; accepted only after a low sample at or after det_en |
 | j + 2 | READY | ready | j: the first edge at which det was sampled high |
 
-ready rises 70-90 ns after en (wake bench, every corner) and after the differential swing has reached
-90% of its final value. With no accepted det by the 32nd edge in WAIT (370 ns) the sequencer raises
+ready rises 70-90 ns after en at the mid code at tt, slow and fast (wake bench), after the
+differential swing has reached 90% of its final value; a slower start (a low code, slow transistors,
+hot, at low supply) can take it one clock edge later. With no accepted det by the 32nd edge in WAIT (370 ns) the sequencer raises
 fail. en low takes every state to OFF at the next edge: all enables fall together, the core, buffer,
 detector and regulator switch off, iref is clamped to vdd, and the macro draws its power-down current.
 Wake-up inrush: the regulator charges the decoupling at up to ~23-28 mA peak, ~0.3-0.5 nC above the
@@ -82,12 +83,14 @@ after it is presented (setup and hold against the clock edge). After reset the c
 (64, 32), about 10.27 GHz at tt.
 
 - Coarse: bit k of C switches off binary-weighted capacitor units at the open end (steps of ~7-8 MHz
-  per LSB, up to ~19 MHz where the MSB changes, the open end's common mode moving with it; model).
+  per LSB, model); where the MSB changes (63 to 64) the transistors' step is larger than the model's
+  ~19 MHz.
 - Fine: F units of 63 at the tap switched off (steps of 0.32-0.43 MHz, model, every corner and 30
   mismatch samples at tt; DNL within +-0.024 nominal, +-0.056 over 10 samples a corner).
-- The fine range (~21-28 MHz on transistors) spans more than one coarse step everywhere, so every
-  frequency in 10.0-10.6 GHz lies within 0.21 MHz of some code at every corner (model) before
-  calibration.
+- The fine range (~21-28 MHz on transistors) spans every coarse step of the model, and the model's
+  table puts every frequency in 10.0-10.6 GHz within 0.21 MHz of some code at every corner. At the
+  MSB carry the transistors' step can exceed the fine range (slow corner), which leaves a gap between
+  f(63,63) and f(64,0) wider than the model's figure.
 
 The ADPLL should calibrate: the frequency at a code moves with process and temperature by ~160 MHz
 (10.18-10.34 GHz at the mid code over the corners). `make table CORNER=tt` (and slow, fast) writes the

@@ -660,3 +660,22 @@ figure). No circuit was changed in this work.
 - make detfire, first recipe: a nominal run per corner, then the 30 samples, ran each corner's
   nominal twice. Cause: `signoff sim ... --samples 30` runs the corner's nominal as well as the
   samples. Fix: one signoff sim per corner; the summary reads the nominal from its folder.
+
+## push_lo, push_hi: the oscillator's own drift in the pushing figure
+
+- push benches, drift: the benches read the frequency at 32-36 ns, before the step, and at
+  76-80 ns, after it, in one run (step at 36 ns), while the oscillator still drifted: a no-step twin
+  of the same deck moved by +0.49 / +0.23 MHz at the low code at slow / tt and +0.25 MHz at slow's
+  high code between those windows (private runs of the twin deck, step at 36 ns), 5-10 MHz/V of the
+  50 mV step, added to or taken from the figure. The settling check (neighbouring 4 ns windows
+  within 0.2 MHz) cannot see a drift of ~0.01 MHz/ns. In that twin deck the step's effect alone,
+  read at 76-80 ns, gave 17.24 / 7.26 MHz/V at the low code at slow / tt and 27.55 at slow's high
+  code, against 27.05 / 2.71 and 20.1 by one run. Fix: each deck runs the stepped copy and its
+  no-step twin side by side in one transient (shared time points, so the integrator's error is the
+  same in both); the figure is the copies' difference at 52-56 ns over their supplies' difference,
+  with the step at 20 ns (17.13 / 7.18 and 27.82 MHz/V, private runs), so that the two copies over
+  56 ns cost ~1.5 times the one copy's 80 ns (528-607 s of analysis a corner, six runs at once);
+  the twin's change from 16-20 to 52-56 ns is printed as drift_mhz (0.12-1.65 MHz, rows
+  push_drift_low_code and push_drift_high_code). At fast the step's effect still moves by ~0.07 MHz
+  per 4 ns at 52-56 ns (inside the 0.2 MHz check; the reading is ~1 MHz/V from its asymptote there,
+  with 35 MHz/V of margin).

@@ -367,6 +367,11 @@ print op1.vpin io[1] coef
 
 ## Pushing at the lowest code at slow, term by term (drawn-core revision)
 
+The figures of this section are readings of one run, before and after the step (32-36 and 76-80
+ns), as push_lo and push_hi were then: they include the oscillator's own drift over those 40 ns
+(+0.49 MHz at slow's low code, ~10 MHz/V of the step; doc/failures.md), which the benches now take
+out with a no-step twin. The rows were not run again against twins.
+
 push_lo at slow gave 42.87 MHz/V against 40 (`signoff sim signoff/vastapline.toml push_lo --corner
 slow`, core, cbank and fbank extracted, the coarse bank's first drivers). The terms were measured
 apart on private copies of that run's deck (the run folder's run.sp and cells.spice, ngspice run
