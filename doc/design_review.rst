@@ -416,7 +416,7 @@ cases by hand (no simulation). Its findings and what covers each:
 Status of V1-V10 and W1-W5 in this revision
 -------------------------------------------
 
-From the CI run of commit fb35d62 (README, Results) unless named otherwise; core, cbank and fbank
+From the CI run of commit 7541530 (README, Results) unless named otherwise; core, cbank and fbank
 extracted, the logic acting in wake and agree through d_cosim.
 
 .. list-table::
@@ -433,8 +433,8 @@ extracted, the logic acting in wake and agree through d_cosim.
        with the lines from the code row's kit inverters (fine_span_agreement, pending). The fine
        sweep (doc/finesweep.md): no reversed step at coarse 127 and 112, tt and slow.
    * - V2, V3
-     - push_lo 2.7 / 27.1 / 2.0 MHz/V, push_hi 18.7 / 20.1 / 2.3 MHz/V at tt / slow / fast, the code
-       lines from kit buffers on the stepped supply: met. The model's pushing term by term
+     - push_lo 7.2 / 17.1 / 4.5 MHz/V, push_hi 16.4 / 27.8 / 2.6 MHz/V at tt / slow / fast (the step's
+       effect against a no-step twin), the code lines from kit buffers on the stepped supply: met. The model's pushing term by term
        (doc/model.md): +2.8 / +13.2 / +1.9 MHz/V at the lowest code and -11.4 / -13.9 / -2.9 at the
        highest.
    * - V4, W3
@@ -443,9 +443,9 @@ extracted, the logic acting in wake and agree through d_cosim.
    * - V5, W5
      - wake inrush peak 25.0 / 27.5 / 23.0 mA, charge 0.41 / 0.52 / 0.31 nC (measured, not limited).
    * - V6
-     - 149 CPU-minutes for the whole .ci/run against 180 (154 in the run before it), with wake
-       trapezoidal at 1.9462 ps and a 48.7 ps seed, the push benches, alcstep and agree at 2.9193 ps,
-       the model's transients on KLU and its block runs trimmed (doc/failures.md, CPU time).
+     - 210 CPU-minutes for the whole .ci/run against 180: over (signoff/pending). The push benches' no-step
+       twins took 57.8 against 38.1 (CI run of commit fb35d62, 149 in all), and the unchanged benches
+       108.0 against 88.4 there, on another machine of the same kind (README, CPU).
    * - V7
      - device_v_max 1.246 / 1.137 / 1.356 V: met at tt and slow; at fast, after three attempts, every
        rail-to-rail device sits at vdd = 1.32 V, the limit itself, and edge kicks beyond a rail count

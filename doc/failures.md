@@ -679,3 +679,17 @@ figure). No circuit was changed in this work.
   push_drift_low_code and push_drift_high_code). At fast the step's effect still moves by ~0.07 MHz
   per 4 ns at 52-56 ns (inside the 0.2 MHz check; the reading is ~1 MHz/V from its asymptote there,
   with 35 MHz/V of margin).
+- push benches with the twin, CI run of commit 7541530: 7.18 / 17.13 / 4.52 MHz/V at the lowest
+  code and 16.38 / 27.82 / 2.63 at the highest (tt / slow / fast), drift 1.41 / 1.59 / 1.65 and
+  0.12 / 0.78 / 0.31 MHz. Time step: at 4.3789 ps the same decks read 15.62 / 5.44 MHz/V at the
+  lowest code at slow / tt and 27.40 at slow's highest (private runs), so the figure moves with the
+  step by more than the trapezoidal rule's corrected phase error; the step stays at 2.9193 ps, and the
+  datasheet says the figures may read below a finer step's.
+- push benches, CPU: the two copies over 56 ns took 57.8 CPU-minutes in that CI run against 38.1 for
+  one copy over 80 ns (CI run of commit fb35d62), and the whole .ci/run 210 against the
+  architecture's 180 (the unchanged benches took 22% more there than in the run of commit fb35d62, on
+  another machine). Tried: a 5 mA kick and the step at 8 ns, read at 40-44 ns (private runs, all six):
+  the same pushing within 0.2 MHz/V, but only ~15% less analysis time (the start-up's time points
+  cost more), and the twin's window before the step then falls in the start-up, where its change to
+  the reading window is 5-85 MHz: no drift figure. Not taken; the budget stands over, listed in
+  signoff/pending.

@@ -105,19 +105,20 @@ pushing.csv:
 | S_lines (MHz/V) | +18.43 / +8.40 | +35.99 / +20.62 | +9.10 / +3.15 |
 | S_direct (MHz/V) | +8.84 / -8.43 | +12.19 / -19.95 | +7.06 / -2.28 |
 | **pushing, model (MHz/V)** | **+2.81 / -11.42** | **+13.24 / -13.94** | **+1.87 / -2.85** |
-| push_lo / push_hi, extracted transistors (MHz/V, signed) | +3.20 / -19.32 | +28.38 / -20.95 | +2.07 / -2.25 |
+| push_lo / push_hi, extracted transistors (MHz/V, signed) | +7.18 / -16.38 | +17.13 / -27.82 | +4.52 / -2.63 |
 
-The transistors' figures are pushing_signed_mhz_per_v of push_lo and push_hi in the sign-off run of
-commit 4479b3b (push_X/CORNER/post.log; the push benches' step was 1.9462 ps then). The split of
+The transistors' figures are pushing_signed_mhz_per_v of push_lo and push_hi in the CI run of commit
+7541530 (push_X/CORNER/post.log): the step's effect against a no-step twin in the same deck, 32-36
+ns after the step, at a 2.9193 ps step. The split of
 dvreg/dvdd closes: k x a_ref + a_reg is within 0.2-1.3% of the three supplies stepped together.
 
 With the open end's common mode in the model, the code lines' term S_lines is what
 doc/pushing_budget.md measured on transistors at slow (there +43 MHz/V at the lowest code with the
 coarse bank's present drivers; here +36): with every bit on, each bit's driver NMOS, its gate at the
 code line's level, carries the bit's common-mode current, and its on-resistance moves the bit's
-capacitance. The model's pushing is within 0.4 MHz/V of the transistors at the lowest code at tt and
-fast and within 0.6-8 MHz/V at the highest; at slow it reads 13.2 against 28.4 at the lowest code and
--13.9 against -21.0 at the highest. Left out, because no block run here gives it: the detector (it
+capacitance. The model's pushing has the transistors' sign at both codes and every corner and reads
+below them in magnitude: by 4.4 / 3.9 / 2.7 MHz/V at the lowest code at tt / slow / fast, and by 5.0 /
+13.9 / -0.2 MHz/V at the highest (at fast the model reads 0.2 MHz/V above). Left out, because no block run here gives it: the detector (it
 sits on the buffer's outputs, not on the tank); the kit buffers that drive the code lines in the
 macro (the runs hold each line at an ideal level); the amplitude loop's integrator and its offset
 against the supply (the amplitude is taken at the sensor's zero); the common mode's shift of the
@@ -130,8 +131,8 @@ at slow (budget 4), S_direct 12.2 / 20.0 MHz/V at slow (budget 8); the rest hold
 ## Plots
 
 doc/plots.py makes the datasheet's PNGs in doc/ (plot_agree, plot_coarse, plot_fine, plot_push,
-plot_wake) from a sign-off run's outputs folder; the committed ones come from the sign-off run of
-commit 4479b3b:
+plot_wake) from a sign-off run's outputs folder; the committed ones come from the CI run of commit
+7541530:
 
     python3 doc/plots.py /tmp/x/build/signoff/vastapline/spec
 
