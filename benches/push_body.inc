@@ -11,9 +11,14 @@
 * starts from the enabled operating point with vreg settled (from power-down vreg takes ~40-52 ns
 * to settle: the wake bench covers that); det_en stays low. The oscillation starts from a current
 * kick across the tank.
-* Code lines: each of the 70 bank lines is driven by a kit buffer (sg13g2_buf_1) on its copy's
-* supply, as the code logic's registers drive them in the product: a high line follows the step
-* (design review V3). The buffers' inputs are logic levels through 200 ohm.
+* Code lines: the bank lines are driven by kit buffers (sg13g2_buf_1) on their copy's supply, as
+* the code logic's registers drive them in the product: a high line follows the step (design review
+* V3). The buffers' inputs are logic levels through 200 ohm. Each coarse line has its own buffer. The
+* 63 fine lines all sit at one level and drive 63 like units at the tap, so they carry like currents
+* and stand at one potential: they share one node and one buffer of 63 in parallel (m=63), which
+* drives each line as its own buffer would. Against 63 buffers: the same figures to the printed
+* digits (17.130 and -27.820 MHz/V, drift 1.592 and 0.781 MHz at slow, private runs) in ~26% less
+* analysis time.
 * The frequency is a least-squares fit of the tank's rising crossings (benches/push_post.py) in each
 * copy over 52-56 ns, 32-36 ns after the step (~40 cycles); the step's effect over 48-52 ns must
 * agree with it within 0.2 MHz, else the bench gives no figure: the regulator's reference node vr
@@ -61,70 +66,9 @@ Xbc3 c3 cvi vdd 0 sg13g2_buf_1
 Xbc4 c4 cvi vdd 0 sg13g2_buf_1
 Xbc5 c5 cvi vdd 0 sg13g2_buf_1
 Xbc6 c6 cvi vdd 0 sg13g2_buf_1
-Xbf0 f0 fvi vdd 0 sg13g2_buf_1
-Xbf1 f1 fvi vdd 0 sg13g2_buf_1
-Xbf2 f2 fvi vdd 0 sg13g2_buf_1
-Xbf3 f3 fvi vdd 0 sg13g2_buf_1
-Xbf4 f4 fvi vdd 0 sg13g2_buf_1
-Xbf5 f5 fvi vdd 0 sg13g2_buf_1
-Xbf6 f6 fvi vdd 0 sg13g2_buf_1
-Xbf7 f7 fvi vdd 0 sg13g2_buf_1
-Xbf8 f8 fvi vdd 0 sg13g2_buf_1
-Xbf9 f9 fvi vdd 0 sg13g2_buf_1
-Xbf10 f10 fvi vdd 0 sg13g2_buf_1
-Xbf11 f11 fvi vdd 0 sg13g2_buf_1
-Xbf12 f12 fvi vdd 0 sg13g2_buf_1
-Xbf13 f13 fvi vdd 0 sg13g2_buf_1
-Xbf14 f14 fvi vdd 0 sg13g2_buf_1
-Xbf15 f15 fvi vdd 0 sg13g2_buf_1
-Xbf16 f16 fvi vdd 0 sg13g2_buf_1
-Xbf17 f17 fvi vdd 0 sg13g2_buf_1
-Xbf18 f18 fvi vdd 0 sg13g2_buf_1
-Xbf19 f19 fvi vdd 0 sg13g2_buf_1
-Xbf20 f20 fvi vdd 0 sg13g2_buf_1
-Xbf21 f21 fvi vdd 0 sg13g2_buf_1
-Xbf22 f22 fvi vdd 0 sg13g2_buf_1
-Xbf23 f23 fvi vdd 0 sg13g2_buf_1
-Xbf24 f24 fvi vdd 0 sg13g2_buf_1
-Xbf25 f25 fvi vdd 0 sg13g2_buf_1
-Xbf26 f26 fvi vdd 0 sg13g2_buf_1
-Xbf27 f27 fvi vdd 0 sg13g2_buf_1
-Xbf28 f28 fvi vdd 0 sg13g2_buf_1
-Xbf29 f29 fvi vdd 0 sg13g2_buf_1
-Xbf30 f30 fvi vdd 0 sg13g2_buf_1
-Xbf31 f31 fvi vdd 0 sg13g2_buf_1
-Xbf32 f32 fvi vdd 0 sg13g2_buf_1
-Xbf33 f33 fvi vdd 0 sg13g2_buf_1
-Xbf34 f34 fvi vdd 0 sg13g2_buf_1
-Xbf35 f35 fvi vdd 0 sg13g2_buf_1
-Xbf36 f36 fvi vdd 0 sg13g2_buf_1
-Xbf37 f37 fvi vdd 0 sg13g2_buf_1
-Xbf38 f38 fvi vdd 0 sg13g2_buf_1
-Xbf39 f39 fvi vdd 0 sg13g2_buf_1
-Xbf40 f40 fvi vdd 0 sg13g2_buf_1
-Xbf41 f41 fvi vdd 0 sg13g2_buf_1
-Xbf42 f42 fvi vdd 0 sg13g2_buf_1
-Xbf43 f43 fvi vdd 0 sg13g2_buf_1
-Xbf44 f44 fvi vdd 0 sg13g2_buf_1
-Xbf45 f45 fvi vdd 0 sg13g2_buf_1
-Xbf46 f46 fvi vdd 0 sg13g2_buf_1
-Xbf47 f47 fvi vdd 0 sg13g2_buf_1
-Xbf48 f48 fvi vdd 0 sg13g2_buf_1
-Xbf49 f49 fvi vdd 0 sg13g2_buf_1
-Xbf50 f50 fvi vdd 0 sg13g2_buf_1
-Xbf51 f51 fvi vdd 0 sg13g2_buf_1
-Xbf52 f52 fvi vdd 0 sg13g2_buf_1
-Xbf53 f53 fvi vdd 0 sg13g2_buf_1
-Xbf54 f54 fvi vdd 0 sg13g2_buf_1
-Xbf55 f55 fvi vdd 0 sg13g2_buf_1
-Xbf56 f56 fvi vdd 0 sg13g2_buf_1
-Xbf57 f57 fvi vdd 0 sg13g2_buf_1
-Xbf58 f58 fvi vdd 0 sg13g2_buf_1
-Xbf59 f59 fvi vdd 0 sg13g2_buf_1
-Xbf60 f60 fvi vdd 0 sg13g2_buf_1
-Xbf61 f61 fvi vdd 0 sg13g2_buf_1
-Xbf62 f62 fvi vdd 0 sg13g2_buf_1
-Xdut vdd 0 iref bias_en core_en buf_en det_en c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31 f32 f33 f34 f35 f36 f37 f38 f39 f40 f41 f42 f43 f44 f45 f46 f47 f48 f49 f50 f51 f52 f53 f54 f55 f56 f57 f58 f59 f60 f61 f62 outp outn det vastapline
+* the 63 fine lines on one node, one buffer of 63 in parallel (above)
+Xbf f0 fvi vdd 0 sg13g2_buf_1 m=63
+Xdut vdd 0 iref bias_en core_en buf_en det_en c0 c1 c2 c3 c4 c5 c6 f0 f0 f0 f0 f0 f0 f0 f0 f0 f0 f0 f0 f0 f0 f0 f0 f0 f0 f0 f0 f0 f0 f0 f0 f0 f0 f0 f0 f0 f0 f0 f0 f0 f0 f0 f0 f0 f0 f0 f0 f0 f0 f0 f0 f0 f0 f0 f0 f0 f0 f0 f0 f0 f0 f0 f0 f0 f0 f0 f0 f0 f0 f0 outp outn det vastapline
 Vld vld 0 {vdd}
 Xload outp outn vld 0 divload
 * start-up kick: one differential current pulse across the tank (1 mA for ~40 ps at 0.5 ns, ~40 fC,
