@@ -416,7 +416,7 @@ cases by hand (no simulation). Its findings and what covers each:
 Status of V1-V10 and W1-W5 in this revision
 -------------------------------------------
 
-From the CI run of commit 7541530 (README, Results) unless named otherwise; core, cbank and fbank
+From the CI run of commit d4bc730 (README, Results) unless named otherwise; core, cbank and fbank
 extracted, the logic acting in wake and agree through d_cosim.
 
 .. list-table::
@@ -443,9 +443,9 @@ extracted, the logic acting in wake and agree through d_cosim.
    * - V5, W5
      - wake inrush peak 25.0 / 27.5 / 23.0 mA, charge 0.41 / 0.52 / 0.31 nC (measured, not limited).
    * - V6
-     - 210 CPU-minutes for the whole .ci/run against 180: over (signoff/pending). The push benches' no-step
-       twins took 57.8 against 38.1 (CI run of commit fb35d62, 149 in all), and the unchanged benches
-       108.0 against 88.4 there, on another machine of the same kind (README, CPU).
+     - 183 CPU-minutes for the whole .ci/run against 180: over (signoff/pending). The push benches with
+       their no-step twins took 31.2 against 38.1 (CI run of commit fb35d62, 149 in all), and the
+       unchanged benches 106.0 against 88.4 there, on another machine of the same kind (README, CPU).
    * - V7
      - device_v_max 1.246 / 1.137 / 1.356 V: met at tt and slow; at fast, after three attempts, every
        rail-to-rail device sits at vdd = 1.32 V, the limit itself, and edge kicks beyond a rail count

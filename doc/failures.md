@@ -691,5 +691,7 @@ figure). No circuit was changed in this work.
   another machine). Tried: a 5 mA kick and the step at 8 ns, read at 40-44 ns (private runs, all six):
   the same pushing within 0.2 MHz/V, but only ~15% less analysis time (the start-up's time points
   cost more), and the twin's window before the step then falls in the start-up, where its change to
-  the reading window is 5-85 MHz: no drift figure. Not taken; the budget stands over, listed in
-  signoff/pending.
+  the reading window is 5-85 MHz: no drift figure. Not taken. Taken: the 63 fine lines, at one level
+  and driving like units, on one node behind one buffer of 63 in parallel; the same figures to the
+  printed digits at every corner, and the push benches took 31.2 CPU-minutes in the CI run of commit
+  d4bc730, the whole .ci/run 183 against 180: still over, listed in signoff/pending.

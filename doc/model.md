@@ -108,7 +108,7 @@ pushing.csv:
 | push_lo / push_hi, extracted transistors (MHz/V, signed) | +7.18 / -16.38 | +17.13 / -27.82 | +4.52 / -2.63 |
 
 The transistors' figures are pushing_signed_mhz_per_v of push_lo and push_hi in the CI run of commit
-7541530 (push_X/CORNER/post.log): the step's effect against a no-step twin in the same deck, 32-36
+d4bc730 (push_X/CORNER/post.log): the step's effect against a no-step twin in the same deck, 32-36
 ns after the step, at a 2.9193 ps step. The split of
 dvreg/dvdd closes: k x a_ref + a_reg is within 0.2-1.3% of the three supplies stepped together.
 
@@ -132,7 +132,7 @@ at slow (budget 4), S_direct 12.2 / 20.0 MHz/V at slow (budget 8); the rest hold
 
 doc/plots.py makes the datasheet's PNGs in doc/ (plot_agree, plot_coarse, plot_fine, plot_push,
 plot_wake) from a sign-off run's outputs folder; the committed ones come from the CI run of commit
-7541530:
+d4bc730:
 
     python3 doc/plots.py /tmp/x/build/signoff/vastapline/spec
 
